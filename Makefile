@@ -1,0 +1,42 @@
+# diopter-sizer: the TIA's views, its sign-off and the tests
+
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+TCLSH ?= tclsh
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all netlist layout signoff test unit check-netlist clean
+
+all: netlist layout signoff
+
+netlist: cells/tia.spice
+
+cells/tia.spice: design/tia/sizes.txt bin/diopter lib/diopter/*.tcl
+	$(TCLSH) bin/diopter netlist design/tia/sizes.txt $@
+
+layout: build/gds/tia.gds
+
+build/gds/tia.gds: layout/tia.tcl design/tia/sizes.txt
+	mkdir -p build/gds build/magic
+	cd build/magic && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tia.tcl < /dev/null
+
+signoff: netlist layout
+	signoff run signoff/tia.toml
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+# The committed netlist must be the one that the sizes give.
+check-netlist:
+	mkdir -p build/check
+	$(TCLSH) bin/diopter netlist design/tia/sizes.txt build/check/tia.spice
+	diff -u cells/tia.spice build/check/tia.spice
+
+test: unit check-netlist layout
+	signoff run signoff/tia.toml
+
+clean:
+	rm -rf build

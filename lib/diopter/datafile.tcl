@@ -1,0 +1,64 @@
+# Whitespace tables with a header, as used by sizes, points and device tables
+
+namespace eval ::diopter::datafile {}
+
+# Reads FILE and returns a dict with keys header (comment lines), columns and rows.
+# Each row is a dict keyed by column name. Every column in REQUIRED must be present,
+# and every column in NUMERIC must parse as a double in every row.
+proc ::diopter::datafile::read {file required numeric} {
+    if {![file readable $file]} {
+        error "diopter: cannot read $file" {} {DIOPTER DATA MISSING}
+    }
+    set channel [open $file r]
+    set text [::read $channel]
+    close $channel
+    return [parse $text $file $required $numeric]
+}
+
+proc ::diopter::datafile::parse {text source required numeric} {
+    set header {}
+    set columns {}
+    set rows {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set trimmed [string trim $line]
+        if {$trimmed eq ""} {
+            continue
+        }
+        if {[string index $trimmed 0] eq "#"} {
+            lappend header [string trim [string range $trimmed 1 end]]
+            continue
+        }
+        if {[catch {llength $trimmed}]} {
+            error "diopter: $source:$lineNumber: cannot split the line into fields" {} {DIOPTER DATA GARBLED}
+        }
+        if {$columns eq {}} {
+            set columns $trimmed
+            foreach name $required {
+                if {$name ni $columns} {
+                    error "diopter: $source: column $name is missing" {} {DIOPTER DATA COLUMN}
+                }
+            }
+            continue
+        }
+        if {[llength $trimmed] != [llength $columns]} {
+            error "diopter: $source:$lineNumber: [llength $trimmed] fields where the header has [llength $columns]" {} {DIOPTER DATA GARBLED}
+        }
+        set row {}
+        foreach name $columns value $trimmed {
+            if {$name in $numeric && ![string is double -strict $value]} {
+                error "diopter: $source:$lineNumber: $name is not a number: $value" {} {DIOPTER DATA GARBLED}
+            }
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    if {$columns eq {}} {
+        error "diopter: $source: no column header" {} {DIOPTER DATA COLUMN}
+    }
+    if {$rows eq {}} {
+        error "diopter: $source: no rows" {} {DIOPTER DATA EMPTY}
+    }
+    return [dict create header $header columns $columns rows $rows]
+}

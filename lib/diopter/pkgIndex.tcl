@@ -1,0 +1,6 @@
+package ifneeded diopter 0.1 [list apply {{dir} {
+    foreach file {datafile sizes tia netlist} {
+        source [file join $dir $file.tcl]
+    }
+    package provide diopter 0.1
+}} $dir]

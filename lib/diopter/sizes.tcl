@@ -1,0 +1,65 @@
+# Device sizes of a block
+
+namespace eval ::diopter::sizes {
+    variable types {nmos sg13_lv_nmos pmos sg13_lv_pmos}
+    variable minFinger 0.3
+}
+
+# Returns a dict keyed by device name, each a dict of type, w, l and nf.
+# Every device in EXPECTED must be present, and no other.
+proc ::diopter::sizes::read {file expected} {
+    set table [::diopter::datafile::read $file {device type w_um l_um nf} {w_um l_um nf}]
+    return [check [dict get $table rows] $file $expected]
+}
+
+proc ::diopter::sizes::check {rows source expected} {
+    variable types
+    variable minFinger
+    set sizes {}
+    foreach row $rows {
+        set name [dict get $row device]
+        set type [dict get $row type]
+        if {[dict exists $sizes $name]} {
+            error "diopter: $source: $name is listed twice" {} {DIOPTER SIZES DUPLICATE}
+        }
+        if {$name ni $expected} {
+            error "diopter: $source: unknown device $name (expected [join $expected {, }])" {} {DIOPTER SIZES DEVICE}
+        }
+        if {![dict exists $types $type]} {
+            error "diopter: $source: $name has unknown type $type (expected nmos or pmos)" {} {DIOPTER SIZES TYPE}
+        }
+        set width [dict get $row w_um]
+        set length [dict get $row l_um]
+        set fingers [dict get $row nf]
+        if {![string is integer -strict $fingers] || $fingers < 1} {
+            error "diopter: $source: $name has a finger count that is not a positive integer: $fingers" {} {DIOPTER SIZES FINGERS}
+        }
+        if {$length < 0.13 || $length > 10.0} {
+            error "diopter: $source: $name has L = $length um, outside the kit's 0.13 to 10 um" {} {DIOPTER SIZES LENGTH}
+        }
+        set finger [expr {double($width) / $fingers}]
+        if {$finger < $minFinger - 1e-9} {
+            error "diopter: $source: $name has fingers of [format %.3f $finger] um, under $minFinger um" {} {DIOPTER SIZES FINGERS}
+        }
+        if {![onGrid $finger] || ![onGrid $length]} {
+            error "diopter: $source: $name has a finger width or length off the 10 nm grid" {} {DIOPTER SIZES GRID}
+        }
+        dict set sizes $name [dict create type $type w $width l $length nf $fingers]
+    }
+    foreach name $expected {
+        if {![dict exists $sizes $name]} {
+            error "diopter: $source: device $name is missing" {} {DIOPTER SIZES DEVICE}
+        }
+    }
+    return $sizes
+}
+
+proc ::diopter::sizes::onGrid {micrometres} {
+    set steps [expr {$micrometres * 100.0}]
+    return [expr {abs($steps - round($steps)) < 1e-6}]
+}
+
+proc ::diopter::sizes::model {type} {
+    variable types
+    return [dict get $types $type]
+}
