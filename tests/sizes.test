@@ -1,0 +1,81 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require diopter
+
+set cases [file join [file dirname [file normalize [info script]]] cases]
+set devices [::diopter::tia::devices]
+
+proc errorOf {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [list [lrange [dict get $options -errorcode] 0 2] $message]
+    }
+    return ok
+}
+
+test sizes-1 {the committed sizes read and carry eight devices} {
+    set sizes [::diopter::sizes::read [file join $cases .. .. design tia sizes.txt] $devices]
+    lsort [dict keys $sizes]
+} {M1 M2 M3 M4 M5 M6 M7 M8}
+
+test sizes-2 {a missing device fails} {
+    lindex [errorOf {::diopter::sizes::read [file join $cases sizes_missing_device.txt] $devices}] 0
+} {DIOPTER SIZES DEVICE}
+
+test sizes-3 {a garbled width fails} {
+    lindex [errorOf {::diopter::sizes::read [file join $cases sizes_garbled_width.txt] $devices}] 0
+} {DIOPTER DATA GARBLED}
+
+test sizes-4 {an unknown device type fails} {
+    lindex [errorOf {::diopter::sizes::read [file join $cases sizes_unknown_type.txt] $devices}] 0
+} {DIOPTER SIZES TYPE}
+
+test sizes-5 {an unknown device name fails} {
+    lindex [errorOf {::diopter::sizes::read [file join $cases sizes_unknown_device.txt] $devices}] 0
+} {DIOPTER SIZES DEVICE}
+
+test sizes-6 {a missing column fails} {
+    lindex [errorOf {::diopter::sizes::read [file join $cases sizes_missing_column.txt] $devices}] 0
+} {DIOPTER DATA COLUMN}
+
+test sizes-7 {a missing file fails} {
+    lindex [errorOf {::diopter::sizes::read [file join $cases no_such_file.txt] $devices}] 0
+} {DIOPTER DATA MISSING}
+
+test sizes-8 {a truncated row fails} {
+    lindex [errorOf {::diopter::sizes::read [file join $cases sizes_truncated.txt] $devices}] 0
+} {DIOPTER DATA GARBLED}
+
+test sizes-9 {a finger of 0.30 um passes and one of 0.29 um fails} {
+    set rows [list [dict create device M1 type nmos w_um 0.60 l_um 0.13 nf 2]]
+    set first [errorOf {::diopter::sizes::check $rows inline M1}]
+    set rows [list [dict create device M1 type nmos w_um 0.58 l_um 0.13 nf 2]]
+    list [lindex $first 0] [lindex [errorOf {::diopter::sizes::check $rows inline M1}] 0]
+} {ok {DIOPTER SIZES FINGERS}}
+
+test sizes-10 {a finger off the 10 nm grid fails} {
+    set rows [list [dict create device M1 type nmos w_um 1.005 l_um 0.13 nf 1]]
+    lindex [errorOf {::diopter::sizes::check $rows inline M1}] 0
+} {DIOPTER SIZES GRID}
+
+test sizes-11 {a length just under the kit's 0.13 um fails} {
+    set rows [list [dict create device M1 type nmos w_um 1.00 l_um 0.12 nf 1]]
+    lindex [errorOf {::diopter::sizes::check $rows inline M1}] 0
+} {DIOPTER SIZES LENGTH}
+
+test sizes-12 {a device listed twice fails} {
+    set rows [list [dict create device M1 type nmos w_um 1.00 l_um 0.13 nf 1] \
+        [dict create device M1 type nmos w_um 2.00 l_um 0.13 nf 1]]
+    lindex [errorOf {::diopter::sizes::check $rows inline M1}] 0
+} {DIOPTER SIZES DUPLICATE}
+
+test sizes-13 {a finger count of zero fails} {
+    set rows [list [dict create device M1 type nmos w_um 1.00 l_um 0.13 nf 0]]
+    lindex [errorOf {::diopter::sizes::check $rows inline M1}] 0
+} {DIOPTER SIZES FINGERS}
+
+test sizes-14 {an empty file fails} {
+    lindex [errorOf {::diopter::datafile::parse "# only a comment\n" inline {device} {}}] 0
+} {DIOPTER DATA COLUMN}
+
+cleanupTests
