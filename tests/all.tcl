@@ -5,7 +5,9 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] lib]
 
-configure -testdir $here -singleproc 1 {*}$argv
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+configure -testdir $here -tmpdir $scratch -singleproc 1 {*}$argv
 # The hook sees the running totals before the last call resets them.
 set totals {0 0 0}
 proc ::tcltest::cleanupTestsHook {} {

@@ -1,0 +1,11 @@
+# Test case: the second corner has no temperature
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.2
