@@ -5,6 +5,7 @@ cpd in 0 200f
 cload out 0 30f
 
 .control
+set num_threads=1
 op
 let idd_ma = -i(vdd) * 1e3
 let v_in = v(in)

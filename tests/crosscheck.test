@@ -1,0 +1,156 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] lib]
+package require diopter
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+set root [file dirname $here]
+set acFigures {zt_dbohm bw_ghz peaking_db peak_ghz zin_ohm}
+
+proc errorOf {script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        return [list [lrange [dict get $options -errorcode] 0 2] $message]
+    }
+    return ok
+}
+
+proc textOf {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc parseCase {name required} {
+    set file [file join $::cases $name]
+    return [::diopter::crosscheck::parseFigures [textOf $file] $name $required]
+}
+
+# tolerances
+set number 0
+foreach row [dict get [::diopter::datafile::read [file join $cases crosscheck_margins.txt] \
+        {comparison bench check expect} {bench check}] rows] {
+    incr number
+    dict with row {
+        test crosscheck-margin-$number "$comparison: bench $bench against check $check must $expect" {
+            expr {[dict get [::diopter::crosscheck::compare $comparison $bench $check] pass] ? "pass" : "fail"}
+        } $expect
+    }
+}
+
+test crosscheck-zt-1 {a rising output passes on its dB} {
+    dict get [::diopter::crosscheck::compareZt 46.8248 219.4017] pass
+} 1
+
+test crosscheck-zt-2 {an output that falls with input current fails at the same magnitude} {
+    dict get [::diopter::crosscheck::compareZt 46.8248 -219.4017] pass
+} 0
+
+test crosscheck-record-1 {a comparison that cannot run fails with its reason} -setup {
+    set ::diopter::crosscheck::results {}
+} -body {
+    ::diopter::crosscheck::record ac.bw_ghz dB sine {
+        ::diopter::crosscheck::fail MISSING "figure bw_ghz is missing from the ac run"
+    }
+    set result [lindex $::diopter::crosscheck::results 0]
+    list [dict get $result pass] \
+        [string match {FAIL  ac.bw_ghz *cannot run: *figure bw_ghz is missing*} [::diopter::crosscheck::formatResult $result]]
+} -cleanup {
+    set ::diopter::crosscheck::results {}
+} -result {0 1}
+
+# numerics
+test crosscheck-trapezoid-1 {the band average of the density matches the trapezoid by hand} {
+    set rows [::diopter::crosscheck::readColumns [file join $cases crosscheck_density.txt] 2]
+    set hand [expr {sqrt((2.0e9 * (30.0**2 + 40.0**2) / 2 + 2.9e9 * (40.0**2 + 20.0**2) / 2) / 4.9e9)}]
+    expr {abs([::diopter::crosscheck::rmsDensity $rows] - $hand) < 1e-9 * $hand}
+} 1
+
+test crosscheck-trapezoid-2 {a density that stops short of 5 GHz fails} {
+    set rows [::diopter::crosscheck::readColumns [file join $cases crosscheck_density_short.txt] 2]
+    lindex [errorOf {::diopter::crosscheck::checkBand $rows}] 0
+} {DIOPTER CROSSCHECK GARBLED}
+
+test crosscheck-trapezoid-3 {a garbled density fails} {
+    lindex [errorOf {::diopter::crosscheck::readColumns [file join $cases crosscheck_density_garbled.txt] 2}] 0
+} {DIOPTER CROSSCHECK GARBLED}
+
+test crosscheck-sine-1 {the fit finds the amplitude over a part period on an offset} {
+    set frequency 5e9
+    set times {}
+    set values {}
+    for {set i 0} {$i < 1733} {incr i} {
+        set time [expr {20e-9 + $i * 1.1e-12}]
+        lappend times $time
+        lappend values [expr {0.6 + 3e-4 * cos(2 * acos(-1) * $frequency * $time + 0.7)}]
+    }
+    format %.9f [expr {[::diopter::crosscheck::sineAmplitude $times $values $frequency] / 3e-4}]
+} 1.000000000
+
+test crosscheck-slope-1 {the slope of a sweep} {
+    format %.6f [::diopter::crosscheck::slope -2e-6 0.456 2e-6 0.45632]
+} 80.000000
+
+test crosscheck-zin-1 {the input resistance by hand} {
+    set op {gm1 1e-3 gm2 2e-3 gm5 4e-3 gds5 1e-3 gds6 1e-3 gm7 1e-3 gds7 0.25e-3 gds8 0.25e-3}
+    format %.6f [::diopter::crosscheck::zinHand $op]
+} 100.000000
+
+test crosscheck-supply-1 {the supply-side devices are those with their source at vdd} {
+    ::diopter::crosscheck::supplyDevices
+} {M3 M6 M8}
+
+# decks
+test crosscheck-deck-1 {the header names the corner, temperature, supply and cell} {
+    set lines [split [::diopter::crosscheck::header /project title] \n]
+    list [lindex $lines 0] [lrange $lines 1 4]
+} {{* title} {{.lib cornerMOSlv.lib mos_tt} {.temp 27} {.param vdd=1.2} {.include /project/cells/tia.spice}}}
+
+test crosscheck-deck-2 {the operating point probes the supply-side currents of the schematic} {
+    set deck [::diopter::crosscheck::opDeck /project]
+    list [string match {*let ids3 = @n.xdut.xm3.nsg13_lv_pmos\[ids\]*} $deck] \
+        [string match {*let gds8 = @n.xdut.xm8.nsg13_lv_pmos\[gds\]*} $deck] \
+        [string match {*let gm1 = @n.xdut.xm1.nsg13_lv_nmos\[gm\]*} $deck]
+} {1 1 1}
+
+test crosscheck-deck-3 {the bench body loses its title line and keeps the rest} {
+    set body [::diopter::crosscheck::benchBody [file join $root benches tia_ac.sp]]
+    list [string match {\**} $body] [string match {*iin 0 in dc 0 ac 1*} $body]
+} {0 1}
+
+# output parser
+test crosscheck-parse-1 {a clean log gives every figure} {
+    set figures [parseCase crosscheck_output_good.txt $acFigures]
+    list [dict get $figures zt_dbohm] [dict get $figures zin_ohm]
+} {47.562 86.7011}
+
+test crosscheck-parse-2 {a garbled figure line fails} {
+    lindex [errorOf {parseCase crosscheck_output_garbled.txt $acFigures}] 0
+} {DIOPTER CROSSCHECK GARBLED}
+
+test crosscheck-parse-3 {a missing figure fails} {
+    errorOf {parseCase crosscheck_output_missing.txt $acFigures}
+} {{DIOPTER CROSSCHECK MISSING} {crosscheck: crosscheck_output_missing.txt: figure peak_ghz is missing}}
+
+test crosscheck-parse-4 {a NaN fails} {
+    lindex [errorOf {parseCase crosscheck_output_nan.txt $acFigures}] 0
+} {DIOPTER CROSSCHECK NAN}
+
+test crosscheck-parse-5 {an ngspice error fails even with every figure printed} {
+    lindex [errorOf {parseCase crosscheck_output_error.txt {zt_dbohm}}] 0
+} {DIOPTER CROSSCHECK NGSPICE}
+
+# missing simulator
+test crosscheck-ngspice-1 {the command fails when ngspice is not on PATH} -setup {
+    set savedPath $::env(PATH)
+    set ::env(PATH) [makeDirectory no-ngspice]
+} -body {
+    set failed [catch {exec [info nameofexecutable] [file join $root bin diopter] crosscheck} message]
+    list $failed [string match {*ngspice is not on PATH*} $message]
+} -cleanup {
+    set ::env(PATH) $savedPath
+    removeDirectory no-ngspice
+} -result {1 1}
+
+cleanupTests
