@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist clean
+.PHONY: all netlist layout signoff test unit check-netlist check-benches bias clean
 
 all: netlist layout signoff
 
@@ -35,7 +35,15 @@ check-netlist:
 	$(TCLSH) bin/diopter netlist design/tia/sizes.txt build/check/tia.spice
 	diff -u cells/tia.spice build/check/tia.spice
 
-test: unit check-netlist layout
+# Each bench figure measured a second way at tt
+check-benches: netlist
+	$(TCLSH) bin/diopter crosscheck
+
+# Operating point, branch currents and bias spread of the schematic at every corner
+bias: netlist
+	$(TCLSH) bin/diopter bias signoff/tia.limits.toml cells/tia.spice design/tia/sizes.txt build/bias
+
+test: unit check-netlist check-benches bias layout
 	signoff run signoff/tia.toml
 
 clean:

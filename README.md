@@ -1,0 +1,45 @@
+# diopter-sizer
+
+diopter-sizer is a gm/ID sizing tool written in Tcl for broadband amplifiers on IHP SG13G2. We prove it on the front end of a 10 Gb/s optical receiver at 1.2 V: an inductorless regulated-cascode transimpedance amplifier (TIA) after "Designing and Simulating of an Inductorless, Low-Power and Low-Noise Trans-Impedance Amplifier Based on Active Feedback for 10 Gbps Applications Using the Ratio of Trans-Conductance to Drain Current Methodology", followed later by a CTLE.
+
+The TIA is hand-sized in this first cut (doc/tia.rst). Its sizes live in design/tia/sizes.txt, and both the schematic (cells/tia.spice) and the Magic layout (layout/tia.tcl) are generated from that one file.
+
+## Set-up
+
+Two commands do everything on a fresh machine of this project's kind:
+
+| command | does |
+|---|---|
+| `make` | the main job: builds the TIA's netlist and layout from source and runs its sign-off |
+| `make test` | the tests: tcltest suite, the bench cross-check, the views from source and the whole sign-off run |
+
+`bash .ci/run` is what CI runs. It installs the Debian packages it needs, checks the tools, runs `make test` and prints the open items.
+
+## Tools
+
+The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2.
+
+`signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
+
+## Layout of the repository
+
+| path | contains |
+|---|---|
+| bin/diopter | command-line entry of the tool |
+| lib/diopter | the Tcl package |
+| design/tia | sizes of the TIA |
+| cells | schematic netlists, generated from the sizes |
+| layout | Magic Tcl layout scripts |
+| benches | ngspice testbenches that signoff runs |
+| signoff | signoff configuration, the locked limits and the pending list |
+| study | runs outside CI |
+| doc | design notes and the design review table |
+| tests | tcltest files, with our own inputs in tests/cases |
+
+## Tool commands
+
+| command | does |
+|---|---|
+| `bin/diopter netlist SIZES OUT` | writes the TIA schematic from a sizes file |
+| `bin/diopter bias LIMITS NETLIST SIZES FOLDER` | runs the schematic's operating point at every corner of LIMITS and reports node voltages, branch currents, the spread of M2's and M3's current and every saturated device with less than 50 mV of headroom |
+| `bin/diopter crosscheck` | measures each bench figure a second way at tt and compares |
