@@ -1,7 +1,6 @@
 # Cross-check of the bench figures at tt, 27 C, on the schematic
 
 namespace eval ::diopter::crosscheck {
-    variable kitInit ihp-sg13g2/libs.tech/ngspice/.spiceinit
     variable probe {@n.xdut.x%s.n%s[%s]}
 
     # Each limit is abs + rel * |check|.
@@ -239,59 +238,28 @@ proc ::diopter::crosscheck::fixture {source} {
 }
 
 proc ::diopter::crosscheck::requireTools {} {
-    variable kitInit
-    if {[auto_execok ngspice] eq ""} {
-        fail TOOL "ngspice is not on PATH"
+    if {[catch {
+        ::diopter::spice::ngspice
+        ::diopter::spice::kitRoot
+    } message]} {
+        fail TOOL $message
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        fail TOOL "PDK_ROOT is not set"
-    }
-    set init [file join $::env(PDK_ROOT) $kitInit]
-    if {![file readable $init]} {
-        fail TOOL "cannot read the kit's $init"
-    }
-    return $init
 }
 
 # Writes DECK into its own folder under DIR beside the kit's .spiceinit, runs ngspice
-# on it and returns the log's text.
+# on it and returns the log's text, which is also kept as NAME.log in that folder.
 proc ::diopter::crosscheck::run {dir name deck} {
-    set init [requireTools]
+    requireTools
     set folder [file join $dir $name]
     file delete -force $folder
-    file mkdir $folder
-    file copy $init [file join $folder .spiceinit]
-    set channel [open [file join $folder $name.sp] w]
-    puts -nonewline $channel $deck
+    ::diopter::spice::writeDeck $folder $name.sp $deck
+    lassign [dict get [::diopter::pool::run [list [list $folder $name.sp]] 1] $folder] status text
+
+    set channel [open [file join $folder $name.log] w]
+    puts -nonewline $channel $text
     close $channel
-
-    set log [file join $folder $name.log]
-    set previous [pwd]
-    set hadPdk [info exists ::env(PDK)]
-    if {$hadPdk} {
-        set oldPdk $::env(PDK)
-    }
-    set ::env(PDK) ihp-sg13g2
-    cd $folder
-    set failed [catch {exec ngspice -b $name.sp >& $name.log} message]
-    cd $previous
-    if {$hadPdk} {
-        set ::env(PDK) $oldPdk
-    } else {
-        unset ::env(PDK)
-    }
-
-    set text ""
-    if {[file readable $log]} {
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-    }
-    if {$failed} {
+    if {$status != 0} {
         set last [lindex [split [string trim $text] \n] end]
-        if {$last eq ""} {
-            set last $message
-        }
         fail NGSPICE "ngspice failed on $folder/$name.sp: $last"
     }
     return $text
