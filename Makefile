@@ -21,7 +21,9 @@ layout: build/gds/tia.gds
 
 build/gds/tia.gds: layout/tia.tcl design/tia/sizes.txt
 	mkdir -p build/gds build/magic
+	rm -f $@
 	cd build/magic && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tia.tcl < /dev/null
+	test -f $@
 
 signoff: netlist layout
 	signoff run signoff/tia.toml

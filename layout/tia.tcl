@@ -1,0 +1,566 @@
+# Regulated-cascode TIA layout, drawn from design/tia/sizes.txt
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require diopter
+
+set sizesFile [file join $root design tia sizes.txt]
+set sizes [::diopter::sizes::read $sizesFile [::diopter::tia::devices]]
+::diopter::tia::checkTypes $sizes $sizesFile
+
+# Rules and pitches (um)
+set m1Space 0.18
+set m2Space 0.21
+set diffSpace 0.21
+set lineWidth 0.26
+set stripeHalf 0.13
+set padHalf 0.10
+set viaHalf 0.10
+set viaEnd 0.05
+set riserPitch [expr {2 * $padHalf + $m2Space}]
+set wellGap 1.8
+set wellOverDiff 0.31
+set wellOverTap 0.24
+set railHeight 0.36
+set tapToDevice 0.54
+set padCover 20
+set minPadHeight 0.37
+
+# The input bus and n2 keep this much clear of their neighbours, to cut their
+# coupling to the vss rail and to n3.
+set quietSpace 0.5
+
+# Geometry helpers
+
+proc onGrid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [onGrid [expr {min($x1, $x2)}]]
+    set right [onGrid [expr {max($x1, $x2)}]]
+    set bottom [onGrid [expr {min($y1, $y2)}]]
+    set top [onGrid [expr {max($y1, $y2)}]]
+    box values ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+proc via {x y} {
+    set half $::viaHalf
+    rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hline {layer x1 x2 y1 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc vline {layer x halfWidth y1 y2} {
+    rect $layer [expr {$x - $halfWidth}] $y1 [expr {$x + $halfWidth}] $y2
+}
+
+# A riser on Metal2 from a pad to a via on a Metal1 line at height Y
+proc riser {x padEdge y} {
+    set reach [expr {$y > $padEdge ? $::viaHalf + $::viaEnd : -$::viaHalf - $::viaEnd}]
+    vline m2 $x $::padHalf $padEdge [expr {$y + $reach}]
+    via $x $y
+}
+
+# Bounding box of LAYERS within AREA, subcells included
+proc layerBox {area layers} {
+    box values {*}$area
+    select clear
+    select area $layers
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# Devices
+#
+# A device is a dict with its diffusion box, the centres of its source and
+# drain contacts (even index = drain), its gate centres, and the height
+# ranges of its diffusion contacts, vias and poly contacts. SOURCE and DRAIN
+# say where each terminal's Metal2 leaves (up, down or none).
+
+proc viaCover {direction contactHeight} {
+    switch $direction {
+        none {return 0}
+        up {set anchor -}
+        down {set anchor +}
+    }
+    # The generator anchors a short via only inside a tall enough contact.
+    if {$contactHeight < 0.31} {
+        return 100
+    }
+    return $anchor$::padCover
+}
+
+proc device {instance type size gateSide source drain} {
+    set model [::diopter::sizes::model $type]
+    set fingers [dict get $size nf]
+    set fingerWidth [format %.2f [expr {[dict get $size w] / $fingers}]]
+    set length [format %.2f [dict get $size l]]
+    set contactHeight [expr {$fingerWidth - 0.14}]
+    set gates [expr {$gateSide eq "top" ? {topc 1 botc 0} : {topc 0 botc 1}}]
+
+    # Each device is drawn in a parking spot of its own, because Magic refuses
+    # a second use of one cell on top of the first.
+    incr ::parked
+    set spot [expr {-100 * $::parked}]
+    box values 0 ${spot}um 0 ${spot}um
+    magic::gencell sg13g2::$model $instance w $fingerWidth l $length nf $fingers m 1 \
+        conn_gates [expr {$fingers > 1}] viagate 0 guard 0 doports 0 {*}$gates \
+        viasrc [viaCover $source $contactHeight] viadrn [viaCover $drain $contactHeight]
+    select cell $instance
+    set area [box values]
+
+    set diffusion [expr {$type eq "nmos" ? "ndiff,ndiffc,nfet" : "pdiff,pdiffc,pfet"}]
+    set contact [expr {$type eq "nmos" ? "ndiffc" : "pdiffc"}]
+    set diffBox [layerBox $area $diffusion]
+    set contactBox [layerBox $area $contact]
+    set polyBox [layerBox $area polycont]
+    set viaBox [layerBox $area via1]
+    if {$source eq "none" && $drain eq "none"} {
+        set viaBox $contactBox
+    }
+
+    set first [expr {[lindex $contactBox 0] + 0.08}]
+    set pitch [expr {([lindex $contactBox 2] - [lindex $contactBox 0] - 0.16) / $fingers}]
+    set sd {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend sd [expr {$first + $k * $pitch}]
+    }
+    set gateCentres {}
+    for {set k 0} {$k < $fingers} {incr k} {
+        lappend gateCentres [expr {$first + ($k + 0.5) * $pitch}]
+    }
+    return [dict create instance $instance nf $fingers \
+        diff $diffBox sd $sd gates $gateCentres \
+        contact [list [lindex $contactBox 1] [lindex $contactBox 3]] \
+        via [list [lindex $viaBox 1] [lindex $viaBox 3]] \
+        poly [list [lindex $polyBox 1] [lindex $polyBox 3]]]
+}
+
+# Moves a device so that its diffusion's lower left corner sits at X Y.
+proc place {deviceVar x y} {
+    upvar $deviceVar device
+    lassign [dict get $device diff] left bottom right top
+    set dx [expr {[onGrid $x] - $left}]
+    set dy [expr {[onGrid $y] - $bottom}]
+    select cell [dict get $device instance]
+    lassign [box values] boxLeft boxBottom
+    move to [onGrid [expr {$boxLeft + $dx}]]um [onGrid [expr {$boxBottom + $dy}]]um
+    select clear
+    dict set device diff [list [expr {$left + $dx}] [expr {$bottom + $dy}] \
+        [expr {$right + $dx}] [expr {$top + $dy}]]
+    foreach key {sd gates} {
+        set moved {}
+        foreach value [dict get $device $key] {lappend moved [expr {$value + $dx}]}
+        dict set device $key $moved
+    }
+    foreach key {contact via poly} {
+        lassign [dict get $device $key] low high
+        dict set device $key [list [expr {$low + $dy}] [expr {$high + $dy}]]
+    }
+}
+
+proc edge {device side} {
+    lassign [dict get $device diff] left bottom right top
+    return [set $side]
+}
+
+proc width {device} {
+    return [expr {[edge $device right] - [edge $device left]}]
+}
+
+proc height {device} {
+    return [expr {[edge $device top] - [edge $device bottom]}]
+}
+
+proc low {device key} {
+    return [lindex [dict get $device $key] 0]
+}
+
+proc high {device key} {
+    return [lindex [dict get $device $key] 1]
+}
+
+proc drains {device} {
+    set result {}
+    foreach {x -} [dict get $device sd] {lappend result $x}
+    return $result
+}
+
+proc sources {device} {
+    set result {}
+    foreach {- x} [dict get $device sd] {
+        if {$x ne ""} {lappend result $x}
+    }
+    return $result
+}
+
+# A contact stripe that no Metal1 route lands on must still meet the Metal1
+# minimum area, so it is lengthened by this much.
+proc padReach {device} {
+    set contact [expr {[high $device contact] - [low $device contact]}]
+    set via [expr {[high $device via] - [low $device via] + 0.01}]
+    return [expr {max(0.0, $::minPadHeight - max($contact, $via))}]
+}
+
+proc padStretch {device xs direction} {
+    set reach [padReach $device]
+    if {$reach <= 0} return
+    foreach x $xs {
+        if {$direction eq "down"} {
+            vline m1 $x $::stripeHalf [expr {[low $device contact] - $reach}] [high $device contact]
+        } else {
+            vline m1 $x $::stripeHalf [low $device contact] [expr {[high $device contact] + $reach}]
+        }
+    }
+}
+
+# Every riser in XS keeps a riser pitch from every one in OTHERS.
+proc clearOf {xs others} {
+    foreach x $xs {
+        foreach other $others {
+            if {abs($x - $other) < $::riserPitch - 1e-6} {return 0}
+        }
+    }
+    return 1
+}
+
+proc shifted {xs offset} {
+    set result {}
+    foreach x $xs {lappend result [expr {$x + $offset}]}
+    return $result
+}
+
+# Draw the devices
+
+drc off
+cellname create tia
+load tia
+units microns
+set parked 0
+
+set m1 [device xm1 nmos [dict get $sizes M1] top down none]
+set m2 [device xm2 nmos [dict get $sizes M2] top none up]
+set m5 [device xm5 nmos [dict get $sizes M5] bottom down none]
+set m7 [device xm7 nmos [dict get $sizes M7] top none up]
+set m3 [device xm3 pmos [dict get $sizes M3] bottom none down]
+set m4 [device xm4 pmos [dict get $sizes M4] bottom none down]
+set m6 [device xm6 pmos [dict get $sizes M6] bottom none down]
+set m8 [device xm8 pmos [dict get $sizes M8] bottom none down]
+
+set dummies {}
+foreach name {M1 M5 M7} {
+    set size [dict get $sizes $name]
+    dict set size w [expr {[dict get $size w] / [dict get $size nf]}]
+    dict set size nf 1
+    foreach side {left right} {
+        set instance xd[string tolower $name]$side
+        dict set dummies $name $side [device $instance nmos $size top none none]
+    }
+}
+
+# NMOS row
+#
+# M1, M2 and M5 stand on a common diffusion bottom so that the input bus can
+# run beneath them. M1 and M2 are lifted when their short stripes need room
+# below. M7 is aligned to the top of the row instead, because its sources run
+# straight down to the substrate rail.
+
+proc placeGroup {name x bottom} {
+    global dummies diffSpace
+    set var [string tolower $name]
+    upvar #0 $var main
+    set members [expr {[dict exists $dummies $name] ? {left main right} : {main}}]
+    foreach member $members {
+        if {$member eq "main"} {
+            place main $x $bottom
+            set x [expr {$x + [width $main] + $diffSpace}]
+        } else {
+            set dummy [dict get $dummies $name $member]
+            place dummy $x $bottom
+            dict set dummies $name $member $dummy
+            set x [expr {$x + [width $dummy] + $diffSpace}]
+        }
+    }
+    return $x
+}
+
+set x [placeGroup M1 0.0 [padReach $m1]]
+set x [placeGroup M2 $x [padReach $m2]]
+set x [placeGroup M5 $x 0.0]
+set rowTop [expr {max([edge $m1 top], [edge $m2 top], [edge $m5 top])}]
+set x [placeGroup M7 $x [expr {max(0.0, $rowTop - [height $m7])}]]
+set nmosRight [expr {$x - $diffSpace}]
+
+# Rows of wires, bottom up
+
+set inTop [high $m5 poly]
+set inBottom [expr {$inTop - $lineWidth}]
+set railTop [expr {$inBottom - $quietSpace}]
+set railBottom [expr {$railTop - $railHeight}]
+set railMid [expr {($railTop + $railBottom) / 2.0}]
+
+set nmosTop [expr {[high $m5 contact] + [padReach $m5]}]
+foreach device [list $m1 $m2 $m7] {
+    set nmosTop [expr {max($nmosTop, [high $device poly])}]
+}
+dict for {name pair} $dummies {
+    dict for {side dummy} $pair {
+        set nmosTop [expr {max($nmosTop, [high $dummy poly])}]
+    }
+}
+set n2Bottom [expr {$nmosTop + $m1Space}]
+set n2Top [expr {$n2Bottom + $lineWidth}]
+set n3Bottom [expr {$n2Top + $quietSpace}]
+set n3Top [expr {$n3Bottom + $lineWidth}]
+set g3Bottom [expr {$n3Top + $m1Space}]
+set g3Top [expr {$g3Bottom + $lineWidth}]
+set outBottom [expr {$g3Top + 0.03}]
+set outTop [expr {$outBottom + 0.30}]
+set n2Mid [expr {($n2Bottom + $n2Top) / 2.0}]
+set n3Mid [expr {($n3Bottom + $n3Top) / 2.0}]
+set g3Mid [expr {($g3Bottom + $g3Top) / 2.0}]
+
+# PMOS row
+#
+# Every PMOS hangs from a common diffusion top. M4 starts the row in its own
+# well, as far left as the NMOS row unless its g3 risers would then meet the
+# out risers of M2. M3 follows past the well gap, and M6 and M8 go right
+# wherever their risers clear the ones already there.
+
+set gateBottomEdge [expr {max($outTop + 0.03, $g3Top + $m1Space)}]
+set hang 0.0
+foreach device [list $m3 $m4 $m6 $m8] {
+    set hang [expr {max($hang, [edge $device top] - [low $device poly])}]
+}
+set pmosTop [expr {$gateBottomEdge + $hang}]
+
+set outRisers [drains $m2]
+set lowestOut [tcl::mathfunc::min {*}$outRisers]
+set m4Offset [expr {[edge $m4 right] - [tcl::mathfunc::max {*}[drains $m4]]}]
+set m4Right [expr {min([width $m4], $lowestOut - $riserPitch + $m4Offset)}]
+place m4 [expr {$m4Right - [width $m4]}] [expr {$pmosTop - [height $m4]}]
+place m3 [expr {$m4Right + 2 * $wellOverDiff + $wellGap}] [expr {$pmosTop - [height $m3]}]
+
+set strapRight [expr {max([tcl::mathfunc::max {*}$outRisers], [tcl::mathfunc::max {*}[drains $m3]]) + $padHalf}]
+set m6Left [expr {[edge $m3 right] + $diffSpace}]
+while 1 {
+    set risers [shifted [drains $m6] [expr {$m6Left - [edge $m6 left]}]]
+    if {[tcl::mathfunc::min {*}$risers] - $padHalf >= $strapRight + $m2Space
+            && [clearOf $risers [drains $m7]]} {
+        break
+    }
+    set m6Left [expr {$m6Left + 0.01}]
+}
+place m6 $m6Left [expr {$pmosTop - [height $m6]}]
+
+# M8 shares n3 with M7, so its risers either line up with M7's or keep clear.
+set m8Left [expr {[edge $m6 right] + $diffSpace}]
+while 1 {
+    set aligned 1
+    foreach x [shifted [drains $m8] [expr {$m8Left - [edge $m8 left]}]] {
+        foreach other [drains $m7] {
+            set apart [expr {abs($x - $other)}]
+            if {$apart > 0.001 && $apart < $riserPitch - 1e-6} {set aligned 0}
+        }
+    }
+    if {$aligned} break
+    set m8Left [expr {$m8Left + 0.01}]
+}
+place m8 $m8Left [expr {$pmosTop - [height $m8]}]
+
+# Wells and taps
+
+set tapBottom [expr {$pmosTop + $tapToDevice}]
+set tapTop [expr {$tapBottom + $railHeight}]
+set tapMid [expr {($tapBottom + $tapTop) / 2.0}]
+set wellTop [expr {$tapTop - 0.03 + $wellOverTap}]
+
+proc tap {diffusion contact left right bottom top} {
+    rect $diffusion [expr {$left + 0.05}] [expr {$bottom + 0.03}] [expr {$right - 0.05}] [expr {$top - 0.03}]
+    set mid [expr {($bottom + $top) / 2.0}]
+    rect $contact [expr {$left + 0.12}] [expr {$mid - 0.08}] [expr {$right - 0.12}] [expr {$mid + 0.08}]
+    rect m1 $left $bottom $right $top
+}
+
+set vddLeft [expr {[edge $m3 left] - $wellOverDiff}]
+set vddRight [expr {max([edge $m6 right], [edge $m8 right]) + $wellOverDiff}]
+set vddBottom [expr {min([edge $m3 bottom], [edge $m6 bottom], [edge $m8 bottom]) - $wellOverDiff}]
+rect nwell $vddLeft $vddBottom $vddRight $wellTop
+tap nsd nsc [expr {$vddLeft + $wellOverTap - 0.05}] [expr {$vddRight - $wellOverTap + 0.05}] $tapBottom $tapTop
+
+set m4WellLeft [expr {[edge $m4 left] - $wellOverDiff}]
+set m4WellRight [expr {[edge $m4 right] + $wellOverDiff}]
+rect nwell $m4WellLeft [expr {[edge $m4 bottom] - $wellOverDiff}] $m4WellRight $wellTop
+tap nsd nsc [expr {$m4WellLeft + $wellOverTap - 0.05}] [expr {$m4WellRight - $wellOverTap + 0.05}] $tapBottom $tapTop
+
+set leftEdge [expr {min(0.0, [edge $m4 left]) - 0.6}]
+set rightEdge [expr {max($nmosRight, $vddRight) + 0.6}]
+tap psd psc [expr {$leftEdge - 0.15}] [expr {$rightEdge + 0.15}] $railBottom $railTop
+
+# vss: NMOS sources, dummies and PMOS gates
+
+foreach device [list $m1 $m5] {
+    foreach x [sources $device] {
+        riser $x [high $device via] $railMid
+    }
+}
+padStretch $m1 [sources $m1] down
+padStretch $m5 [sources $m5] up
+foreach x [sources $m7] {
+    vline m1 $x $stripeHalf $railTop [expr {[low $m7 contact] + 0.05}]
+}
+
+# A dummy is tied up on a Metal1 plate over its top end, which holds its
+# gate contact and the tops of both stripes, and a riser takes the plate down.
+# The via sits low on the plate to keep the riser clear of the n2 risers.
+dict for {name pair} $dummies {
+    dict for {side dummy} $pair {
+        lassign [dict get $dummy sd] drain source
+        set plateBottom [expr {[high $dummy contact] - 0.05}]
+        set plateTop [high $dummy poly]
+        rect m1 [expr {$drain - $stripeHalf}] $plateBottom [expr {$source + $stripeHalf}] $plateTop
+        set gate [lindex [dict get $dummy gates] 0]
+        set plateVia [expr {$plateBottom + $viaEnd + $viaHalf + 0.005}]
+        riser $gate [expr {$plateVia + $viaHalf + $viaEnd}] $railMid
+        via $gate $plateVia
+    }
+}
+
+# M4's gate reaches vss through a riser left of everything.
+set m4GateMid [expr {([low $m4 poly] + [high $m4 poly]) / 2.0}]
+rect m1 [expr {$leftEdge - 0.15}] [low $m4 poly] [lindex [dict get $m4 gates] 0] [high $m4 poly]
+rect m1 [expr {$leftEdge - 0.15}] [expr {$m4GateMid - 0.13}] [expr {$leftEdge + 0.15}] [expr {$m4GateMid + 0.13}]
+vline m2 $leftEdge $padHalf [expr {$railMid - $viaHalf - $viaEnd}] [expr {$m4GateMid + $viaHalf + $viaEnd}]
+via $leftEdge $railMid
+via $leftEdge $m4GateMid
+
+# M6 and M8 gates share a line that a riser on the right takes down to the rail.
+set vssLineLeft [expr {min([lindex [dict get $m6 gates] 0], [lindex [dict get $m8 gates] 0]) - $stripeHalf}]
+hline m1 $vssLineLeft [expr {$rightEdge + 0.15}] $g3Bottom $g3Top
+foreach device [list $m6 $m8] {
+    vline m1 [lindex [dict get $device gates] 0] $stripeHalf $g3Bottom [high $device poly]
+}
+vline m2 $rightEdge $padHalf [expr {$railMid - $viaHalf - $viaEnd}] [expr {$g3Mid + $viaHalf + $viaEnd}]
+via $rightEdge $railMid
+via $rightEdge $g3Mid
+
+# vdd: PMOS sources up to the tap
+
+foreach device [list $m3 $m6 $m8] {
+    foreach x [sources $device] {
+        vline m1 $x $stripeHalf [expr {[high $device contact] - 0.05}] $tapTop
+    }
+}
+
+# in: M1 drains, M2 sources and M5's gate on one bus under the row
+
+set inLeft [expr {[lindex [drains $m1] 0] - $stripeHalf}]
+set inRight [lindex [dict get $m5 sd] end]
+hline m1 $inLeft $inRight $inBottom $inTop
+foreach x [drains $m1] {
+    vline m1 $x $stripeHalf $inBottom [expr {[low $m1 contact] + 0.05}]
+}
+foreach x [sources $m2] {
+    vline m1 $x $stripeHalf $inBottom [expr {[low $m2 contact] + 0.05}]
+}
+
+# n2: M5 and M6 drains, M2 and M7 gates
+
+set m2GateX [lindex [dict get $m2 gates] end]
+set m7GateX [lindex [dict get $m7 gates] 0]
+set n2Right [tcl::mathfunc::max $m7GateX {*}[drains $m6] {*}[drains $m5]]
+hline m1 [expr {$m2GateX - $stripeHalf}] [expr {$n2Right + 0.15}] $n2Bottom $n2Top
+vline m1 $m2GateX $stripeHalf [low $m2 poly] $n2Top
+vline m1 $m7GateX $stripeHalf [low $m7 poly] $n2Top
+foreach x [drains $m5] {
+    vline m1 $x $stripeHalf [expr {[high $m5 contact] - 0.05}] $n2Top
+}
+foreach x [drains $m6] {
+    riser $x [high $m6 via] $n2Mid
+}
+padStretch $m6 [drains $m6] up
+
+# n3: M7 and M8 drains, M1 gate
+
+set m1GateX [lindex [dict get $m1 gates] 0]
+set n3Right [tcl::mathfunc::max {*}[drains $m7] {*}[drains $m8]]
+hline m1 [expr {$m1GateX - $stripeHalf}] [expr {$n3Right + 0.15}] $n3Bottom $n3Top
+vline m1 $m1GateX $stripeHalf [low $m1 poly] $n3Top
+foreach x [drains $m7] {
+    riser $x [low $m7 via] $n3Mid
+}
+foreach x [drains $m8] {
+    riser $x [high $m8 via] $n3Mid
+}
+padStretch $m7 [drains $m7] down
+padStretch $m8 [drains $m8] up
+
+# g3: M4 drains to M3's gate
+
+set m3GateX [lindex [dict get $m3 gates] 0]
+hline m1 [expr {[lindex [drains $m4] 0] - 0.15}] [expr {$m3GateX + $stripeHalf}] $g3Bottom $g3Top
+vline m1 $m3GateX $stripeHalf $g3Bottom [high $m3 poly]
+foreach x [drains $m4] {
+    riser $x [high $m4 via] $g3Mid
+}
+padStretch $m4 [drains $m4] up
+
+# out: M2 and M3 drains on a strap under M3, and M4's source through its own tap
+
+set link [expr {$m4WellRight + 0.6}]
+set strapLeft [expr {min($link, $lowestOut) - $padHalf}]
+hline m2 $strapLeft $strapRight $outBottom $outTop
+foreach x $outRisers {
+    vline m2 $x $padHalf [low $m2 via] $outTop
+}
+padStretch $m2 $outRisers down
+foreach x [drains $m3] {
+    vline m2 $x $padHalf $outBottom [high $m3 via]
+}
+padStretch $m3 [drains $m3] up
+foreach x [sources $m4] {
+    vline m1 $x $stripeHalf [expr {[high $m4 contact] - 0.05}] $tapTop
+}
+hline m1 [edge $m4 left] [expr {$link + 0.15}] $tapBottom $tapTop
+via $link $tapMid
+vline m2 $link $padHalf $outBottom [expr {$tapMid + $viaHalf + $viaEnd}]
+
+# Labels
+#
+# The ports are labelled over whole strips of bare metal, clear of the tap
+# contacts, so that Magic writes pin shapes and keeps the labels on metal.
+
+proc portLabel {name layer x1 y1 x2 y2} {
+    box values [onGrid $x1]um [onGrid $y1]um [onGrid $x2]um [onGrid $y2]um
+    label $name c $layer
+    select area labels
+    port make
+    select clear
+}
+
+proc netLabel {name layer x y} {
+    box values [onGrid $x]um [onGrid $y]um [onGrid $x]um [onGrid $y]um
+    label $name c $layer
+}
+
+portLabel in m1 $inLeft $inBottom $inRight $inTop
+portLabel out m2 $strapLeft $outBottom $strapRight $outTop
+portLabel vdd m1 [expr {$vddLeft + $wellOverTap}] [expr {$tapMid + 0.08}] [expr {$vddRight - $wellOverTap}] $tapTop
+portLabel vss m1 $leftEdge $railBottom $rightEdge [expr {$railMid - 0.08}]
+netLabel n2 m1 [expr {$n2Right - 0.2}] $n2Mid
+netLabel n3 m1 [expr {$m1GateX + 0.3}] $n3Mid
+netLabel g3 m1 [expr {$m3GateX - 0.2}] $g3Mid
+
+# Write
+
+select top cell
+set output [file join $root build gds tia.gds]
+file mkdir [file dirname $output]
+gds write $output
+puts "tia: wrote $output"
+quit -noprompt
