@@ -10,8 +10,15 @@ set num_threads=1
 
 * A linear sweep ends exactly at 5 GHz, where a decade sweep would stop short of it.
 noise v(out) iin lin 491 0.1g 5g
-setplot noise2
-let irn_avg_pa = inoise_total / sqrt(4.9e9) * 1e12
+
+* ngspice's own inoise_total came out NaN on the extracted netlist at ff while the
+* density was finite everywhere, so we integrate the density (trapezoid rule).
+setplot noise1
+let density = inoise_spectrum * inoise_spectrum
+let last = length(density) - 1
+let step = (frequency[last] - frequency[0]) / last
+let area = (mean(density) * length(density) - (density[0] + density[last]) / 2) * step
+let irn_avg_pa = sqrt(area / 4.9e9) * 1e12
 echo "irn_avg_pa = $&irn_avg_pa"
 .endc
 .end

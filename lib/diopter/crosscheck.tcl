@@ -12,6 +12,7 @@ namespace eval ::diopter::crosscheck {
         bw        {abs 0.1  rel 0}
         peaking   {abs 0.1  rel 0}
         noise     {abs 0    rel 0.01}
+        noise_total {abs 0  rel 0.02}
         startup   {abs 0.01 rel 0.01}
     }
 
@@ -330,6 +331,9 @@ setplot noise1
 wrdata density.txt inoise_spectrum
 let points = length(frequency)
 print points
+setplot noise2
+let total_pa = inoise_total / sqrt($bandHigh - $bandLow) * 1e12
+print total_pa
 .endc
 .end
 "
@@ -504,7 +508,7 @@ proc ::diopter::crosscheck::main {root} {
     set own {}
     keep own op {runOwn $dir op [opDeck $root] {ids3 ids6 ids8 gm1 gm2 gm5 gds5 gds6 gm7 gds7 gds8 out_v}}
     keep own dc {runOwn $dir dc [dcDeck $root] {vin_low vin_high vout_low vout_high}}
-    keep own noise {runOwn $dir noise [noiseDeck $root] {points}}
+    keep own noise {runOwn $dir noise [noiseDeck $root] {points total_pa}}
     keep own ramp {runOwn $dir ramp [rampDeck $root] {out_end}}
     keep own sine_low {runOwn $dir sine_low [sineDeck $root $lowFrequency] {points}}
     foreach {name key} {sine_bw bw_ghz sine_peak peak_ghz} {
@@ -556,6 +560,9 @@ proc ::diopter::crosscheck::main {root} {
         set rows [readColumns [file join $dir noise density.txt] 2]
         checkBand $rows
         compare noise [figure $benches noise irn_avg_pa] [rmsDensity $rows]
+    }
+    record noise.irn_avg_pa pA/rtHz "ngspice's integrated inoise_total over the band, on the schematic" {
+        compare noise_total [figure $benches noise irn_avg_pa] [figure $own noise total_pa]
     }
     record startup.err_mv mV "|v(out) after a ramp - v(out) at the operating point|" {
         set difference [expr {abs([figure $own ramp out_end] - [figure $own op out_v]) * 1e3}]
