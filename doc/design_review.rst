@@ -100,11 +100,11 @@ These cases were found by reading the plan and the specification. We ran the sho
      - The model must carry the DC voltages of in and out, and the model bench must compare both voltages and the signed 1 MHz transimpedance and print no figure when they disagree (``diopter:model:verilog-a`` and ``diopter:bench:model``).
    * - 2
      - A CTLE driven straight from the TIA output has no controlled bias.
-     - ``tclsh study/ctle_bias.tcl`` drives an NMOS source-degenerated stage (20 um, gm/ID near 15 at tt, an rppd setting 103 uA at tt) from the first-cut TIA's schematic. Its current is 34.9 uA at ss_cold and 183 uA at ff_hot, 5.3 to 1, because the voltage left across the resistor moves from 58 mV to 308 mV.
+     - ``tclsh study/ctle_bias.tcl`` drives an NMOS source-degenerated stage (20 um, gm/ID near 16 at tt, an rppd setting 101 uA at tt) from the first-cut TIA's schematic. Its current is 34.3 uA at ss_cold and 182 uA at ff_hot, 5.3 to 1, because the voltage left across the resistor moves from 57 mV to 305 mV.
      - holds, not built yet
      - The CTLE's input device must be biased apart from the TIA's output level (a PMOS input whose VSG tracks M3's, or a separately biased input), and its current is checked at ss_cold and ff_hot before the TIA's output level is fixed by a layout (``diopter:ctle:schematic``).
    * - 3
      - The device tables lack the capacitances that the small-signal solve needs.
-     - ``tclsh study/n2_capacitance.tcl`` holds each device of n2 alone at the first cut's operating point at tt and reads its AC current at 1 GHz. It gives 24 fF looking into M5's drain and 4.2 fF into M6's drain at n2, against 38 fF into M2's gate and 1.2 fF into M7's. Drains carry 42 % of the n2 node, so a solve from Cgg/W alone would place the A1 pole about 1.7 times too high.
+     - ``tclsh study/n2_capacitance.tcl`` holds each device of n2 alone at the first cut's operating point at tt and reads its AC current at 1 GHz. It gives 25.7 fF looking into M5's drain and 4.1 fF into M6's drain at n2, against 38.9 fF into M2's gate and 1.2 fF into M7's. Drains carry 43 % of the n2 node, so a solve from Cgg/W alone would place the A1 pole about 1.7 times too high.
      - holds, not built yet
      - The tables must store Cgs, Cgd, Cdb and Csb per width at every grid point, the acceptance test must cover them, and the network solve must use them (``diopter:tables:sweep``).

@@ -29,7 +29,7 @@ Bias
 
 Nothing references the branch current. The loop through A1, A2 and M1 settles the input node where M1 sinks M2's current, so the current follows from the thresholds of every device in the loop. Our first attempts used short devices everywhere and M1 at about 0.65 V of gate drive. That gave a branch current that moved 12 to 20 times between ss_cold and ff_hot, and about 5 dB of low-frequency peaking at tt. The peaking came from the M1 path, which has two poles (n2 and n3) in its loop. Above the n3 pole M1 stops taking its share of the signal current, and Z_T steps up by the inverse of M2's share.
 
-The first cut therefore runs M1 as a near-constant current sink. It is long (0.5 um) and driven hard (V(n3) near 0.9 V), so its current depends on V(n3) and M1 alone, and its small gm keeps M1's share of the signal small. M8 is long too, which steadies V(n3) over the corners. The cost is that M1 sits at the edge of saturation, because V(in) is only about 0.47 V. The variation now lands on A1 instead, whose current (M5) moves 16 to 1, since V(in) + VGS2 + the drop across M6 must fit under 1.2 V at every corner.
+The first cut therefore runs M1 as a near-constant current sink. It is long (0.5 um) and driven hard (V(n3) near 0.9 V), so its current depends on V(n3) and M1 alone, and its small gm keeps M1's share of the signal small. M8 is long too, which steadies V(n3) over the corners. The cost is that M1 sits at the edge of saturation, because V(in) is only about 0.47 V. The variation now lands on A1 instead, whose current (M5) moves 9.5 to 1, since V(in) + VGS2 + the drop across M6 must fit under 1.2 V at every corner.
 
 Hand sizing
 -----------
@@ -67,7 +67,7 @@ We chose these targets at tt, 27 C:
      - 20 um
      - a near short from g3 to out, so the active inductor adds little peaking
 
-Each width is the target current divided by ID/W of a 10 um reference device in 5 fingers at the target's VGS, VDS and VBS. ``tclsh study/hand_sizing.tcl`` runs those reference points and prints:
+Each width is the target current divided by ID/W of a 10 um reference device at the target's VGS, VDS and VBS. ``tclsh study/hand_sizing.tcl`` runs those reference points, once in five 2 um fingers and once in two 5 um fingers, and prints:
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +78,10 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - VDS (V)
      - VBS (V)
      - Current (uA)
-     - ID/W (uA/um)
+     - ID/W, 2 um fingers (uA/um)
      - gm/ID (1/V)
      - W (um)
+     - ID/W, 5 um fingers (uA/um)
    * - M1
      - 0.50
      - 0.900
@@ -90,6 +91,7 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - 107.3
      - 2.8
      - 2.80
+     - 114.3
    * - M2
      - 0.13
      - 0.620
@@ -99,6 +101,7 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - 10.11
      - 12.5
      - 29.69
+     - 13.16
    * - M3
      - 0.13
      - 0.550
@@ -108,6 +111,7 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - 7.69
      - 11.2
      - 39.03
+     - 7.73
    * - M5
      - 0.13
      - 0.470
@@ -117,6 +121,7 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - 5.80
      - 15.2
      - 43.09
+     - 7.47
    * - M6
      - 0.13
      - 1.200
@@ -126,6 +131,7 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - 51.7
      - 1.1
      - 4.83
+     - 50.5
    * - M7
      - 0.13
      - 1.090
@@ -135,6 +141,7 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - 311.8
      - 2.7
      - 0.64
+     - 338.9
    * - M8
      - 0.50
      - 1.200
@@ -144,8 +151,11 @@ Each width is the target current divided by ID/W of a 10 um reference device in 
      - 34.1
      - 1.3
      - 5.86
+     - 32.6
 
-The widths were rounded to fingers near 2 um. With them the loop settled at 274 uA rather than 300 uA, because the loop is very sensitive to V(n3). We trimmed M8 to 5.28 um, which brings the branch back to 300 uA at tt. The targets themselves were picked after sweeping V(in), VGS2, the M5 current, the branch current, V(n3), VSG3, the M7 current and M4's width over a few values each at tt with ngspice. Those sweeps were exploratory and are not kept in the repository. design/tia/sizes.txt holds the result:
+The widths were computed from the 2 um reference and rounded to fingers near 2 um. With them the loop settled at 274 uA rather than 300 uA, because the loop is very sensitive to V(n3), so we trimmed M8 to 5.28 um. The targets themselves were picked after sweeping V(in), VGS2, the M5 current, the branch current, V(n3), VSG3, the M7 current and M4's width over a few values each at tt with ngspice. Those sweeps were exploratory and are not kept in the repository.
+
+After the first extraction we redrew M2, M3, M4 and M5 in fingers near 5 um with the same total widths, because the stripes between narrow fingers added several femtofarads to n2 and in. This raised the extracted bandwidth at tt from 4.67 GHz to 5.10 GHz. Narrowing M4 from 20 um to 15 um then traded peaking for bandwidth (5.32 GHz at tt). Note that the wider fingers carry 30 % more current per width in M2 and M5 (last column), which the widths were not recomputed for. The branch current at tt is therefore 319 uA and M5's current 299 uA, rather than the targets. design/tia/sizes.txt holds the result:
 
 .. list-table::
    :header-rows: 1
@@ -164,22 +174,22 @@ The widths were rounded to fingers near 2 um. With them the loop settled at 274 
      - nmos
      - 30.00
      - 0.13
-     - 15
+     - 6
    * - M3
      - pmos
      - 40.00
      - 0.13
-     - 20
+     - 8
    * - M4
      - pmos
-     - 20.00
+     - 15.00
      - 0.13
-     - 10
+     - 3
    * - M5
      - nmos
-     - 44.00
+     - 45.00
      - 0.13
-     - 22
+     - 9
    * - M6
      - pmos
      - 4.80
@@ -216,110 +226,110 @@ Operating point over the corners
      - gm2 (mS)
      - gm3 (mS)
    * - tt
-     - 0.730
-     - 0.469
-     - 1.088
-     - 0.907
-     - 0.652
-     - 300.4
-     - 251.3
-     - 178.6
-     - 3.77
-     - 3.39
+     - 0.785
+     - 0.463
+     - 1.064
+     - 0.931
+     - 0.647
+     - 318.9
+     - 298.6
+     - 167.7
+     - 4.03
+     - 3.51
    * - tt_cold
-     - 0.706
-     - 0.475
-     - 1.136
-     - 0.900
-     - 0.618
-     - 340.7
-     - 159.2
-     - 205.6
-     - 4.15
-     - 3.97
+     - 0.763
+     - 0.472
+     - 1.115
+     - 0.920
+     - 0.614
+     - 361.7
+     - 206.0
+     - 195.2
+     - 4.44
+     - 4.10
    * - tt_hot
-     - 0.770
-     - 0.454
-     - 1.022
-     - 0.939
-     - 0.699
-     - 267.5
-     - 357.1
-     - 145.4
-     - 3.25
-     - 2.88
+     - 0.817
+     - 0.446
+     - 0.995
+     - 0.963
+     - 0.694
+     - 280.5
+     - 402.4
+     - 134.6
+     - 3.44
+     - 2.95
    * - ss
-     - 0.519
-     - 0.479
-     - 1.149
-     - 0.912
-     - 0.597
-     - 251.0
-     - 102.9
-     - 164.7
-     - 3.25
-     - 3.05
-   * - ss_cold
-     - 0.512
-     - 0.474
-     - 1.183
-     - 0.918
      - 0.565
-     - 289.5
-     - 36.9
-     - 185.4
-     - 3.43
-     - 3.63
+     - 0.477
+     - 1.128
+     - 0.932
+     - 0.594
+     - 266.2
+     - 142.4
+     - 156.4
+     - 3.46
+     - 3.15
+   * - ss_cold
+     - 0.548
+     - 0.477
+     - 1.169
+     - 0.931
+     - 0.563
+     - 302.2
+     - 66.9
+     - 179.1
+     - 3.57
+     - 3.70
    * - ss_hot
-     - 0.556
-     - 0.471
-     - 1.093
-     - 0.934
-     - 0.641
-     - 225.4
-     - 193.0
-     - 137.3
-     - 2.92
-     - 2.59
-   * - ff
-     - 1.012
-     - 0.459
-     - 1.026
-     - 0.914
-     - 0.701
-     - 358.2
-     - 463.5
-     - 190.6
-     - 4.31
-     - 3.82
-   * - ff_cold
-     - 0.986
-     - 0.469
-     - 1.080
-     - 0.899
-     - 0.665
-     - 408.9
-     - 354.3
-     - 222.6
-     - 4.87
-     - 4.47
-   * - ff_hot
-     - 1.047
-     - 0.442
+     - 0.601
+     - 0.464
+     - 1.067
      - 0.956
-     - 0.951
-     - 0.752
-     - 310.9
-     - 583.7
-     - 152.6
-     - 3.61
-     - 3.19
+     - 0.637
+     - 238.1
+     - 234.7
+     - 128.3
+     - 3.11
+     - 2.66
+   * - ff
+     - 1.073
+     - 0.451
+     - 1.001
+     - 0.938
+     - 0.697
+     - 376.3
+     - 518.5
+     - 178.1
+     - 4.57
+     - 3.93
+   * - ff_cold
+     - 1.054
+     - 0.464
+     - 1.058
+     - 0.921
+     - 0.661
+     - 432.1
+     - 412.2
+     - 210.0
+     - 5.19
+     - 4.60
+   * - ff_hot
+     - 1.096
+     - 0.432
+     - 0.927
+     - 0.975
+     - 0.748
+     - 321.8
+     - 634.1
+     - 140.5
+     - 3.78
+     - 3.26
 
 All node voltages are in volts. V(g3) equals V(out) at every corner, because M4 carries no DC current.
 
-The spread of M2's and M3's current is 1.81 to 1, from 225 uA at ss_hot to 409 uA at ff_cold. gm2 spreads 1.67 to 1 and gm3 1.73 to 1 between the same two corners. This is over the budget of 1.5 to 1 and stands on the pending list. The extremes are no longer ss_cold and ff_hot. M1 is driven above its zero-temperature-coefficient point, so the branch current falls with temperature, while A1's current still rises with it.
+The spread of M2's and M3's current is 1.81 to 1, from 238 uA at ss_hot to 432 uA at ff_cold. gm2 spreads 1.67 to 1 and gm3 1.73 to 1 between the same two corners. This is over the budget of 1.5 to 1 and stands on the pending list. The extremes are no longer ss_cold and ff_hot. M1 is driven above its zero-temperature-coefficient point, so the branch current falls with temperature, while A1's current still rises with it. M5's current spreads 9.5 to 1, from 67 uA at ss_cold to 634 uA at ff_hot.
 
-``make bias`` also lists every saturated device with less than 50 mV between VDS and VDSsat. M1 misses at eight corners (down to -146 mV at ff_hot, where it is in triode) and M2 at six (down to -69 mV at ss_cold). With V(out) - V(in) near 0.18 V at tt, M2 has no more room in this topology at 1.2 V. These misses are a known cost of the first cut and stand on the pending list.
+``make bias`` also lists every saturated device with less than 50 mV between VDS and VDSsat. M1 misses at eight corners (down to -173 mV at ff_hot, where it is in triode) and M2 at six (down to -75 mV at ss_cold). With V(out) - V(in) near 0.18 V at tt, M2 has no more room in this topology at 1.2 V. These misses are a known cost of the first cut and stand on the pending list.
 
 Figures on the schematic
 ------------------------
@@ -338,84 +348,84 @@ Figures on the schematic
      - idd (mA)
      - startup (mV)
    * - tt
-     - 47.56
-     - 5.44
-     - 0.96
-     - 86.7
-     - 18.99
-     - 0.730
-     - 2.4e-08
+     - 47.33
+     - 6.22
+     - 1.79
+     - 73.8
+     - 19.71
+     - 0.785
+     - 2.7e-08
    * - tt_cold
-     - 46.20
-     - 5.82
-     - 1.50
-     - 97.1
-     - 20.56
-     - 0.706
-     - 1.1e-09
+     - 45.93
+     - 6.59
+     - 2.74
+     - 81.9
+     - 21.37
+     - 0.763
+     - 1.7e-09
    * - tt_hot
-     - 49.13
-     - 4.72
-     - 0.40
-     - 84.6
-     - 17.70
-     - 0.770
-     - 2.1e-08
+     - 48.96
+     - 5.35
+     - 0.80
+     - 73.2
+     - 18.21
+     - 0.817
+     - 2.2e-08
    * - ss
-     - 48.66
-     - 4.61
-     - 1.87
-     - 135.7
-     - 21.40
-     - 0.519
-     - 7.3e-09
+     - 48.35
+     - 5.15
+     - 3.40
+     - 112.1
+     - 21.46
+     - 0.565
+     - 4.2e-10
    * - ss_cold
-     - 47.44
-     - 4.42
-     - 3.55
-     - 178.4
-     - 23.36
-     - 0.512
-     - 8.2e-09
+     - 47.03
+     - 4.77
+     - 5.00
+     - 146.7
+     - 23.05
+     - 0.548
+     - 2.8e-08
    * - ss_hot
-     - 50.13
-     - 4.23
-     - 0.70
-     - 115.7
-     - 19.42
-     - 0.556
-     - 3.9e-09
+     - 49.90
+     - 4.86
+     - 1.57
+     - 97.5
+     - 19.63
+     - 0.601
+     - 4.7e-09
    * - ff
-     - 46.55
-     - 6.20
-     - 0.60
-     - 63.6
-     - 17.80
-     - 1.012
-     - 3.2e-08
+     - 46.38
+     - 7.02
+     - 1.05
+     - 55.0
+     - 18.58
+     - 1.073
+     - 3.3e-08
    * - ff_cold
-     - 45.12
-     - 6.85
-     - 0.97
-     - 66.1
-     - 18.98
-     - 0.986
-     - 2.3e-08
+     - 44.91
+     - 7.82
+     - 1.69
+     - 56.6
+     - 19.98
+     - 1.054
+     - 1.9e-08
    * - ff_hot
-     - 48.26
-     - 5.24
-     - 0.20
-     - 66.1
-     - 16.73
-     - 1.047
+     - 48.16
+     - 5.84
+     - 0.41
+     - 58.1
+     - 17.26
+     - 1.097
      - 2.8e-08
    * - tt, 30 samples
-     - 47.13 to 48.02
-     - 5.26 to 5.65
-     - 0.84 to 1.15
-     - 83.8 to 89.2
-     - 18.60 to 19.57
-     - 0.715 to 0.742
+     - 46.93 to 47.78
+     - 5.97 to 6.47
+     - 1.66 to 2.03
+     - 71.8 to 76.2
+     - 19.16 to 20.38
+     - 0.766 to 0.799
      - not run
    * - limit
      - at least 46
@@ -426,11 +436,125 @@ Figures on the schematic
      - at most 2.5
      - at most 10
 
-On the schematic the first cut misses zt at ff_cold, bw at tt_hot and at the three ss corners, peaking at ss_cold and zin at ss and ss_cold. Every miss follows the bias. At ss_cold A1 is starved (37 uA in M5, with n2 17 mV below vdd), so A1's gain and its pole collapse. That raises R_in and lets the input node ring. At ff_cold the branch current is highest, so gm3 is largest and Z_T is lowest. The noise row has ample margin, because M5 carries at least 37 uA and the capacitive term is modest at these sizes.
+On the schematic the first cut misses zt at tt_cold and ff_cold, bw at ss_cold and ss_hot, peaking at tt_cold and the three ss corners, and zin at ss_cold. Every miss follows the bias. At ss_cold A1 is starved (67 uA in M5, with n2 31 mV below vdd), so A1's gain and its pole collapse. That raises R_in and lets the input node ring. At ff_cold the branch current is highest, so gm3 is largest and Z_T is lowest. The noise row has ample margin, because the capacitive term stays modest at these sizes.
 
 We have not seen the startup bench catch the latched state. No sizing tried so far settles there, from a supply ramp or from a node set that starts it there, so the bench has only been shown to catch a measurement taken in the middle of the ramp.
+
+Layout
+------
+
+layout/tia.tcl draws the cell in Magic from design/tia/sizes.txt with the kit's sg13_lv_nmos and sg13_lv_pmos generators, and every position follows from the sizes and from the generated devices' bounding boxes. The cell is 32 um by 9.4 um (301 um2). The NMOS row sits above a vss tap rail, with the ``in`` bus on Metal1 between them, so M1's drains, M2's sources and M5's gates drop straight onto it. M1, M5 and M7 have shorted dummies at both ends. The n2, n3 and g3 lines run in a channel above the NMOS row, and the ``out`` strap on Metal2 runs at the top of the channel, under M3 and away from ``in`` and n2. The PMOS row hangs from a vdd tap rail, with M4 in its own n-well tied to ``out``. Routing uses Metal1 and Metal2 only and lands on every pad of the generators. The ports and the inner nets n2, n3 and g3 are labelled on metal in the top cell.
+
+In the whole sign-off run of ``make test`` on a clean clone (CI's command), drc passes with no error in the kit's KLayout deck (density and antenna rules are not run by signoff on this cell), lvs matches 8 devices and 4 ports, and pex gives 45.2 fF of wiring capacitance. We have not run the kit's own KLayout LVS deck yet (``make klvs`` is on the pending list).
+
+Figures after extraction
+------------------------
+
+The same run judges every row on the extracted netlist with parasitics ("rc"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - zt (dBohm)
+     - bw (GHz)
+     - peaking (dB)
+     - zin (ohm)
+     - noise (pA/rtHz)
+     - idd (mA)
+     - startup (mV)
+   * - tt
+     - 47.52
+     - 5.32
+     - 1.48
+     - 75.8
+     - 19.64
+     - 0.770
+     - 2.8e-07
+   * - tt_cold
+     - 46.15
+     - 5.68
+     - 2.08
+     - 83.6
+     - 21.27
+     - 0.747
+     - 2.9e-07
+   * - tt_hot
+     - 49.13
+     - 4.62
+     - 0.78
+     - 75.6
+     - 18.38
+     - 0.802
+     - 2.9e-07
+   * - ss
+     - 48.52
+     - 4.44
+     - 2.50
+     - 113.7
+     - 22.03
+     - 0.556
+     - 2.6e-07
+   * - ss_cold
+     - 47.21
+     - 4.21
+     - 3.75
+     - 148.1
+     - 23.81
+     - 0.539
+     - 3.1e-07
+   * - ss_hot
+     - 50.05
+     - 4.13
+     - 1.23
+     - 99.6
+     - 20.24
+     - 0.592
+     - 2.9e-07
+   * - ff
+     - 46.61
+     - 6.10
+     - 1.02
+     - 57.3
+     - 18.30
+     - 1.047
+     - 2.9e-07
+   * - ff_cold
+     - 45.16
+     - 6.76
+     - 1.46
+     - 58.5
+     - 19.53
+     - 1.027
+     - 3.0e-07
+   * - ff_hot
+     - 48.35
+     - 5.15
+     - 0.49
+     - 60.7
+     - 17.25
+     - 1.071
+     - 3.0e-07
+   * - tt, 30 samples
+     - 47.29 to 47.85
+     - 5.14 to 5.45
+     - 1.40 to 1.58
+     - 74.2 to 78.0
+     - 19.08 to 20.02
+     - 0.759 to 0.781
+     - not run
+   * - limit
+     - at least 46
+     - at least 5
+     - at most 2
+     - at most 120
+     - at most 35
+     - at most 2.5
+     - at most 10
+
+After extraction the first cut misses zt at ff_cold, bw at tt_hot and the three ss corners, peaking at tt_cold, ss and ss_cold, and zin at ss_cold. Every tt row holds over the 30 mismatch samples. The stretch row bw_tt reads 5.32 GHz against its 7 GHz. The model rows fail because the model bench is not built. The verdict is SIGNOFF OPEN, with each failure on a row of signoff/pending.
 
 Measurements checked a second way
 ---------------------------------
 
-``make check-benches`` runs each bench at tt on the schematic and measures each figure a second way. The supply current is compared with the sum of the device currents, zin with the hand formula 1/(gm2 (1 + A1) + gm1 A1 A2) from the operating point and with the slope of a DC sweep, zt with the slope of a DC sweep (which must be positive), the bandwidth and the peaking with sine inputs in transient runs, the noise with a trapezoid integral of the written density, and the start-up error with separate decks. At the first cut the hand formula gives 84.2 ohm against 86.7 ohm from the bench, and every other figure agrees within 0.03 %.
+``make check-benches`` runs each bench at tt on the schematic and measures each figure a second way. The supply current is compared with the sum of the device currents, zin with the hand formula 1/(gm2 (1 + A1) + gm1 A1 A2) from the operating point and with the slope of a DC sweep, zt with the slope of a DC sweep (which must be positive), the bandwidth and the peaking with sine inputs in transient runs, the noise with a trapezoid integral of the written density, and the start-up error with separate decks. The noise is also compared with ngspice's own integrated total, which is finite on the schematic. At the sizes above the hand formula gives 71.0 ohm against 73.8 ohm from the bench (4 %), and every other figure agrees within 0.01 % or 0.002 dB.

@@ -15,10 +15,10 @@ proc size {sizes device} {
 }
 
 # Node voltages of the first cut at tt, from make bias
-set vIn 0.469
-set vN2 1.088
-set vN3 0.907
-set vOut 0.652
+set vIn 0.463
+set vN2 1.064
+set vN3 0.931
+set vOut 0.647
 
 # Each device alone, with its other terminals held at their DC voltages, so
 # the AC current into n2 gives its capacitance there.
