@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of the TIA and the tool was read by three reviewers who were given only the requirements and the plan, and a second review of the plan followed. Their findings are kept here, each with the failing case they worked, what we changed and the test or run that now covers it. A finding whose part is not built yet has a row in signoff/pending, and it moves from that list into this table's last column when the part lands.
+The architecture of the TIA and the tool (diopter-sizer architecture) was read by three reviewers who were given only the requirements and the architecture, and a second review of the architecture followed. Their findings are kept here, each with the failing case they worked, what we changed and the test or run that now covers it. A finding whose part is not built yet has a row in signoff/pending, and it moves from that list into this table's last column when the part lands.
 
 First review
 ------------
@@ -77,12 +77,12 @@ First review
      - Error figures are printed as magnitudes and the peaking sweep starts exactly at 1 MHz.
      - ``make check-benches`` measures every bench figure a second way at tt, and benches-1 in tests/benches.test runs the ac bench on a flat stand-in cell and requires a peaking of exactly 0. The model bench is not built yet (``diopter:bench:model``).
 
-Two checks of the plan came out sound in that review. Both feedback loops have negative loop gain, and ngspice's integrated input noise is an rms value, so dividing it by the square root of 4.9 GHz gives the row's figure.
+Two checks of the architecture came out sound in that review. Both feedback loops have negative loop gain, and ngspice's integrated input noise is an rms value, so dividing it by the square root of 4.9 GHz gives the row's figure.
 
 Second review
 -------------
 
-These cases were found by reading the plan and the specification. We ran the shortest simulation that shows each one.
+These cases were found by reading the architecture and the specification. We ran the shortest simulation that shows each one.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Current of an NMOS source-degenerated CTLE input driven straight from the TIA
-# output, at tt and the two extreme corners (second review of the plan, case 2)
+# output, at tt and the two extreme corners (second review of the architecture, case 2)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]

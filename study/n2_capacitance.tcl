@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Capacitance that each device puts on n2 at the first cut's operating point at tt
-# (second review of the plan, case 3)
+# (second review of the architecture, case 3)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
