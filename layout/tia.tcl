@@ -347,8 +347,15 @@ place m4 [expr {$m4Right - [width $m4]}] [expr {$pmosTop - [height $m4]}]
 place m3 [expr {$m4Right + 2 * $wellOverDiff + $wellGap}] [expr {$pmosTop - [height $m3]}]
 
 set strapRight [expr {max([tcl::mathfunc::max {*}$outRisers], [tcl::mathfunc::max {*}[drains $m3]]) + $padHalf}]
+# The searches step 10 nm at a time and give up after 100 um, to avoid a
+# Magic run that never ends on a sizing they cannot place.
+set searchSteps 10000
+
 set m6Left [expr {[edge $m3 right] + $diffSpace}]
-while 1 {
+for {set step 0} {1} {incr step} {
+    if {$step > $searchSteps} {
+        error "tia: found no place for M6 whose risers clear the others"
+    }
     set risers [shifted [drains $m6] [expr {$m6Left - [edge $m6 left]}]]
     if {[tcl::mathfunc::min {*}$risers] - $padHalf >= $strapRight + $m2Space
             && [clearOf $risers [drains $m7]]} {
@@ -360,7 +367,10 @@ place m6 $m6Left [expr {$pmosTop - [height $m6]}]
 
 # M8 shares n3 with M7, so its risers either line up with M7's or keep clear.
 set m8Left [expr {[edge $m6 right] + $diffSpace}]
-while 1 {
+for {set step 0} {1} {incr step} {
+    if {$step > $searchSteps} {
+        error "tia: found no place for M8 whose risers line up with M7's or clear them"
+    }
     set aligned 1
     foreach x [shifted [drains $m8] [expr {$m8Left - [edge $m8 left]}]] {
         foreach other [drains $m7] {

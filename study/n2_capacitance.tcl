@@ -14,11 +14,13 @@ proc size {sizes device} {
     return "w=[dict get $size w]u l=[dict get $size l]u ng=[dict get $size nf]"
 }
 
-# Node voltages of the first cut at tt, from make bias
-set vIn 0.463
-set vN2 1.064
-set vN3 0.931
-set vOut 0.647
+# Node voltages at tt from the schematic's own operating point
+set tt [lindex [::diopter::bias::run [list $corner] [file join $root cells tia.spice] \
+    [file join $root design tia sizes.txt] [file join $folder bias]] 0 1]
+set vIn [dict get $tt v_in]
+set vN2 [dict get $tt v_n2]
+set vN3 [dict get $tt v_n3]
+set vOut [dict get $tt v_out]
 
 # Each device alone, with its other terminals held at their DC voltages, so
 # the AC current into n2 gives its capacitance there.
