@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist check-benches bias clean
+.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables chart clean
 
 all: netlist layout signoff
 
@@ -45,7 +45,27 @@ check-benches: netlist
 bias: netlist
 	$(TCLSH) bin/diopter bias signoff/tia.limits.toml cells/tia.spice design/tia/sizes.txt build/bias
 
-test: unit check-netlist check-benches bias layout
+# Device tables at the nine corners. Only the sweep and the quantities set what they hold.
+TABLES := build/tables/built
+SEED ?=
+
+tables: $(TABLES)
+
+$(TABLES): lib/diopter/sweep.tcl lib/diopter/quantities.tcl signoff/tia.limits.toml
+	rm -f $@
+	$(TCLSH) bin/diopter tables signoff/tia.limits.toml build/tables
+	touch $@
+
+# Tables against direct operating points; `make check-tables SEED=7` gives a score
+check-tables: $(TABLES)
+	$(TCLSH) bin/diopter check-tables signoff/tia.limits.toml build/tables build/check-tables signoff/pending $(SEED)
+
+# The gm/ID design chart of doc/tables.rst
+chart: $(TABLES)
+	$(TCLSH) study/gmid_chart.tcl build/tables build/chart
+	gnuplot -e "folder='build/chart'" study/gmid_chart.gp
+
+test: unit check-netlist check-benches bias check-tables layout
 	signoff run signoff/tia.toml
 
 clean:

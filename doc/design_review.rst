@@ -33,7 +33,7 @@ First review
      - M4 carries no DC current, so every stored ratio vanishes at its VDS = 0. M2's VSB reaches 0.67 V at ss_cold, past a 0.6 V axis, and M6 sits below the tested VDS range.
      - high
      - gds/W is stored in its own right, VDS starts at 0 in 10 mV steps, the nmos VBS axis reaches -0.8 V and a lookup outside the grid is an error.
-     - Not built yet (row ``diopter:tables:sweep``). The acceptance test with fixed triode and body-bias points comes with the tables.
+     - ``make check-tables``, whose fixed points f1 and f2 (VDS = 0, f2 at M4's bias at ss_cold), f3 (VBS = -0.8 V) and f4 (M6's triode region) pass within 0.6 %, and tables-8 to tables-11 in tests/tables.test for a lookup just past each edge of the grid.
    * - 4
      - The unreferenced bias current spreads further than the rows allow.
      - A first hand sizing spread M2's current 35 to 1. zt binds at the high-current corner and bw at the low one, and their product leaves room for about 1.5 to 1.
@@ -107,4 +107,65 @@ These cases were found by reading the architecture and the specification. We ran
      - The device tables lack the capacitances that the small-signal solve needs.
      - ``tclsh study/n2_capacitance.tcl`` holds each device of n2 alone at the first cut's operating point at tt and reads its AC current at 1 GHz. It gives 25.7 fF looking into M5's drain and 4.1 fF into M6's drain at n2, against 38.9 fF into M2's gate and 1.2 fF into M7's. Drains carry 43 % of the n2 node, so a solve from Cgg/W alone would place the A1 pole about 1.7 times too high.
      - holds, not built yet
-     - The tables must store Cgs, Cgd, Cdb and Csb per width at every grid point, the acceptance test must cover them, and the network solve must use them (``diopter:tables:sweep``).
+     - The tables store the whole capacitance matrix of gate, drain and source per width, with the overlaps and junctions, and ``make check-tables`` compares every entry. The third review below replaced the four lumped capacitances first planned. The network solve that must use them comes with the prediction check (``diopter:relations:predict``).
+
+Third review: the device table format
+-------------------------------------
+
+Before the tables were built, one reviewer was given the requirements of the tables and the planned format (a 10 um reference device in two 5 um fingers, the six required columns with Cgs, Cgd, Cdb, Csb and VDSsat added, 14 lengths, 25 mV steps in VGS and above 0.1 V in VDS, nmos VBS in 0.2 V steps, and gm/ID left undefined at VDS = 0). The reviewer worked each case with short ngspice runs and reported seven faults. The table gives them with the change made and the test or run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 32 8 20 16
+
+   * - #
+     - Fault
+     - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - 1
+     - Scaling by width from 5 um fingers misses the narrow devices.
+     - M7's 0.64 um finger gives 34 % less ID/W and 9 % more gm/ID than the reference at VGS = VDS = 0.6 V, and M1's 1.4 um fingers 12.5 % less ID/W.
+     - high
+     - Not changed yet. The tool must correct a device for its own fingers.
+     - ``tclsh study/finger_width.tcl`` gives the figures, and ``diopter:tables:geometry`` stands in signoff/pending.
+   * - 2
+     - The capacitances per width depend on the finger count.
+     - The kit computes the source and drain areas from the number of fingers, so the source junction per width of M2 (six fingers) is 30 % under the reference's, and its overlaps 12.5 % under.
+     - high
+     - The overlaps and junctions of the reference device are kept in their own columns, so that a device's own can replace them. The replacement is not built yet.
+     - study/finger_width.tcl and ``diopter:tables:geometry``.
+   * - 3
+     - Lumped Cgs, Cgd, Cdb and Csb misstate the node capacitances.
+     - PSP's matrix is not symmetric (cgs 3.43 fF against csg 2.07 fF at L = 0.13 um). At L = 0.5 um the source node takes 30.2 fF of AC current while Cgs + Csb sums to 43.8 fF.
+     - high
+     - The tables store the 3 x 3 matrix of gate, drain and source with the bulk as reference, in PSP's signs, with the overlaps and junctions added to its entries.
+     - The second simulation of ``make check-tables`` compares every entry with AC currents at one nmos and one pmos point, within 10 %, and tables-37 checks the formulas by hand.
+   * - 4
+     - gds/W interpolated linearly misses in weak inversion.
+     - Along VGS at L = 0.13 um and 0.31 V the error reaches 7.1 % at tt and 12.4 % at ss_cold, and 24 % along VBS.
+     - high
+     - gds/W is interpolated in its logarithm, like ID/W, gm/gds and fT.
+     - ``make check-tables`` (gds/W worst 1.92 % over the 20 points) and tables-5.
+   * - 5
+     - The length grid is too coarse near 0.2 um, and the VBS step for fT.
+     - Midway between 0.18 and 0.22 um in ln L, fT misses by 3.8 % at tt and 4.7 % at ss_cold, and the 0.2 V VBS step gives up to 3.6 %.
+     - medium
+     - Lengths 0.20, 0.24 and 0.30 um were added and the VBS step halved to 0.1 V. The acceptance runs later added 1.15, 1.45 and 1.80 um, where the transcapacitances missed.
+     - ``make check-tables`` (fT worst 2.79 %).
+   * - 6
+     - VDS = 0 breaks the logarithmic columns, and undefined gm/ID blocks every lookup below 10 mV.
+     - PSP gives gm = -2.8e-11 S at VDS = 0, so ln(gm/gds) and ln(fT) fail, and a lookup of M1 or M6 below 10 mV would be refused.
+     - medium
+     - At VDS = 0 ID/W, gm/gds and fT are stored as exactly 0, gm/ID as its limit taken at VDS = 1 mV, and a logarithmic column falls back to linear where a grid value is not positive.
+     - tables-5 and tables-39, and the fixed points f1 and f2.
+   * - 7
+     - A pmos whose source is not at its bulk would fall outside the pmos tables.
+     - None in the TIA. M3, M6 and M8 have source and bulk at vdd, and M4 has both at out.
+     - low
+     - None. A lookup off the single VBS plane is an error.
+     - tables-11 for an nmos axis, and the netlist test for M4's bulk.
+
+The reviewer found these sound: Cgg as cgg + cgsol + cgdol matches the AC gate current exactly, fT as gm / (2 pi Cgg) matches PSP's own unity-gain frequency, the 25 mV VGS and the 10 and 25 mV VDS steps keep ln(ID/W), gm/ID and Cgg within 1.7 %, and at VBS = -0.8 V and VGS = 0.3 V no current or conductance of the sweep reaches zero.
+

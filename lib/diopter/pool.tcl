@@ -6,16 +6,18 @@ namespace eval ::diopter::pool {
     variable results {}
 }
 
+# nproc honours OMP_NUM_THREADS, which every run sets to 1, so it is left out here.
 proc ::diopter::pool::cores {} {
-    if {![catch {exec nproc} count] && [string is integer -strict $count] && $count > 0} {
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] && [string is integer -strict $count] && $count > 0} {
         return $count
     }
     return 1
 }
 
 # Runs each job, a pair of run folder and deck name, with at most WORKERS at
-# once. Returns a dict from folder to {status output}. ngspice gets one thread,
-# so the workers share the cores evenly.
+# once. A job with a third element runs that command in the folder instead of
+# ngspice. Returns a dict from folder to {status output}. ngspice gets one
+# thread, so the workers share the cores evenly.
 proc ::diopter::pool::run {jobs {workers 0}} {
     variable pending
     variable running
@@ -39,11 +41,14 @@ proc ::diopter::pool::run {jobs {workers 0}} {
     return $results
 }
 
-proc ::diopter::pool::start {program folder deck} {
+proc ::diopter::pool::start {program folder deck {command {}}} {
     variable running
+    if {$command eq {}} {
+        set command [list $program -b $deck]
+    }
     set here [pwd]
     cd $folder
-    set channel [open [list | $program -b $deck 2>@1] r]
+    set channel [open [list | {*}$command 2>@1] r]
     cd $here
     fconfigure $channel -blocking 0
     incr running

@@ -1,0 +1,318 @@
+# Device table sweeps: decks, runs and table files
+
+namespace eval ::diopter::sweep {
+    variable program [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] bin diopter]
+    variable lengths {0.13 0.15 0.18 0.20 0.22 0.24 0.27 0.30 0.33 0.40 0.50 0.65 0.80 1.00 1.15 1.30 1.45 1.60 1.80 2.00}
+    variable referenceWidth 10
+    variable referenceFingers 2
+    variable planes {nmos {0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8} pmos {0}}
+    variable probes {ids gm gds vdss cgg cgd cgs cdg cdd cds csg csd css cgsol cgdol cjd cjs}
+}
+
+# VGS from 0 to 1.2 V in 25 mV, and VDS from 0 in 10 mV steps to 0.1 V, then in 25 mV
+proc ::diopter::sweep::gateAxis {} {
+    set axis {}
+    for {set step 0} {$step <= 48} {incr step} {
+        lappend axis [format %.3f [expr {$step * 0.025}]]
+    }
+    return $axis
+}
+
+proc ::diopter::sweep::drainAxis {} {
+    set axis {}
+    for {set step 0} {$step <= 10} {incr step} {
+        lappend axis [format %.3f [expr {$step * 0.01}]]
+    }
+    for {set step 5} {$step <= 48} {incr step} {
+        lappend axis [format %.3f [expr {$step * 0.025}]]
+    }
+    return $axis
+}
+
+# The two DC sweeps of a VBS plane, each {name vds-start vds-stop vds-step}
+proc ::diopter::sweep::ranges {} {
+    return {{low 0 0.1 0.01} {high 0.125 1.2 0.025}}
+}
+
+proc ::diopter::sweep::tableName {type corner} {
+    return "[::diopter::tables::model $type]_[dict get $corner name].txt"
+}
+
+# Checks each corner's process against the sections of cornerMOSlv.lib.
+proc ::diopter::sweep::checkProcesses {corners} {
+    set library [::diopter::spice::modelLibrary]
+    if {![file readable $library]} {
+        error "diopter: cannot read the kit's model library $library" {} {DIOPTER KIT MISSING}
+    }
+    set channel [open $library r]
+    set text [read $channel]
+    close $channel
+    set sections [regexp -all -inline -line -nocase {^\.lib\s+(\S+)} $text]
+    set names {}
+    foreach {- name} $sections {
+        lappend names [string tolower $name]
+    }
+    foreach corner $corners {
+        if {"mos_[dict get $corner process]" ni $names} {
+            error "diopter: cornerMOSlv.lib has no section mos_[dict get $corner process] for corner [dict get $corner name]" {} {DIOPTER KIT CORNER}
+        }
+    }
+}
+
+proc ::diopter::sweep::deck {type corner} {
+    variable lengths
+    variable referenceWidth
+    variable referenceFingers
+    variable planes
+    variable probes
+    set model [::diopter::tables::model $type]
+    set lines [list "* $model table sweep at [dict get $corner name]" \
+        ".lib [::diopter::spice::modelLibrary] mos_[dict get $corner process]" \
+        ".temp [dict get $corner temp]"]
+    set index 0
+    foreach length $lengths {
+        lappend lines "x$index d g 0 b $model w=${referenceWidth}u l=${length}u ng=$referenceFingers"
+        incr index
+    }
+
+    # pmos sources are turned round, so every swept value is a source-referred magnitude
+    if {$type eq "pmos"} {
+        lappend lines "vg 0 g 0" "vd 0 d 0" "vb 0 b 0"
+    } else {
+        lappend lines "vg g 0 0" "vd d 0 0" "vb b 0 0"
+    }
+
+    set saves {v(g) v(d) v(b)}
+    for {set index 0} {$index < [llength $lengths]} {incr index} {
+        foreach probe $probes {
+            lappend saves "@n.x$index.n$model\[$probe\]"
+        }
+    }
+    lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "save [join $saves]"
+    set plane 0
+    foreach bulk [dict get $planes $type] {
+        lappend lines "alter vb dc=$bulk"
+        foreach range [ranges] {
+            lassign $range name start stop step
+            lappend lines "dc vg 0 1.2 0.025 vd $start $stop $step" "wrdata plane${plane}_$name.txt all"
+        }
+        lappend lines "alter vd dc=0.001" "dc vg 0 1.2 0.025" "wrdata plane${plane}_limit.txt all"
+        incr plane
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Reads one wrdata file into a dict of column name to list of values.
+proc ::diopter::sweep::readColumns {file} {
+    if {![file readable $file]} {
+        error "diopter: the sweep wrote no $file" {} {DIOPTER SWEEP MISSING}
+    }
+    set channel [open $file r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set names [lindex $lines 0]
+    set columns {}
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set lineNumber 1
+    foreach line [lrange $lines 1 end] {
+        incr lineNumber
+        if {[llength $line] != [llength $names]} {
+            error "diopter: $file:$lineNumber: [llength $line] fields where the header has [llength $names]" {} {DIOPTER SWEEP GARBLED}
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value]} {
+                error "diopter: $file:$lineNumber: $name is not a number: $value" {} {DIOPTER SWEEP GARBLED}
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+# Checks that a sweep file holds COUNT points and returns its columns.
+proc ::diopter::sweep::sweepColumns {file count} {
+    set columns [readColumns $file]
+    foreach name {g d b} {
+        if {![dict exists $columns $name] || [llength [dict get $columns $name]] != $count} {
+            error "diopter: $file does not hold the $count points of the sweep" {} {DIOPTER SWEEP GARBLED}
+        }
+    }
+    return $columns
+}
+
+# The probed values of instance INDEX at POINT of a sweep's columns
+proc ::diopter::sweep::probed {columns file model index point} {
+    variable probes
+    set values {}
+    foreach probe $probes {
+        set name "@n.x$index.n$model\[$probe\]"
+        if {![dict exists $columns $name]} {
+            error "diopter: $file has no column $name" {} {DIOPTER SWEEP MISSING}
+        }
+        dict set values $probe [lindex [dict get $columns $name] $point]
+    }
+    return $values
+}
+
+# Table lines of one VBS plane from its low, high and 1 mV sweeps in FOLDER.
+# ngspice steps the gate fastest, and the swept voltages are checked against
+# the axes point by point.
+proc ::diopter::sweep::plane {folder plane type bulk} {
+    variable lengths
+    variable referenceWidth
+    set model [::diopter::tables::model $type]
+    set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
+    set gates [gateAxis]
+    set drains [drainAxis]
+    set limitFile [file join $folder plane${plane}_limit.txt]
+    set limit [sweepColumns $limitFile [llength $gates]]
+    set lines {}
+    foreach {name drains} [list low [lrange $drains 0 10] high [lrange $drains 11 end]] {
+        set file [file join $folder plane${plane}_$name.txt]
+        set columns [sweepColumns $file [expr {[llength $gates] * [llength $drains]}]]
+        set gateVolts [dict get $columns g]
+        set drainVolts [dict get $columns d]
+        set bulkVolts [dict get $columns b]
+        set index 0
+        foreach length $lengths {
+            set point 0
+            foreach drain $drains {
+                set gatePosition 0
+                foreach gate $gates {
+                    if {abs($sign * [lindex $gateVolts $point] - $gate) > 1e-6
+                            || abs($sign * [lindex $drainVolts $point] - $drain) > 1e-6
+                            || abs($sign * [lindex $bulkVolts $point] - $bulk) > 1e-6} {
+                        error "diopter: $file: point $point was not swept at VGS $gate, VDS $drain, VBS $bulk" {} {DIOPTER SWEEP GARBLED}
+                    }
+                    set values [probed $columns $file $model $index $point]
+                    if {$drain == 0} {
+                        set values [::diopter::tables::deriveAtZero $values \
+                            [probed $limit $limitFile $model $index $gatePosition] $referenceWidth]
+                    } else {
+                        set values [::diopter::tables::derive $values $referenceWidth]
+                    }
+                    lappend lines "$length $gate $drain $bulk [::diopter::tables::formatRow $values]"
+                    incr point
+                    incr gatePosition
+                }
+            }
+            incr index
+        }
+    }
+    return $lines
+}
+
+proc ::diopter::sweep::header {type corner command} {
+    variable referenceWidth
+    variable referenceFingers
+    set kit $::diopter::spice::kit
+    return [list \
+        "diopter device table" \
+        "device [::diopter::tables::model $type]" \
+        "type $type" \
+        "corner [dict get $corner name]" \
+        "process [dict get $corner process]" \
+        "temp_c [dict get $corner temp]" \
+        "reference_w_um $referenceWidth" \
+        "reference_ng $referenceFingers" \
+        "kit $kit" \
+        "kit_version [kitVersion]" \
+        "command $command" \
+        "units l_um um, vgs vds vbs vdsat V (pmos as source-referred magnitudes), id_w uA/um, gm_id 1/V, ft GHz, gds_w uS/um, c*_w fF/um" \
+        "caps cxy = -dQx/dVy off the diagonal and dQx/dVx on it, bulk as reference, with the overlaps (cov_*) and junctions (cj_*) of the reference device folded in" \
+        "zero_vds ID/W, gm/gds and fT are 0 at VDS = 0, and gm/ID there is its limit, taken at VDS = 1 mV"]
+}
+
+# The kit's changelog date and a digest of the MOS corner library
+proc ::diopter::sweep::kitVersion {} {
+    set changelog [file join [::diopter::spice::kitRoot] CHANGELOG.md]
+    set release unknown
+    if {[file readable $changelog]} {
+        set channel [open $changelog r]
+        set text [read $channel]
+        close $channel
+        regexp -line {^## \[([^\]]+)\] - (\S+)} $text -> name date
+        if {[info exists date]} {
+            set release "$name $date"
+        }
+    }
+    set digest [lindex [exec md5sum [::diopter::spice::modelLibrary]] 0]
+    return "changelog [string map {{ } _} $release], cornerMOSlv.lib md5 $digest"
+}
+
+# Writes one table per device type and corner into FOLDER and returns their paths.
+proc ::diopter::sweep::build {corners folder command {workers 0}} {
+    variable planes
+    ::diopter::spice::kitRoot
+    checkProcesses $corners
+    file mkdir $folder
+    set jobs {}
+    foreach corner $corners {
+        foreach type {nmos pmos} {
+            set runFolder [file join $folder runs [dict get $corner name]_$type]
+            file delete -force $runFolder
+            ::diopter::spice::writeDeck $runFolder sweep.sp [deck $type $corner]
+            lappend jobs [list $runFolder sweep.sp]
+        }
+    }
+    set results [::diopter::pool::run $jobs $workers]
+    set failed {}
+    dict for {runFolder result} $results {
+        lassign $result status output
+        if {$status} {
+            lappend failed "$runFolder: [lindex [split [string trim $output] \n] end]"
+        }
+    }
+    if {$failed ne {}} {
+        error "diopter: the table sweeps failed:\n[join $failed \n]" {} {DIOPTER SWEEP RUN}
+    }
+
+    # Each table is written by its own tclsh, so the conversion shares the cores too.
+    set jobs {}
+    set written {}
+    foreach corner $corners {
+        foreach type {nmos pmos} {
+            set runFolder [file join $folder runs [dict get $corner name]_$type]
+            set path [file normalize [file join $folder [tableName $type $corner]]]
+            lappend jobs [list $runFolder {} [list [info nameofexecutable] $::diopter::sweep::program table-file \
+                $type [dict get $corner name] [dict get $corner process] [dict get $corner temp] $path $command]]
+            lappend written $path
+        }
+    }
+    set results [::diopter::pool::run $jobs $workers]
+    set failed {}
+    dict for {runFolder result} $results {
+        lassign $result status output
+        if {$status} {
+            lappend failed "$runFolder: [string trim $output]"
+        }
+    }
+    if {$failed ne {}} {
+        error "diopter: the tables could not be written:\n[join $failed \n]" {} {DIOPTER SWEEP RUN}
+    }
+    return $written
+}
+
+# Writes the table of TYPE at CORNER from the sweeps in the current folder to
+# PATH, then deletes the sweeps' output.
+proc ::diopter::sweep::writeTable {type corner path command} {
+    variable planes
+    set lines {}
+    foreach line [header $type $corner $command] {
+        lappend lines "# $line"
+    }
+    lappend lines [join [::diopter::tables::columns]]
+    set plane 0
+    foreach bulk [dict get $planes $type] {
+        lappend lines {*}[plane [pwd] $plane $type [format %.3f $bulk]]
+        incr plane
+    }
+    set channel [open $path.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
+    file delete {*}[glob -nocomplain plane*.txt]
+}

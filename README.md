@@ -11,13 +11,13 @@ Two commands do everything on a fresh machine of this project's kind:
 | command | does |
 |---|---|
 | `make` | the main job: builds the TIA's netlist and layout from source and runs its sign-off |
-| `make test` | the tests: tcltest suite, the bench cross-check, the views from source and the whole sign-off run |
+| `make test` | the tests: tcltest suite, the bench cross-check, the device tables and their acceptance check, the views from source and the whole sign-off run |
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs, checks the tools, runs `make test` and prints the open items.
 
 ## Tools
 
-The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2.
+The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, also needs gnuplot (Debian's gnuplot-nox).
 
 `signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
 
@@ -33,8 +33,8 @@ The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, 
 | benches | ngspice testbenches that signoff runs |
 | signoff | signoff configuration, the locked limits and the pending list |
 | study | runs outside CI |
-| doc | design notes and the design review table |
-| tests | tcltest files, with our own inputs in tests/cases |
+| doc | design notes (the TIA, the device tables) and the design review table |
+| tests | tcltest files, with our own inputs in tests/cases and the planted faults in tests/faults |
 
 ## Tool commands
 
@@ -43,3 +43,17 @@ The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, 
 | `bin/diopter netlist SIZES OUT` | writes the TIA schematic from a sizes file |
 | `bin/diopter bias LIMITS NETLIST SIZES FOLDER` | runs the schematic's operating point at every corner of LIMITS and reports node voltages, branch currents, the spread of M2's and M3's current and every saturated device with less than 50 mV of headroom |
 | `bin/diopter crosscheck` | measures each bench figure a second way at tt and compares |
+| `bin/diopter tables LIMITS FOLDER` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of LIMITS and writes one device table per device and corner (doc/tables.rst) |
+| `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L vgs=V vds=V vbs=V` | interpolates every quantity of a table at a point |
+| `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L gm_id=G vds=V vbs=V` | finds VGS and ID/W for a gm/ID, and every other quantity there |
+| `bin/diopter check-tables LIMITS TABLES FOLDER PENDING [SEED]` | compares the tables with direct operating points at 20 random and 4 fixed points; `make check-tables SEED=N` runs it as a score |
+
+## Make targets
+
+| target | does |
+|---|---|
+| `make tables` | builds the 18 device tables in build/tables |
+| `make check-tables` | the table acceptance check, with the fixed seed |
+| `make bias` | the schematic's operating point at the nine corners |
+| `make check-benches` | the bench cross-check |
+| `make chart` | redraws doc/gmid_chart.png from the tables |
