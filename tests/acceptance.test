@@ -118,7 +118,8 @@ test acceptance-20 {the direct point at VDS = 0 gives only gds/W and Cgg/W} {
 
 test acceptance-21 {the direct deck turns the pmos sources round} {
     set deck [::diopter::acceptance::deck [dict replace [case p01] type pmos] $corners]
-    list [regexp -line {^vg 0 g 0.6$} $deck] [regexp -line {^x1 d g 0 b sg13_lv_pmos w=10u l=0.13u ng=2$} $deck]
-} {1 1}
+    list [regexp -line {^vg 0 g dc 0.6 ac 0$} $deck] [regexp -line {^vs 0 s dc 0 ac 0$} $deck] \
+        [regexp -line {^x1 d g s b sg13_lv_pmos w=10u l=0.13u ng=2$} $deck]
+} {1 1 1}
 
 cleanupTests

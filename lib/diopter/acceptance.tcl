@@ -44,21 +44,31 @@ proc ::diopter::acceptance::fixed {} {
         [dict create label f4 type pmos corner tt point {l_um 0.13 vgs 1.2 vds 0.085 vbs 0.0} quantities all]]
 }
 
-proc ::diopter::acceptance::deck {case corners} {
-    set probes [concat $::diopter::sweep::probes fug]
+# Deck lines of the reference device at a case's point, with a source at each
+# terminal. pmos sources are turned round, as in the sweep.
+proc ::diopter::acceptance::referenceDevice {case corners title} {
     set corner [::diopter::corners::find $corners [dict get $case corner]]
     set type [dict get $case type]
     set model [dict get $::diopter::sizes::types $type]
     set point [dict get $case point]
-    set lines [list "* direct operating point [dict get $case label]" \
+    set lines [list "* $title [dict get $case label]" \
         ".lib [::diopter::spice::modelLibrary] mos_[dict get $corner process]" \
         ".temp [dict get $corner temp]" \
-        "x1 d g 0 b $model w=${::diopter::sweep::referenceWidth}u l=[dict get $point l_um]u ng=$::diopter::sweep::referenceFingers"]
-    if {$type eq "pmos"} {
-        lappend lines "vg 0 g [dict get $point vgs]" "vd 0 d [dict get $point vds]" "vb 0 b [dict get $point vbs]"
-    } else {
-        lappend lines "vg g 0 [dict get $point vgs]" "vd d 0 [dict get $point vds]" "vb b 0 [dict get $point vbs]"
+        "x1 d g s b $model w=${::diopter::sweep::referenceWidth}u l=[dict get $point l_um]u ng=$::diopter::sweep::referenceFingers"]
+    dict for {terminal value} [dict create g [dict get $point vgs] d [dict get $point vds] s 0 b [dict get $point vbs]] {
+        if {$type eq "pmos"} {
+            lappend lines "v$terminal 0 $terminal dc $value ac 0"
+        } else {
+            lappend lines "v$terminal $terminal 0 dc $value ac 0"
+        }
     }
+    return $lines
+}
+
+proc ::diopter::acceptance::deck {case corners} {
+    set probes [concat $::diopter::sweep::probes fug]
+    set model [dict get $::diopter::sizes::types [dict get $case type]]
+    set lines [referenceDevice $case $corners "direct operating point"]
     lappend lines ".control" "set num_threads=1" "op"
     foreach probe $probes {
         lappend lines "let $probe = @n.x1.n$model\[$probe\]" "echo \"$probe = \$&$probe\""
@@ -138,22 +148,8 @@ proc ::diopter::acceptance::secondCases {} {
 }
 
 proc ::diopter::acceptance::secondDeck {case corners} {
-    set corner [::diopter::corners::find $corners [dict get $case corner]]
-    set type [dict get $case type]
-    set model [dict get $::diopter::sizes::types $type]
-    set point [dict get $case point]
-    set lines [list "* operating point against AC currents [dict get $case label]" \
-        ".lib [::diopter::spice::modelLibrary] mos_[dict get $corner process]" \
-        ".temp [dict get $corner temp]" \
-        "x1 d g s b $model w=${::diopter::sweep::referenceWidth}u l=[dict get $point l_um]u ng=$::diopter::sweep::referenceFingers"]
-    set values [dict create g [dict get $point vgs] d [dict get $point vds] s 0 b [dict get $point vbs]]
-    dict for {terminal value} $values {
-        if {$type eq "pmos"} {
-            lappend lines "v$terminal 0 $terminal dc $value ac 0"
-        } else {
-            lappend lines "v$terminal $terminal 0 dc $value ac 0"
-        }
-    }
+    set model [dict get $::diopter::sizes::types [dict get $case type]]
+    set lines [referenceDevice $case $corners "operating point against AC currents"]
     lappend lines ".control" "set num_threads=1" "op"
     foreach probe [concat $::diopter::sweep::probes fug] {
         lappend lines "let $probe = @n.x1.n$model\[$probe\]" "echo \"$probe = \$&$probe\""

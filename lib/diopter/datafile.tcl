@@ -6,13 +6,17 @@ namespace eval ::diopter::datafile {}
 # Each row is a dict keyed by column name. Every column in REQUIRED must be present,
 # and every column in NUMERIC must parse as a double in every row.
 proc ::diopter::datafile::read {file required numeric} {
+    return [parse [text $file] $file $required $numeric]
+}
+
+proc ::diopter::datafile::text {file} {
     if {![file readable $file]} {
         error "diopter: cannot read $file" {} {DIOPTER DATA MISSING}
     }
     set channel [open $file r]
     set text [::read $channel]
     close $channel
-    return [parse $text $file $required $numeric]
+    return $text
 }
 
 proc ::diopter::datafile::parse {text source required numeric} {

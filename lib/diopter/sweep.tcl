@@ -243,6 +243,20 @@ proc ::diopter::sweep::kitVersion {} {
     return "changelog [string map {{ } _} $release], cornerMOSlv.lib md5 $digest"
 }
 
+# Runs JOBS in the pool and fails with each failed folder's last lines.
+proc ::diopter::sweep::runAll {jobs workers what} {
+    set failed {}
+    dict for {runFolder result} [::diopter::pool::run $jobs $workers] {
+        lassign $result status output
+        if {$status} {
+            lappend failed "$runFolder: [join [lrange [split [string trim $output] \n] end-2 end] \n]"
+        }
+    }
+    if {$failed ne {}} {
+        error "diopter: $what:\n[join $failed \n]" {} {DIOPTER SWEEP RUN}
+    }
+}
+
 # Writes one table per device type and corner into FOLDER and returns their paths.
 proc ::diopter::sweep::build {corners folder command {workers 0}} {
     variable planes
@@ -258,17 +272,7 @@ proc ::diopter::sweep::build {corners folder command {workers 0}} {
             lappend jobs [list $runFolder sweep.sp]
         }
     }
-    set results [::diopter::pool::run $jobs $workers]
-    set failed {}
-    dict for {runFolder result} $results {
-        lassign $result status output
-        if {$status} {
-            lappend failed "$runFolder: [lindex [split [string trim $output] \n] end]"
-        }
-    }
-    if {$failed ne {}} {
-        error "diopter: the table sweeps failed:\n[join $failed \n]" {} {DIOPTER SWEEP RUN}
-    }
+    runAll $jobs $workers "the table sweeps failed"
 
     # Each table is written by its own tclsh, so the conversion shares the cores too.
     set jobs {}
@@ -282,17 +286,7 @@ proc ::diopter::sweep::build {corners folder command {workers 0}} {
             lappend written $path
         }
     }
-    set results [::diopter::pool::run $jobs $workers]
-    set failed {}
-    dict for {runFolder result} $results {
-        lassign $result status output
-        if {$status} {
-            lappend failed "$runFolder: [string trim $output]"
-        }
-    }
-    if {$failed ne {}} {
-        error "diopter: the tables could not be written:\n[join $failed \n]" {} {DIOPTER SWEEP RUN}
-    }
+    runAll $jobs $workers "the tables could not be written"
     return $written
 }
 

@@ -29,13 +29,7 @@ proc ::diopter::tables::forget {} {
 # Returns a dict of header, source, axes (l_um vgs vds vbs, each ascending) and
 # grid, a flat list of quantity rows indexed by grid position, last axis fastest.
 proc ::diopter::tables::read {file {type ""} {corner ""}} {
-    if {![file readable $file]} {
-        error "diopter: cannot read the table $file" {} {DIOPTER DATA MISSING}
-    }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
-    return [parse $text $file $type $corner]
+    return [parse [::diopter::datafile::text $file] $file $type $corner]
 }
 
 proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
