@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables chart clean
+.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic point check-predict chart clean
 
 all: netlist layout signoff
 
@@ -31,11 +31,13 @@ signoff: netlist layout
 unit:
 	$(TCLSH) tests/all.tcl
 
-# The committed netlist must be the one that the sizes give.
+# The committed netlist and point file must be the ones that the sizes give.
 check-netlist:
 	mkdir -p build/check
 	$(TCLSH) bin/diopter netlist design/tia/sizes.txt build/check/tia.spice
 	diff -u cells/tia.spice build/check/tia.spice
+	$(TCLSH) bin/diopter point signoff/tia.limits.toml tt cells/tia.spice design/tia/sizes.txt build/check/point.txt
+	diff -u -I '^# Generated' design/tia/point.txt build/check/point.txt
 
 # Each bench figure measured a second way at tt
 check-benches: netlist
@@ -60,12 +62,24 @@ $(TABLES): lib/diopter/sweep.tcl lib/diopter/quantities.tcl signoff/tia.limits.t
 check-tables: $(TABLES)
 	$(TCLSH) bin/diopter check-tables signoff/tia.limits.toml build/tables build/check-tables signoff/pending $(SEED)
 
+# Each relation against its rederivation in Maxima, symbolically and at one point
+check-symbolic:
+	$(TCLSH) bin/diopter check-symbolic build/symbolic
+
+# The point file of the hand-sized TIA, from its own operating point at tt
+point: netlist
+	$(TCLSH) bin/diopter point signoff/tia.limits.toml tt cells/tia.spice design/tia/sizes.txt design/tia/point.txt
+
+# Predictions from the tables against ngspice on the schematic at every corner
+check-predict: netlist $(TABLES)
+	$(TCLSH) bin/diopter check-predict signoff/tia.limits.toml design/tia/point.txt cells/tia.spice design/tia/sizes.txt build/tables build/check-predict signoff/pending
+
 # The gm/ID design chart of doc/tables.rst
 chart: $(TABLES)
 	$(TCLSH) study/gmid_chart.tcl build/tables build/chart
 	gnuplot -e "folder='build/chart'" study/gmid_chart.gp
 
-test: unit check-netlist check-benches bias check-tables layout
+test: unit check-netlist check-benches bias check-symbolic check-tables check-predict layout
 	signoff run signoff/tia.toml
 
 clean:

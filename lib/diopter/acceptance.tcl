@@ -307,8 +307,8 @@ proc ::diopter::acceptance::listed {pendingFile} {
 
 # Lines and failing labels for MISSES against the LISTED labels. A miss that
 # is not listed fails, and so does a listed label that no longer misses. A
-# scored run lists every miss and fails nothing.
-proc ::diopter::acceptance::judge {misses listed scored} {
+# scored run lists every miss and fails nothing. Rows are keyed PREFIX:LABEL.
+proc ::diopter::acceptance::judge {misses listed scored {what "table acceptance"} {prefix diopter:tables}} {
     set lines {}
     set failures {}
     dict for {label missed} $misses {
@@ -327,7 +327,7 @@ proc ::diopter::acceptance::judge {misses listed scored} {
     }
     foreach label $listed {
         if {![dict exists $misses $label]} {
-            lappend lines "STALE diopter:tables:$label is listed but the point no longer misses"
+            lappend lines "STALE $prefix:$label is listed but no longer misses"
             lappend failures $label
         }
     }
@@ -335,9 +335,9 @@ proc ::diopter::acceptance::judge {misses listed scored} {
         return [list $lines {}]
     }
     if {$failures ne {}} {
-        lappend lines "diopter: table acceptance failed: [llength $failures] points miss and are not listed, or are listed and no longer miss"
+        lappend lines "diopter: $what failed: [llength $failures] misses are not listed, or are listed and no longer miss"
     } else {
-        lappend lines "table acceptance passed with [dict size $misses] listed misses"
+        lappend lines "$what passed with [dict size $misses] listed misses"
     }
     return [list $lines $failures]
 }
