@@ -31,7 +31,7 @@ Every number goes to Tcl as a double, because ``1/2`` is 0 in Tcl and ``^`` is X
 Symbols
 -------
 
-All values are in SI units. The caller forms ``cin3`` from its device tables (photodiode, M5's gate, M2's source, M1's drain and the wiring).
+All values are in SI units. The caller forms ``cin3`` from its device tables (photodiode, M5's gate, M2's source and M1's drain, doc/predict.rst).
 
 .. list-table::
    :header-rows: 1

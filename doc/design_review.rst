@@ -45,7 +45,7 @@ First review
      - At R_in = 50 ohm, Z_T is 3.4 x 50 = 170 ohm (44.6 dBohm), so R_in must be 59 ohm or more, which puts the input pole near 8 GHz and needs gm5 near 3.4 mS at n2.
      - high
      - Bandwidth is budgeted as three poles plus the peaking, with a capacitance budget at n2.
-     - Not built yet: the prediction check compares the full small-signal solve with ngspice (``diopter:relations:predict``).
+     - ``make check-predict``, whose full small-signal solve gives the bandwidth within 5 to 7 % of ngspice at the nine corners (doc/predict.rst). The single-pole eq. 31 misses by up to 58 % where the poles share the bandwidth, which stands in signoff/pending.
    * - 6
      - M4's overdrive collapses at ss_cold with its bulk at vdd.
      - V(out) is vdd minus M3's VSG, so M4's overdrive loses two PMOS thresholds and falls from 0.28 V at tt to about 50 mV at ss_cold, and a design flat at tt peaks by about 5 dB there.
@@ -63,13 +63,13 @@ First review
      - In Tcl ``expr`` 1/2 is 0 and 2^3 is 1, and Maxima needs no ``$``.
      - medium
      - A small common syntax with a tested translator to both.
-     - Not built yet (``diopter:relations:symbolic``).
+     - The translator's cases in tests/relations.test (1/2, powers of doubles, right-associative powers, pi and integer operands) and the two-way evaluation of ``make check-symbolic``, which evaluates every relation at one point in Tcl and in Maxima.
    * - 9
      - Eq. 38 as printed gives about three times the noise of its capacitive term.
      - Over 0.1 to 5 GHz the band average of (omega C_in)^2 is 3.9e-5 S^2 against 2.9e-4 to 4.0e-4 S^2 for 1/R_in3^2, so M5 at 50 uA gives 103 pA/rtHz by eq. 38 and 33.5 pA/rtHz by the capacitive term.
      - medium
      - Settle the term in the rederivation before the optimiser uses it.
-     - Not built yet (``diopter:relations:symbolic``). The noise row itself is measured by the signoff run and its bench is cross-checked by ``make check-benches``.
+     - ``make check-symbolic``, which rederives the input noise from the nodal equations with every device's noise referred to the input (doc/derivation.rst), and ``make check-predict``, which holds it against ngspice at the nine corners, 90 degrees C among them. It agrees within 13 % at eight corners and reads 46 % high at ss_cold (a listed miss). The noise row itself is measured by the signoff run.
    * - 10
      - Small error figures fail when they come out negative.
      - signoff fails a figure that meets a lone max only by being negative, so a start-up error of -0.2 mV or a peaking taken above 1 MHz alone would fail at random.

@@ -116,8 +116,7 @@ proc ::diopter::predict::bias {device type volts} {
         vbs [expr {$sign * ($v(bulk) - $v(source))}]]
 }
 
-# Keeps a lookup inside the grid while the solver moves. A reversed VDS is
-# mirrored, which the symmetric device allows.
+# Keeps a lookup inside the grid while the solver moves
 proc ::diopter::predict::clampPoint {table point} {
     foreach name {vgs vds vbs} {
         set axis [dict get $table axes $name]
@@ -139,20 +138,19 @@ proc ::diopter::predict::current {table width length point} {
 # V(out) = vdd - VSG3. M6, M7 and M8 take their widths from the currents at
 # those nodes, and M4 from its resistance. The loop is iterated because each
 # VDS depends on the nodes.
-proc ::diopter::predict::widths {point corner tables} {
-    # POINT here is the devices of a point file
+proc ::diopter::predict::widths {devices corner tables} {
     set vdd [dict get $corner vdd]
     lassign [tablesFor $tables $corner] nmos pmos
     set volts [dict create vdd $vdd vss 0.0 in 0.45 n2 0.95 n3 0.8 out 0.6 g3 0.6]
     for {set iteration 0} {$iteration < 100} {incr iteration} {
         set moved 0.0
         foreach {device node} {M5 in M2 n2 M1 n3 M3 out} {
-            set entry [dict get $point $device]
+            set entry [dict get $devices $device]
             set table [expr {[dict get $entry type] eq "nmos" ? $nmos : $pmos}]
-            set point0 [bias $device [dict get $entry type] $volts]
-            set drain [expr {$device eq "M3" ? $vdd - [dict get $volts out] : [dict get $point0 vds]}]
+            set biased [bias $device [dict get $entry type] $volts]
+            set drain [expr {$device eq "M3" ? $vdd - [dict get $volts out] : [dict get $biased vds]}]
             set drain [expr {min(1.2, max(0.0, $drain))}]
-            set solved [::diopter::tables::invert $table [dict get $entry gm_id] [dict get $entry l] $drain [dict get $point0 vbs]]
+            set solved [::diopter::tables::invert $table [dict get $entry gm_id] [dict get $entry l] $drain [dict get $biased vbs]]
             set gate [dict get $solved vgs]
             switch -- $device {
                 M5 { set value $gate }
@@ -176,16 +174,16 @@ proc ::diopter::predict::widths {point corner tables} {
     }
 
     # Widths that follow from the nodes
-    set currents [dict create M6 [dict get $point M5 id] M7 [dict get $point M7 id] M8 [dict get $point M7 id]]
+    set currents [dict create M6 [dict get $devices M5 id] M7 [dict get $devices M7 id] M8 [dict get $devices M7 id]]
     foreach device {M6 M7 M8} {
-        set entry [dict get $point $device]
+        set entry [dict get $devices $device]
         set table [expr {[dict get $entry type] eq "nmos" ? $nmos : $pmos}]
         set perWidth [current $table 1.0 [dict get $entry l] [bias $device [dict get $entry type] $volts]]
         set widths($device) [expr {[dict get $currents $device] / $perWidth}]
     }
-    set entry [dict get $point M4]
-    set point4 [clampPoint $pmos [dict merge [bias M4 pmos $volts] [dict create l_um [dict get $entry l]]]]
-    set conductance [dict get [::diopter::tables::lookup $pmos $point4 gds_w] gds_w]
+    set entry [dict get $devices M4]
+    set biasM4 [clampPoint $pmos [dict merge [bias M4 pmos $volts] [dict create l_um [dict get $entry l]]]]
+    set conductance [dict get [::diopter::tables::lookup $pmos $biasM4 gds_w] gds_w]
     set widths(M4) [expr {1.0 / ([dict get $entry r] * $conductance * 1e-6)}]
     return [dict create volts $volts widths [array get widths]]
 }
@@ -200,6 +198,8 @@ proc ::diopter::predict::currents {sizes volts nmos pmos} {
         set type [dict get $size type]
         set table [expr {$type eq "nmos" ? $nmos : $pmos}]
         set point [bias $device $type $volts]
+
+        # A reversed VDS is mirrored, which the symmetric device allows.
         set sign 1.0
         if {[dict get $point vds] < 0} {
             set sign -1.0

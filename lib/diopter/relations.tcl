@@ -493,13 +493,11 @@ proc ::diopter::relations::readPoint {file} {
 }
 
 proc ::diopter::relations::maxima {} {
-    foreach folder [split $::env(PATH) :] {
-        set program [file join $folder maxima]
-        if {$folder ne "" && [file executable $program] && ![file isdirectory $program]} {
-            return $program
-        }
+    set program [::diopter::spice::onPath maxima]
+    if {$program eq ""} {
+        fail TOOL "maxima is not on PATH"
     }
-    fail TOOL "maxima is not on PATH"
+    return $program
 }
 
 # Maxima input with our forms and the point. Each form is caught on its own,

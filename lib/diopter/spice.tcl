@@ -67,12 +67,21 @@ proc ::diopter::spice::figures {text expected} {
 }
 
 # Looks along PATH each time, because auto_execok keeps what it found once.
-proc ::diopter::spice::ngspice {} {
+# Returns the program's path, or "" where PATH has none.
+proc ::diopter::spice::onPath {name} {
     foreach folder [split $::env(PATH) :] {
-        set program [file join $folder ngspice]
+        set program [file join $folder $name]
         if {$folder ne "" && [file executable $program] && ![file isdirectory $program]} {
             return $program
         }
     }
-    error "diopter: ngspice is not on PATH" {} {DIOPTER SPICE TOOL}
+    return ""
+}
+
+proc ::diopter::spice::ngspice {} {
+    set program [onPath ngspice]
+    if {$program eq ""} {
+        error "diopter: ngspice is not on PATH" {} {DIOPTER SPICE TOOL}
+    }
+    return $program
 }

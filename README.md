@@ -11,13 +11,13 @@ Two commands do everything on a fresh machine of this project's kind:
 | command | does |
 |---|---|
 | `make` | the main job: builds the TIA's netlist and layout from source and runs its sign-off |
-| `make test` | the tests: tcltest suite, the bench cross-check, the device tables and their acceptance check, the views from source and the whole sign-off run |
+| `make test` | the tests: tcltest suite, the bench cross-check, the symbolic check of the relations, the device tables with their acceptance check, the prediction check, the views from source and the whole sign-off run |
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs, checks the tools, runs `make test` and prints the open items.
 
 ## Tools
 
-The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, also needs gnuplot (Debian's gnuplot-nox).
+The project needs these on PATH: ngspice, magic, klayout, netgen, maxima (Debian's package, which `.ci/run` installs) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, also needs gnuplot (Debian's gnuplot-nox).
 
 `signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
 
@@ -27,13 +27,14 @@ The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, 
 |---|---|
 | bin/diopter | command-line entry of the tool |
 | lib/diopter | the Tcl package |
-| design/tia | sizes of the TIA |
+| design/tia | sizes of the TIA and its point file |
 | cells | schematic netlists, generated from the sizes |
 | layout | Magic Tcl layout scripts |
 | benches | ngspice testbenches that signoff runs |
 | signoff | signoff configuration, the locked limits and the pending list |
 | study | runs outside CI |
-| doc | design notes (the TIA, the device tables) and the design review table |
+| doc | design notes (the TIA, the device tables, the relations, the prediction) and the design review table |
+| derive | the Maxima rederivation of the relations |
 | tests | tcltest files, with our own inputs in tests/cases and the planted faults in tests/faults |
 
 ## Tool commands
@@ -47,6 +48,10 @@ The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, 
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L vgs=V vds=V vbs=V` | interpolates every quantity of a table at a point |
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L gm_id=G vds=V vbs=V` | finds VGS and ID/W for a gm/ID, and every other quantity there |
 | `bin/diopter check-tables LIMITS TABLES FOLDER PENDING [SEED]` | compares the tables with direct operating points at 20 random and 4 fixed points; `make check-tables SEED=N` runs it as a score |
+| `bin/diopter check-symbolic FOLDER` | checks each relation against its rederivation in Maxima, symbolically and at one point (doc/derivation.rst) |
+| `bin/diopter point LIMITS CORNER NETLIST SIZES OUT` | writes the point file of a schematic from its own operating point at CORNER |
+| `bin/diopter predict LIMITS POINT CORNER TABLES` | predicts the operating point, the network's figures and the relations at CORNER from a point file (doc/predict.rst) |
+| `bin/diopter check-predict LIMITS POINT NETLIST SIZES TABLES FOLDER PENDING` | holds the predictions against ngspice on the schematic at every corner |
 
 ## Make targets
 
@@ -54,6 +59,9 @@ The project needs these on PATH: ngspice, magic, klayout, netgen and `signoff`, 
 |---|---|
 | `make tables` | builds the 18 device tables in build/tables |
 | `make check-tables` | the table acceptance check, with the fixed seed |
+| `make check-symbolic` | the symbolic check of the relations |
+| `make point` | regenerates design/tia/point.txt from the sizes |
+| `make check-predict` | the prediction check at the nine corners |
 | `make bias` | the schematic's operating point at the nine corners |
 | `make check-benches` | the bench cross-check |
 | `make chart` | redraws doc/gmid_chart.png from the tables |
