@@ -32,7 +32,7 @@ The reader rejects a missing or unknown device, a garbled number, a device of th
 How the prediction works
 ------------------------
 
-At the point's own corner the gm/ID-sized devices fix the nodes: V(in) is VGS5, V(n2) is V(in) plus VGS2, V(n3) is VGS1 and V(out) is vdd minus VSG3, each found by inverting its table at its own VDS and VBS. These are iterated until the nodes settle, because every VDS depends on them. M6, M7 and M8 then take their widths from their currents at those nodes, and M4 from its resistance at VDS = 0. At every other corner the widths stay fixed and the DC loop is solved again by Newton's method on the four node equations (at out, in, n2 and n3), as a real die would move.
+At the point's own corner the gm/ID-sized devices fix the nodes: V(in) is VGS5, V(n2) is V(in) plus VGS2, V(n3) is VGS1 and V(out) is vdd minus VSG3, each found by inverting its table at its own VDS and VBS. These are iterated until the nodes settle, because every VDS depends on them. M6, M7 and M8 then take their widths from their currents at those nodes, and M4 from its resistance at VDS = 0. The resistances of M6 and M8 follow from those nodes, so the point file's own values are only reported beside the ones the nodes imply (455 against 452 ohm for M6 and 1606 against 1706 ohm for M8 at tt, where V(n3) is 17 mV off). At every other corner the widths stay fixed and the DC loop is solved again by Newton's method on the four node equations (at out, in, n2 and n3), as a real die would move.
 
 At the solved point each device gets its gm, gds, gmb and its 3 x 3 capacitance matrix from the tables, scaled by its width. gmb is taken along the VBS axis, and only M2 needs it. The tool then solves the small-signal network of in, n2, n3, out and g3 with the 200 fF photodiode and the 30 fF load of the benches, from 1 MHz to 200 GHz, for the transimpedance, the input impedance, the bandwidth and the peaking. The input noise is found on the same network. Each device's drain noise comes from PSP's own ``sid`` in one ngspice run of the single devices at their predicted bias, and is carried to out and divided by the transimpedance before it is averaged over 0.1 to 5 GHz. The relations (R_in3, Z_T, f-3dB, the noise and L1) are evaluated at the same point. Their gamma is PSP's drain noise over 4kT gm, weighted by gm over the gm/ID-sized devices.
 

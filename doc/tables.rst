@@ -72,7 +72,7 @@ The sweep
 
 ``bin/diopter tables LIMITS FOLDER`` writes its own decks. Each deck holds one reference device per length on shared nodes, so one nested DC sweep (VGS inside VDS) covers every length, and ``alter`` steps VBS between sweeps. The corners come from the ``[[corner]]`` tables of the locked limits, and each process must be a section of the kit's cornerMOSlv.lib. The kit's .spiceinit is copied beside each deck. ngspice runs single-threaded, one run folder a worker, with as many workers as cores, and the conversion of each sweep into a table runs as its own process in the same pool.
 
-``make tables`` took 1 min 20 s on this machine's 8 cores (``time make tables``). The same build in a clean clone limited to two cores by ``taskset`` is given in the closing note of the tables issue, against the plan's 11 minutes.
+``time make tables`` took 1 min 20 s on 8 cores. In a clean clone whose CI run was held to two cores (``taskset -c 0,1 bash .ci/run``) the same build took 3 min 44 s, against the budget of 11 minutes on two cores.
 
 Lookup
 ------
@@ -163,7 +163,7 @@ With the fixed seed every point passed. The errors of the 20 random points were 
      - 1.73 %
      - 0.14 %
 
-The other matrix entries stayed under 1.7 %, and the overlaps and junctions under 0.2 %. The fixed points stayed under 0.7 %. Note that the L values 1.15, 1.45 and 1.80 um were added after the first run, in which seed 3 missed on cdg_w and cds_w at L = 1.17 um, and the score runs with seeds 7 and 11 missed the same way between 1.0 and 2.0 um. Seed 3 is therefore no longer held out for those three lines of the grid.
+The other matrix entries stayed under 1.7 %, and the overlaps and junctions under 0.2 %. The fixed points stayed under 0.7 %. Note that the L values 1.15, 1.45 and 1.80 um were added after the first run, in which seed 3 missed on cdg_w and cds_w at L = 1.17 um, and the score runs with seeds 7 and 11 missed the same way between 1.0 and 2.0 um. So seed 3 was not kept apart from the choice of those three lines of the grid.
 
 In the second simulation the nmos drain row is off its AC currents by up to 4.3 % (cdg_w), while the pmos stays within 0.2 %. The difference is the nmos model's internal source resistance, which the AC currents see and the operating point's capacitances leave out (gm x RS x Cgs is about 0.4 fF against a Cdg of 6.3 fF). The gain crossing lies 12 % above gm / (2 pi Cgg), as the drain's share of the gate charge predicts.
 

@@ -7,13 +7,7 @@ namespace eval ::diopter::corners {
 # Returns a list of dicts with name, process, vdd and temp, in the file's order.
 # Only the [[corner]] tables are read, and only their four keys.
 proc ::diopter::corners::read {file} {
-    if {![file readable $file]} {
-        error "diopter: cannot read $file" {} {DIOPTER DATA MISSING}
-    }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
-    return [parse $text $file]
+    return [parse [::diopter::datafile::text $file] $file]
 }
 
 proc ::diopter::corners::parse {text source} {

@@ -601,6 +601,12 @@ proc ::diopter::predict::at {point corners name tables folder} {
             l [dict get $entry l] nf [dict get $entry nf]]
     }
     set start [lmap node {in n2 n3 out} {dict get $sized volts $node}]
+
+    # R6 and R8 follow from the nodes, so the point's own values are only reported.
+    set vdd [dict get $home vdd]
+    set resistances [dict create \
+        M6 [list [dict get $devices M6 r] [expr {($vdd - [dict get $sized volts n2]) / [dict get $devices M5 id]}]] \
+        M8 [list [dict get $devices M8 r] [expr {($vdd - [dict get $sized volts n3]) / [dict get $devices M7 id]}]]]
     set dc [solve $sizes $corner $tables $start]
     set volts [dict get $dc volts]
     set currents [dict get $dc currents]
@@ -631,7 +637,7 @@ proc ::diopter::predict::at {point corners name tables folder} {
     dict set figures noise_rel_pa [expr {sqrt([::diopter::relations::evaluate noise $symbols]) * 1e12}]
     dict set figures l1_nh [expr {[::diopter::relations::evaluate l1 $symbols] * 1e9}]
     dict set figures gamma [dict get $symbols gamma]
-    return [dict create figures $figures sizes $sizes values $values volts $volts symbols $symbols]
+    return [dict create figures $figures sizes $sizes values $values volts $volts symbols $symbols resistances $resistances]
 }
 
 # Symbols of the relations from the small-signal values. cin3 is every
@@ -675,6 +681,10 @@ proc ::diopter::predict::report {name prediction} {
     lappend lines "widths (um) that the point gives at its own corner:"
     dict for {device size} [dict get $prediction sizes] {
         lappend lines [format "  %-3s %8.3f" $device [dict get $size w]]
+    }
+    lappend lines "resistances (ohm) of the point file against those its nodes imply:"
+    dict for {device pair} [dict get $prediction resistances] {
+        lappend lines [format "  %-3s %8.1f %8.1f" $device {*}$pair]
     }
     return [join $lines \n]
 }
