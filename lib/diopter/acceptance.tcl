@@ -103,6 +103,25 @@ proc ::diopter::acceptance::directValues {case probed} {
     return [dict filter [::diopter::tables::derive [dict merge $probed {ids 1 gm 0}] $width] key {*}[dict get $case quantities]]
 }
 
+# One case's entry {case errors problem} from its direct run's RESULT
+proc ::diopter::acceptance::measure {case table result} {
+    lassign $result status output
+    if {$status} {
+        error "diopter: the direct operating point [dict get $case label] failed:\n$output" {} {DIOPTER ACCEPTANCE RUN}
+    }
+    set probed [::diopter::spice::figures $output [concat $::diopter::sweep::probes fug]]
+    set direct [directValues $case $probed]
+
+    # A point the table cannot give is a miss of that point, and the rest still run.
+    if {[catch {::diopter::tables::lookup $table [dict get $case point] [dict keys $direct]} looked options]} {
+        if {[lindex [dict get $options -errorcode] 0] ne "DIOPTER"} {
+            return -options $options $looked
+        }
+        return [list $case {} $looked]
+    }
+    return [list $case [compare $case $looked $direct] ""]
+}
+
 # Runs every case and returns a list of {case errors problem}, where problem
 # is the message of a lookup that failed.
 proc ::diopter::acceptance::run {cases corners tables folder} {
@@ -114,26 +133,24 @@ proc ::diopter::acceptance::run {cases corners tables folder} {
         lappend jobs [list $runFolder op.sp]
     }
     set results [::diopter::pool::run $jobs]
+
+    # One table at a time, so that no more than one is held in memory
+    set byTable {}
+    foreach case $cases {
+        dict lappend byTable [list [dict get $case type] [dict get $case corner]] $case
+    }
+    set found {}
+    dict for {key group} $byTable {
+        lassign $key type corner
+        set table [::diopter::tables::load $tables $type $corner]
+        foreach case $group {
+            dict set found [dict get $case label] [measure $case $table [dict get $results [file join $folder [dict get $case label]]]]
+        }
+        ::diopter::tables::forget
+    }
     set measured {}
     foreach case $cases {
-        set runFolder [file join $folder [dict get $case label]]
-        lassign [dict get $results $runFolder] status output
-        if {$status} {
-            error "diopter: the direct operating point [dict get $case label] failed:\n$output" {} {DIOPTER ACCEPTANCE RUN}
-        }
-        set probed [::diopter::spice::figures $output [concat $::diopter::sweep::probes fug]]
-        set direct [directValues $case $probed]
-        set table [::diopter::tables::load $tables [dict get $case type] [dict get $case corner]]
-
-        # A point the table cannot give is a miss of that point, and the rest still run.
-        if {[catch {::diopter::tables::lookup $table [dict get $case point] [dict keys $direct]} looked options]} {
-            if {[lindex [dict get $options -errorcode] 0] ne "DIOPTER"} {
-                return -options $options $looked
-            }
-            lappend measured [list $case {} $looked]
-            continue
-        }
-        lappend measured [list $case [compare $case $looked $direct] ""]
+        lappend measured [dict get $found [dict get $case label]]
     }
     return $measured
 }

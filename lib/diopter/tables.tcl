@@ -27,23 +27,32 @@ proc ::diopter::tables::forget {} {
 
 # Reads a table file. TYPE and CORNER, when given, must be the ones its header names.
 # Returns a dict of header, source, axes (l_um vgs vds vbs, each ascending) and
-# grid, a flat list of quantity rows indexed by grid position, last axis fastest.
+# grid, a flat list of table lines indexed by grid position, last axis fastest.
 proc ::diopter::tables::read {file {type ""} {corner ""}} {
     return [parse [::diopter::datafile::text $file] $file $type $corner]
 }
 
+# Each row is kept as its own line of text, because an nmos table held as lists
+# of numbers takes over 1.5 GB. The data lines are only ever scanned, since
+# string match and string index would add a wide-character copy to each one.
 proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
     variable axes
-    variable quantities
     variable headerKeys
     variable models
     set header {}
     set columns {}
-    set records {}
+    set lines [split $text \n]
+    set text {}
+
+    # header, columns, and the values of each axis
+    foreach name $axes {
+        set seen($name) {}
+    }
     set lineNumber 0
-    foreach line [split $text \n] {
+    set rowCount 0
+    foreach line $lines {
         incr lineNumber
-        if {[string index $line 0] eq "#"} {
+        if {[scan $line %c first] == 1 && $first == 35} {
             set line [string trim [string range $line 1 end]]
             set space [string first " " $line]
             if {$space > 0} {
@@ -54,11 +63,11 @@ proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
         if {[string trim $line] eq ""} {
             continue
         }
-        if {[catch {llength $line} count]} {
-            error "diopter: $source:$lineNumber: cannot split the line into fields" {} {DIOPTER DATA GARBLED}
-        }
         if {$columns eq {}} {
-            set columns $line
+            if {[catch {llength $line}]} {
+                error "diopter: $source:$lineNumber: cannot split the line into fields" {} {DIOPTER DATA GARBLED}
+            }
+            set columns [string trim $line]
             foreach name [columns] {
                 if {$name ni $columns} {
                     error "diopter: $source: column $name is missing" {} {DIOPTER DATA COLUMN}
@@ -67,12 +76,31 @@ proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
             if {$columns ne [columns]} {
                 error "diopter: $source: the columns are not [join [columns]]" {} {DIOPTER DATA COLUMN}
             }
+            set count [llength $columns]
+            set format "[string repeat {%g } $count]%s"
+            set names [lmap name $columns {string cat field_ $name}]
+            set finite "abs([join [lmap name $names {string cat {$} $name}] { + }]) < 1e300"
             continue
         }
-        if {$count != [llength $columns]} {
-            error "diopter: $source:$lineNumber: $count fields where the header has [llength $columns]" {} {DIOPTER DATA GARBLED}
+
+        # A field that is not a number stops the scan short, and one extra
+        # lands in the last field. scan takes Inf, which the sum then rejects.
+        if {[scan $line $format {*}$names extra] != $count || ![expr $finite]} {
+            set fields [regexp -all -inline {\S+} $line]
+            if {[llength $fields] != $count} {
+                error "diopter: $source:$lineNumber: [llength $fields] fields where the header has $count" {} {DIOPTER DATA GARBLED}
+            }
+            foreach name $columns value $fields {
+                if {![string is double -strict $value] || [string match -nocase {*[in]*} $value]} {
+                    error "diopter: $source:$lineNumber: $name is not a number: $value" {} {DIOPTER DATA GARBLED}
+                }
+            }
+            error "diopter: $source:$lineNumber: cannot read the line as $count numbers" {} {DIOPTER DATA GARBLED}
         }
-        lappend records $lineNumber $line
+        foreach name $axes {
+            dict set seen($name) [expr {double([set field_$name])}] 1
+        }
+        incr rowCount
     }
 
     # header
@@ -98,30 +126,14 @@ proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
     if {![info exists ::env(PDK_ROOT)] || ![file isdirectory [file join $::env(PDK_ROOT) $kit]]} {
         error "diopter: $source was made with kit $kit, which is not installed here" {} {DIOPTER KIT MISSING}
     }
-    if {$records eq {}} {
+    if {$columns eq {}} {
+        error "diopter: $source: no column header" {} {DIOPTER DATA COLUMN}
+    }
+    if {$rowCount == 0} {
         error "diopter: $source: no rows" {} {DIOPTER DATA EMPTY}
     }
 
-    # Summing a row rejects any field that is not a number, NaN among them.
-    foreach name $axes {
-        set seen($name) {}
-    }
-    set rows {}
-    foreach {lineNumber line} $records {
-        if {[catch {tcl::mathop::+ {*}$line} sum] || ![string is double -strict $sum] || !(abs($sum) < 1e300)} {
-            foreach name $columns value $line {
-                if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                    error "diopter: $source:$lineNumber: $name is not a number: $value" {} {DIOPTER DATA GARBLED}
-                }
-            }
-            error "diopter: $source:$lineNumber: a field is not a finite number" {} {DIOPTER DATA GARBLED}
-        }
-        set key [lmap value [lrange $line 0 3] {expr {double($value)}}]
-        foreach name $axes value $key {
-            dict set seen($name) $value 1
-        }
-        lappend rows $lineNumber $key [lrange $line 4 end]
-    }
+    # axes
     set size 1
     foreach name $axes {
         set axis($name) [lsort -real [dict keys $seen($name)]]
@@ -131,9 +143,8 @@ proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
         }
         set size [expr {$size * [llength $axis($name)]}]
     }
-    set pointCount [expr {[llength $rows] / 3}]
-    if {$pointCount != $size} {
-        error "diopter: $source: $pointCount points where the grid of [join [lmap name $axes {llength $axis($name)}] { x }] needs $size, so the file is truncated or has extra rows" {} {DIOPTER DATA TRUNCATED}
+    if {$rowCount != $size} {
+        error "diopter: $source: $rowCount points where the grid of [join [lmap name $axes {llength $axis($name)}] { x }] needs $size, so the file is truncated or has extra rows" {} {DIOPTER DATA TRUNCATED}
     }
     if {[lindex $axis(l_um) 0] <= 0} {
         error "diopter: $source: L must be positive" {} {DIOPTER DATA GARBLED}
@@ -142,14 +153,25 @@ proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
     # grid
     set grid [lrepeat $size {}]
     lassign [lmap name $axes {llength $axis($name)}] - gateCount drainCount bulkCount
-    foreach {lineNumber key values} $rows {
-        lassign $key length gate drain bulk
-        set index [expr {(([dict get $indexOf(l_um) $length] * $gateCount + [dict get $indexOf(vgs) $gate]) * $drainCount
-            + [dict get $indexOf(vds) $drain]) * $bulkCount + [dict get $indexOf(vbs) $bulk]}]
-        if {[lindex $grid $index] ne {}} {
-            error "diopter: $source:$lineNumber: the grid point [join $key { }] is given twice" {} {DIOPTER DATA GARBLED}
+    set lineNumber 0
+    set started 0
+    foreach line $lines {
+        incr lineNumber
+        if {([scan $line %c first] == 1 && $first == 35) || [string trim $line] eq ""} {
+            continue
         }
-        lset grid $index $values
+        if {!$started} {
+            set started 1
+            continue
+        }
+        scan $line "%g %g %g %g" length gate drain bulk
+        set index [expr {(([dict get $indexOf(l_um) [expr {double($length)}]] * $gateCount
+            + [dict get $indexOf(vgs) [expr {double($gate)}]]) * $drainCount
+            + [dict get $indexOf(vds) [expr {double($drain)}]]) * $bulkCount + [dict get $indexOf(vbs) [expr {double($bulk)}]]}]
+        if {[lindex $grid $index] ne {}} {
+            error "diopter: $source:$lineNumber: the grid point $length $gate $drain $bulk is given twice" {} {DIOPTER DATA GARBLED}
+        }
+        lset grid $index $line
     }
     set table [dict create header $header source $source grid $grid]
     foreach name $axes {
@@ -234,6 +256,7 @@ proc ::diopter::tables::lookup {table point {names {}}} {
         if {$column < 0} {
             error "diopter: the table has no quantity $name" {} {DIOPTER TABLE QUANTITY}
         }
+        incr column [llength $axes]
         set values {}
         set positive 1
         foreach row $rows {
