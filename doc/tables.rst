@@ -79,6 +79,8 @@ Lookup
 
 A lookup interpolates multilinearly over the four axes, in ln L along the length axis. ID/W, gm/gds, fT and gds/W are interpolated in their logarithms, because they vary exponentially in weak inversion. Every other column is interpolated linearly, and so is a logarithmic column wherever a grid value on the way is not positive (between VDS = 0 and 10 mV). A point outside the grid is an error, never an extrapolation.
 
+The reader keeps each row as its line of text and reads the numbers of a row only when a lookup needs them. An nmos table then takes about 150 MB in memory, against more than 1.5 GB as lists of numbers, which ran the 8-core CI out of memory once the planted faults ran their checks side by side.
+
 The inverse lookup takes gm/ID, L, VDS and VBS and returns VGS and every quantity there. It takes gm/ID on the VGS grid and solves the crossing nearest strong inversion on the interpolant, which is linear in VGS between two grid values. A gm/ID that the table does not reach is an error.
 
 ::

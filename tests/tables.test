@@ -207,4 +207,9 @@ test tables-40 {an operating point without a quantity fails} {
     codeOf {::diopter::tables::derive [dict remove $probed cjs] 10}
 } {DIOPTER TABLE MISSING}
 
+test tables-41 {the reader leaves each row a plain string, which holds a full table in about 150 MB} {
+    set fresh [::diopter::tables::parse $text $trimmed nmos tt]
+    lsort -unique [lmap row [dict get $fresh grid] {lindex [tcl::unsupported::representation $row] 3}]
+} {pure}
+
 cleanupTests
