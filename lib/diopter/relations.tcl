@@ -200,57 +200,56 @@ proc ::diopter::relations::maximaNumber {text} {
     return "($digits/10^[expr {-$scale}])"
 }
 
-proc ::diopter::relations::emitTcl {tree} {
+# Writes a parsed tree for TARGET, tcl or maxima. The two differ only in how a
+# number, a symbol, pi and a power are written.
+proc ::diopter::relations::emit {tree target} {
     variable pi
+    set tcl [expr {$target eq "tcl"}]
     switch -- [lindex $tree 0] {
         number {
-            return [tclNumber [lindex $tree 1]]
+            if {$tcl} {
+                return [tclNumber [lindex $tree 1]]
+            }
+            return [maximaNumber [lindex $tree 1]]
         }
         symbol {
-            return "\$[lindex $tree 1]"
+            if {$tcl} {
+                return "\$[lindex $tree 1]"
+            }
+            return [lindex $tree 1]
         }
         pi {
-            return $pi
+            if {$tcl} {
+                return $pi
+            }
+            return %pi
         }
         negate {
-            return "(-[emitTcl [lindex $tree 1]])"
+            return "(-[emit [lindex $tree 1] $target])"
         }
         call {
-            return "[lindex $tree 1]([emitTcl [lindex $tree 2]])"
+            return "[lindex $tree 1]([emit [lindex $tree 2] $target])"
         }
         ** {
-            return "pow([emitTcl [lindex $tree 1]], [emitTcl [lindex $tree 2]])"
+            set base [emit [lindex $tree 1] $target]
+            set exponent [emit [lindex $tree 2] $target]
+            if {$tcl} {
+                return "pow($base, $exponent)"
+            }
+            return "($base^$exponent)"
         }
         default {
-            return "([emitTcl [lindex $tree 1]] [lindex $tree 0] [emitTcl [lindex $tree 2]])"
+            return "([emit [lindex $tree 1] $target] [lindex $tree 0] [emit [lindex $tree 2] $target])"
         }
     }
 }
 
+proc ::diopter::relations::emitTcl {tree} {
+    return [emit $tree tcl]
+}
+
 proc ::diopter::relations::emitMaxima {tree} {
-    switch -- [lindex $tree 0] {
-        number {
-            return [maximaNumber [lindex $tree 1]]
-        }
-        symbol {
-            return [lindex $tree 1]
-        }
-        pi {
-            return %pi
-        }
-        negate {
-            return "(-[emitMaxima [lindex $tree 1]])"
-        }
-        call {
-            return "[lindex $tree 1]([emitMaxima [lindex $tree 2]])"
-        }
-        ** {
-            return "([emitMaxima [lindex $tree 1]]^[emitMaxima [lindex $tree 2]])"
-        }
-        default {
-            return "([emitMaxima [lindex $tree 1]] [lindex $tree 0] [emitMaxima [lindex $tree 2]])"
-        }
-    }
+    return [emit $tree maxima]
 }
 
 proc ::diopter::relations::treeSymbols {tree} {
