@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic point check-predict chart clean
+.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict chart clean
 
 all: netlist layout signoff
 
@@ -62,8 +62,18 @@ $(TABLES): lib/diopter/sweep.tcl lib/diopter/quantities.tcl signoff/tia.limits.t
 check-tables: $(TABLES)
 	$(TCLSH) bin/diopter check-tables signoff/tia.limits.toml build/tables build/check-tables signoff/pending $(SEED)
 
+# Debian packages that the checks use, installed where they are missing, so
+# that `make test` needs no set-up of its own on a fresh machine
+DEBIAN_PACKAGES := maxima
+
+tools:
+	@missing=""; for package in $(DEBIAN_PACKAGES); do \
+		dpkg -s $$package >/dev/null 2>&1 || missing="$$missing $$package"; done; \
+	if [ -n "$$missing" ]; then \
+		apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; fi
+
 # Each relation against its rederivation in Maxima, symbolically and at one point
-check-symbolic:
+check-symbolic: tools
 	$(TCLSH) bin/diopter check-symbolic build/symbolic
 
 # The point file of the hand-sized TIA, from its own operating point at tt

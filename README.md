@@ -17,7 +17,7 @@ Two commands do everything on a fresh machine of this project's kind:
 
 ## Tools
 
-The project needs these on PATH: ngspice, magic, klayout, netgen, maxima (Debian's package, which `.ci/run` installs) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, also needs gnuplot (Debian's gnuplot-nox).
+The project needs these on PATH: ngspice, magic, klayout, netgen, maxima (Debian's package, which `make test` installs where it is missing) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, also needs gnuplot (Debian's gnuplot-nox).
 
 `signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
 
