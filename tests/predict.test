@@ -199,7 +199,7 @@ test predict-28 {a simulated figure of zero fails} {
 
 test predict-29 {the pending list gives the prediction labels only} {
     set file [makeFile "diopter:predict:ff:f3db_ghz  a listed miss\ndiopter:tables:p02  another kind\ndiopter:predict:ss_cold:noise_rel_pa  a second\n" pending_predict.txt]
-    ::diopter::prediction::listed $file
+    ::diopter::acceptance::listed $file diopter:predict {\w+:\w+}
 } {ff:f3db_ghz ss_cold:noise_rel_pa}
 
 test predict-30 {the reference deck measures every figure the check compares} {

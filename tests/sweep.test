@@ -48,6 +48,15 @@ test sweep-9 {a garbled sweep file fails} {
     codeOf {::diopter::sweep::sweepColumns [file join $here cases sweep_garbled.txt] 2}
 } {DIOPTER SWEEP GARBLED}
 
+test sweep-9.1 {a NaN in a sweep file fails where the sweep is read} {
+    codeOf {::diopter::sweep::sweepColumns [file join $here cases sweep_nan.txt] 2}
+} {DIOPTER SWEEP GARBLED}
+
+test sweep-9.2 {the VDS axis is the two ranges of the sweep, end to end} {
+    list [llength [::diopter::sweep::drainAxis low]] [llength [::diopter::sweep::drainAxis high]] \
+        [expr {[concat [::diopter::sweep::drainAxis low] [::diopter::sweep::drainAxis high]] eq [::diopter::sweep::drainAxis]}]
+} {11 44 1}
+
 test sweep-10 {a missing sweep file fails} {
     codeOf {::diopter::sweep::sweepColumns [file join $here cases no_sweep.txt] 2}
 } {DIOPTER SWEEP MISSING}

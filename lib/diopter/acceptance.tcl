@@ -305,17 +305,12 @@ proc ::diopter::acceptance::summary {measured} {
     return $summary
 }
 
-# The labels listed as misses in a pending file, from rows keyed diopter:tables:LABEL
-proc ::diopter::acceptance::listed {pendingFile} {
-    if {![file readable $pendingFile]} {
-        error "diopter: cannot read $pendingFile" {} {DIOPTER DATA MISSING}
-    }
-    set channel [open $pendingFile r]
-    set text [read $channel]
-    close $channel
+# The labels listed as misses in a pending file, from rows keyed PREFIX:LABEL
+# whose label matches PATTERN
+proc ::diopter::acceptance::listed {pendingFile {prefix diopter:tables} {pattern {[pfa]\d+}}} {
     set labels {}
-    foreach line [split $text \n] {
-        if {[regexp {^diopter:tables:([pfa]\d+)\s} $line -> label]} {
+    foreach line [split [::diopter::datafile::text $pendingFile] \n] {
+        if {[regexp "^$prefix:($pattern)\\s" $line -> label]} {
             lappend labels $label
         }
     }

@@ -118,17 +118,6 @@ proc ::diopter::prediction::misses {predicted simulated} {
     return $found
 }
 
-# Labels listed in a pending file as diopter:predict:CORNER:FIGURE
-proc ::diopter::prediction::listed {pendingFile} {
-    set labels {}
-    foreach line [split [::diopter::datafile::text $pendingFile] \n] {
-        if {[regexp {^diopter:predict:(\w+:\w+)\s} $line -> label]} {
-            lappend labels $label
-        }
-    }
-    return $labels
-}
-
 # Whole check: returns {report failures}. Every miss must be listed and every
 # listed row must still miss.
 proc ::diopter::prediction::check {limitsFile pointFile netlist sizesFile tables folder pendingFile} {
@@ -151,7 +140,8 @@ proc ::diopter::prediction::check {limitsFile pointFile netlist sizesFile tables
             dict lappend misses $name:$figure [list $figure [format "predicted %.4g, ngspice %.4g" $value $reference]]
         }
     }
-    lassign [::diopter::acceptance::judge $misses [listed $pendingFile] 0 "prediction check" diopter:predict] verdict failures
+    lassign [::diopter::acceptance::judge $misses \
+        [::diopter::acceptance::listed $pendingFile diopter:predict {\w+:\w+}] 0 "prediction check" diopter:predict] verdict failures
     lappend lines {*}$verdict
     return [list [join $lines \n] $failures]
 }

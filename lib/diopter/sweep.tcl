@@ -9,7 +9,7 @@ namespace eval ::diopter::sweep {
     variable probes {ids gm gds vdss cgg cgd cgs cdg cdd cds csg csd css cgsol cgdol cjd cjs}
 }
 
-# VGS from 0 to 1.2 V in 25 mV, and VDS from 0 in 10 mV steps to 0.1 V, then in 25 mV
+# VGS from 0 to 1.2 V in 25 mV
 proc ::diopter::sweep::gateAxis {} {
     set axis {}
     for {set step 0} {$step <= 48} {incr step} {
@@ -18,20 +18,26 @@ proc ::diopter::sweep::gateAxis {} {
     return $axis
 }
 
-proc ::diopter::sweep::drainAxis {} {
-    set axis {}
-    for {set step 0} {$step <= 10} {incr step} {
-        lappend axis [format %.3f [expr {$step * 0.01}]]
-    }
-    for {set step 5} {$step <= 48} {incr step} {
-        lappend axis [format %.3f [expr {$step * 0.025}]]
-    }
-    return $axis
-}
-
-# The two DC sweeps of a VBS plane, each {name vds-start vds-stop vds-step}
+# The two DC sweeps of a VBS plane, each {name vds-start vds-stop vds-step}:
+# VDS from 0 in 10 mV steps to 0.1 V, then in 25 mV to 1.2 V
 proc ::diopter::sweep::ranges {} {
     return {{low 0 0.1 0.01} {high 0.125 1.2 0.025}}
+}
+
+# The VDS values of one range, or of all of them
+proc ::diopter::sweep::drainAxis {{which {}}} {
+    set axis {}
+    foreach range [ranges] {
+        lassign $range name start stop step
+        if {$which ne {} && $name ne $which} {
+            continue
+        }
+        set count [expr {round(($stop - $start) / $step)}]
+        for {set index 0} {$index <= $count} {incr index} {
+            lappend axis [format %.3f [expr {$start + $index * $step}]]
+        }
+    }
+    return $axis
 }
 
 proc ::diopter::sweep::tableName {type corner} {
@@ -40,13 +46,7 @@ proc ::diopter::sweep::tableName {type corner} {
 
 # Checks each corner's process against the sections of cornerMOSlv.lib.
 proc ::diopter::sweep::checkProcesses {corners} {
-    set library [::diopter::spice::modelLibrary]
-    if {![file readable $library]} {
-        error "diopter: cannot read the kit's model library $library" {} {DIOPTER KIT MISSING}
-    }
-    set channel [open $library r]
-    set text [read $channel]
-    close $channel
+    set text [::diopter::datafile::text [::diopter::spice::modelLibrary]]
     set sections [regexp -all -inline -line -nocase {^\.lib\s+(\S+)} $text]
     set names {}
     foreach {- name} $sections {
@@ -108,9 +108,7 @@ proc ::diopter::sweep::readColumns {file} {
     if {![file readable $file]} {
         error "diopter: the sweep wrote no $file" {} {DIOPTER SWEEP MISSING}
     }
-    set channel [open $file r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
+    set lines [split [string trim [::diopter::datafile::text $file]] \n]
     set names [lindex $lines 0]
     set columns {}
     foreach name $names {
@@ -123,8 +121,8 @@ proc ::diopter::sweep::readColumns {file} {
             error "diopter: $file:$lineNumber: [llength $line] fields where the header has [llength $names]" {} {DIOPTER SWEEP GARBLED}
         }
         foreach name $names value $line {
-            if {![string is double -strict $value]} {
-                error "diopter: $file:$lineNumber: $name is not a number: $value" {} {DIOPTER SWEEP GARBLED}
+            if {![string is double -strict $value] || [string match -nocase {*[in]*} $value]} {
+                error "diopter: $file:$lineNumber: $name is not a finite number: $value" {} {DIOPTER SWEEP GARBLED}
             }
             dict lappend columns $name $value
         }
@@ -166,11 +164,12 @@ proc ::diopter::sweep::plane {folder plane type bulk} {
     set model [::diopter::tables::model $type]
     set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
     set gates [gateAxis]
-    set drains [drainAxis]
     set limitFile [file join $folder plane${plane}_limit.txt]
     set limit [sweepColumns $limitFile [llength $gates]]
     set lines {}
-    foreach {name drains} [list low [lrange $drains 0 10] high [lrange $drains 11 end]] {
+    foreach range [ranges] {
+        set name [lindex $range 0]
+        set drains [drainAxis $name]
         set file [file join $folder plane${plane}_$name.txt]
         set columns [sweepColumns $file [expr {[llength $gates] * [llength $drains]}]]
         set gateVolts [dict get $columns g]
