@@ -110,6 +110,13 @@ test acceptance-19 {quantities from AC currents by hand, with the diagonal's sig
     }
 } {1 1 1 1 1 1 1 1 1 1 1 1 1}
 
+test acceptance-19.1 {a second-simulation figure just past its own limit misses and one just under does not} {
+    ::diopter::acceptance::secondMisses {
+        {a1 cdg_w 0.63 0.69 0.1001 0.10} {a1 cdd_w 0.68 0.69 0.0999 0.10}
+        {a2 ft 14.5 14.7 0.0101 0.01} {a2 ft_h21 14.5 16.2 0.1999 0.20}
+    }
+} {a1 {{cdg_w 0.1001}} a2 {{ft 0.0101}}}
+
 test acceptance-20 {the direct point at VDS = 0 gives only gds/W and Cgg/W} {
     set probed {ids 0 gm -3e-11 gds 5e-5 vdss 0.1 cgg 4e-15 cgd 1e-17 cgs 3e-15 cdg 1.3e-15
         cdd 3e-17 cds -1.4e-15 csg 2e-15 csd -6e-18 css 2.3e-15 cgsol 5e-15 cgdol 5e-15 cjd 1.8e-15 cjs 4e-15}

@@ -262,6 +262,19 @@ proc ::diopter::acceptance::second {corners folder} {
     return $comparisons
 }
 
+# Misses of the second simulation's comparisons {label name formula measured
+# error limit}, each past its own limit, as a dict from label to {name error}
+proc ::diopter::acceptance::secondMisses {comparisons} {
+    set misses {}
+    foreach comparison $comparisons {
+        lassign $comparison label name - - error limit
+        if {$error > $limit} {
+            dict lappend misses $label [list $name $error]
+        }
+    }
+    return $misses
+}
+
 # Misses of each case over TOLERANCE, as a dict from label to a list of
 # {quantity error}, in the order of the cases
 proc ::diopter::acceptance::misses {measured tolerance} {
@@ -369,11 +382,12 @@ proc ::diopter::acceptance::check {limitsFile tables folder pendingFile {seed ""
     set cases [concat [draw $seed $count $corners] [fixed]]
     set measured [run $cases $corners $tables $folder]
     set misses [misses $measured $tolerance]
-    foreach comparison [second $corners [file join $folder second]] {
+    set comparisons [second $corners [file join $folder second]]
+    dict for {label missed} [secondMisses $comparisons] {
+        dict lappend misses $label {*}$missed
+    }
+    foreach comparison $comparisons {
         lassign $comparison label name formula value error limit
-        if {$error > $limit} {
-            dict lappend misses $label [list $name $error]
-        }
         lappend secondLines [format "%-3s %-8s formula %-11.5g AC %-11.5g error %6.2f %% (limit %g %%)" \
             $label $name $formula $value [expr {$error * 100}] [expr {$limit * 100}]]
     }
