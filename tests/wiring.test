@@ -1,0 +1,143 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+proc wiringCase {name} {
+    return [codeOf [list ::diopter::wiring::measure [file join $::here cases wiring_$name.spice]]]
+}
+
+proc tableCase {name} {
+    return [codeOf [list ::diopter::wiring::read [file join $::here cases wiring_$name.txt]]]
+}
+
+# Pairs in fF to three decimals, in file order
+proc femtofarads {pairs} {
+    set values {}
+    foreach pair [::diopter::wiring::sorted $pairs] {
+        lappend values $pair [format %.3f [expr {[dict get $pairs $pair] * 1e15}]]
+    }
+    return $values
+}
+
+# measure
+test wiring-1 {the fixture sums by hand, with the same-net capacitor dropped} {
+    femtofarads [::diopter::wiring::measure [file join $here cases wiring_extracted.spice]]
+} {{g3 vss} 1.500 {in out} 0.400 {n2 vdd} 0.000 {n3 out} 1.000}
+
+test wiring-2 {the fixture's total} {
+    set pairs [::diopter::wiring::measure [file join $here cases wiring_extracted.spice]]
+    near [::diopter::wiring::total $pairs] 2.9e-15
+} 1
+
+test wiring-3 {a node on no net of the TIA fails} {
+    wiringCase unknown_net
+} {DIOPTER WIRING NET}
+
+test wiring-4 {a suffix other than a, f, p, n and u fails} {
+    wiringCase bad_suffix
+} {DIOPTER WIRING VALUE}
+
+test wiring-5 {a garbled value fails} {
+    wiringCase garbled_value
+} {DIOPTER WIRING VALUE}
+
+test wiring-6 {a negative capacitor fails} {
+    wiringCase negative_value
+} {DIOPTER WIRING NEGATIVE}
+
+test wiring-7 {a capacitor with a parameter after its value fails} {
+    wiringCase extra_field
+} {DIOPTER WIRING VALUE}
+
+test wiring-8 {an extraction with no capacitor fails} {
+    wiringCase no_capacitor
+} {DIOPTER WIRING EMPTY}
+
+test wiring-9 {a missing extraction fails} {
+    wiringCase no_such_file
+} {DIOPTER WIRING MISSING}
+
+test wiring-10 {every suffix scales and the case is ignored} {
+    lmap text {6.3e-19 1a 1F 1p 1n 1u .5f 2.f} {
+        format %.3e [::diopter::wiring::value $text inline 1]
+    }
+} {6.300e-19 1.000e-18 1.000e-15 1.000e-12 1.000e-09 1.000e-06 5.000e-16 2.000e-15}
+
+test wiring-11 {a value of exactly zero passes and one just under fails} {
+    list [::diopter::wiring::value 0 inline 1] \
+        [codeOf {::diopter::wiring::value -1e-21 inline 1}]
+} {0.0 {DIOPTER WIRING NEGATIVE}}
+
+# read
+test wiring-12 {a good table reads, pairs sorted within and zero kept} {
+    femtofarads [::diopter::wiring::read [file join $here cases wiring_good.txt]]
+} {{g3 vss} 1.500 {in out} 0.400 {n2 vdd} 0.000}
+
+test wiring-13 {a missing column fails} {
+    tableCase missing_column
+} {DIOPTER WIRING COLUMN}
+
+test wiring-14 {a garbled value fails} {
+    tableCase garbled
+} {DIOPTER WIRING GARBLED}
+
+test wiring-15 {a NaN fails} {
+    tableCase nan
+} {DIOPTER WIRING GARBLED}
+
+test wiring-16 {a value just under zero fails} {
+    tableCase negative
+} {DIOPTER WIRING NEGATIVE}
+
+test wiring-17 {an unknown net fails} {
+    tableCase unknown_net
+} {DIOPTER WIRING NET}
+
+test wiring-18 {a pair listed twice fails} {
+    tableCase duplicate
+} {DIOPTER WIRING DUPLICATE}
+
+test wiring-19 {a pair listed in both orders fails} {
+    tableCase swapped
+} {DIOPTER WIRING DUPLICATE}
+
+test wiring-20 {a net paired with itself fails} {
+    tableCase self
+} {DIOPTER WIRING SELF}
+
+test wiring-21 {a missing table fails} {
+    tableCase no_such_file
+} {DIOPTER WIRING MISSING}
+
+# write
+test wiring-22 {a measured extraction reads back as written} -body {
+    set pairs [::diopter::wiring::measure [file join $here cases wiring_extracted.spice]]
+    set out [file join [temporaryDirectory] wiring.txt]
+    ::diopter::wiring::write $pairs $out {diopter wiring extracted.spice wiring.txt} {{Measured on a test case.}}
+    set back [::diopter::wiring::read $out]
+    set same [expr {[lsort [dict keys $back]] eq [lsort [dict keys $pairs]]}]
+    dict for {pair farads} $pairs {
+        if {abs([dict get $back $pair] - $farads) > 5e-19} {
+            set same 0
+        }
+    }
+    set same
+} -cleanup {
+    file delete $out
+} -result 1
+
+test wiring-23 {the written header names the command and the extraction} -body {
+    set pairs [::diopter::wiring::measure [file join $here cases wiring_extracted.spice]]
+    set out [file join [temporaryDirectory] wiring.txt]
+    ::diopter::wiring::write $pairs $out {diopter wiring extracted.spice wiring.txt} {{Measured on a test case.}}
+    set header [dict get [::diopter::datafile::read $out {} {}] header]
+    list [string match "*`diopter wiring extracted.spice wiring.txt`*" [lindex $header 1]] [lindex $header 2]
+} -cleanup {
+    file delete $out
+} -result {1 {Measured on a test case.}}
+
+# committed table
+test wiring-24 {the committed table holds all 21 pairs and signoff's 45.19 fF} {
+    set pairs [::diopter::wiring::read [file join $root design tia wiring.txt]]
+    list [dict size $pairs] [format %.2f [expr {[::diopter::wiring::total $pairs] * 1e15}]]
+} {21 45.19}
+
+cleanupTests
