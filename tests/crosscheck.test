@@ -22,9 +22,27 @@ proc textOf {file} {
     return $text
 }
 
+# Reads a log through the shared parser that the crosscheck runs use
 proc parseCase {name required} {
     set file [file join $::cases $name]
-    return [::diopter::crosscheck::parseFigures [textOf $file] $name $required]
+    return [::diopter::spice::figures [textOf $file] $required $name]
+}
+
+# Runs bin/diopter with ARGS and returns its exit code, stdout and stderr.
+proc diopterRun {args} {
+    set errors [makeFile {} diopter.stderr]
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root bin diopter] {*}$args 2> $errors} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set code [lindex $status 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set result [list $code $output [textOf $errors]]
+    removeFile diopter.stderr
+    return $result
 }
 
 # tolerances
@@ -125,21 +143,27 @@ test crosscheck-parse-1 {a clean log gives every figure} {
     list [dict get $figures zt_dbohm] [dict get $figures zin_ohm]
 } {47.562 86.7011}
 
-test crosscheck-parse-2 {a garbled figure line fails} {
-    lindex [errorOf {parseCase crosscheck_output_garbled.txt $acFigures}] 0
-} {DIOPTER CROSSCHECK GARBLED}
+test crosscheck-parse-2 {a garbled figure line fails at its line} {
+    errorOf {parseCase crosscheck_output_garbled.txt $acFigures}
+} {{DIOPTER SPICE GARBLED} {diopter: crosscheck_output_garbled.txt:18: zin_ohm is not a number: `8.67011e+`}}
 
 test crosscheck-parse-3 {a missing figure fails} {
     errorOf {parseCase crosscheck_output_missing.txt $acFigures}
-} {{DIOPTER CROSSCHECK MISSING} {crosscheck: crosscheck_output_missing.txt: figure peak_ghz is missing}}
+} {{DIOPTER SPICE MISSING} {diopter: crosscheck_output_missing.txt: the run printed no peak_ghz}}
 
-test crosscheck-parse-4 {a NaN fails} {
-    lindex [errorOf {parseCase crosscheck_output_nan.txt $acFigures}] 0
-} {DIOPTER CROSSCHECK NAN}
+test crosscheck-parse-4 {a NaN fails at its line} {
+    errorOf {parseCase crosscheck_output_nan.txt $acFigures}
+} {{DIOPTER SPICE GARBLED} {diopter: crosscheck_output_nan.txt:16: peaking_db is not a finite number: nan}}
 
 test crosscheck-parse-5 {an ngspice error fails even with every figure printed} {
-    lindex [errorOf {parseCase crosscheck_output_error.txt {zt_dbohm}}] 0
-} {DIOPTER CROSSCHECK NGSPICE}
+    errorOf {parseCase crosscheck_output_error.txt {zt_dbohm}}
+} {{DIOPTER SPICE NGSPICE} {diopter: crosscheck_output_error.txt:13: ngspice reported: Error: measure  bw_hz  when(WHEN) : out of interval}}
+
+test crosscheck-parse-6 {the runs read their logs through the shared parser} {
+    list [info commands ::diopter::crosscheck::parseFigures] \
+        [string match {*::diopter::spice::figures $text $required*} [info body ::diopter::crosscheck::runBench]] \
+        [string match {*::diopter::spice::figures $text $required*} [info body ::diopter::crosscheck::runOwn]]
+} {{} 1 1}
 
 # missing simulator
 test crosscheck-ngspice-1 {the command fails when ngspice is not on PATH} -setup {
@@ -152,5 +176,28 @@ test crosscheck-ngspice-1 {the command fails when ngspice is not on PATH} -setup
     set ::env(PATH) $savedPath
     removeDirectory no-ngspice
 } -result {1 1}
+
+# command line
+test crosscheck-help-1 {--help prints the usage on stdout and exits 0} {
+    lassign [diopterRun --help] code output errors
+    list $code [string match "usage: diopter *" $output] [string match "*diopter crosscheck*" $output] $errors
+} {0 1 1 {}}
+
+test crosscheck-help-2 {-h and help print the same usage as --help} {
+    set help [diopterRun --help]
+    list [expr {[diopterRun -h] eq $help}] [expr {[diopterRun help] eq $help}]
+} {1 1}
+
+test crosscheck-help-3 {an unknown command prints the same usage on stderr and exits 2} {
+    lassign [diopterRun nosuchcommand] code output errors
+    list $code $output [expr {[string trimright $errors] eq [string trimright [lindex [diopterRun --help] 1]]}]
+} {2 {} 1}
+
+test crosscheck-help-4 {no command, or help with an argument, exits 2 with the usage on stderr} {
+    lmap arguments {{} {help extra} {netlist}} {
+        lassign [diopterRun {*}$arguments] code output errors
+        list $code $output [string match "usage: diopter *" $errors]
+    }
+} {{2 {} 1} {2 {} 1} {2 {} 1}}
 
 cleanupTests

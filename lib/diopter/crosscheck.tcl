@@ -32,35 +32,6 @@ proc ::diopter::crosscheck::fail {kind message} {
 
 # Output parsing
 
-# Returns a dict of every `name = number` line in TEXT. Every name in REQUIRED must be
-# there, and a log with an ngspice error, a garbled value or a NaN fails.
-proc ::diopter::crosscheck::parseFigures {text source required} {
-    set figures {}
-    set lineNumber 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        if {[regexp -nocase {(^|\W)error\y|timestep too small|simulation\(s\) aborted} $line]} {
-            fail NGSPICE "$source:$lineNumber: ngspice reported: [string trim $line]"
-        }
-        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line - name value]} {
-            continue
-        }
-        if {[regexp -nocase {^[-+]?(nan|inf)} $value]} {
-            fail NAN "$source:$lineNumber: $name is not a number: $value"
-        }
-        if {![string is double -strict $value]} {
-            fail GARBLED "$source:$lineNumber: cannot read a number from `[string trim $line]`"
-        }
-        dict set figures $name [expr {double($value)}]
-    }
-    foreach name $required {
-        if {![dict exists $figures $name]} {
-            fail MISSING "$source: figure $name is missing"
-        }
-    }
-    return $figures
-}
-
 # Reads the columns that ngspice's wrdata writes, as a list of rows of doubles.
 proc ::diopter::crosscheck::readColumns {file count} {
     if {![file readable $file]} {
@@ -271,12 +242,12 @@ proc ::diopter::crosscheck::runBench {root dir bench required} {
     set deck "[header $root "bench $bench at tt, 27 C"][benchBody $file]"
     set name bench_$bench
     set text [run $dir $name $deck]
-    return [parseFigures $text [file join $dir $name $name.log] $required]
+    return [::diopter::spice::figures $text $required [file join $dir $name $name.log]]
 }
 
 proc ::diopter::crosscheck::runOwn {dir name deck required} {
     set text [run $dir $name $deck]
-    return [parseFigures $text [file join $dir $name $name.log] $required]
+    return [::diopter::spice::figures $text $required [file join $dir $name $name.log]]
 }
 
 # Operating point with device probes: supply-side currents, gm and gds, the output

@@ -2,6 +2,13 @@
 
 namespace eval ::diopter::spice {
     variable kit ihp-sg13g2
+
+    # A line where ngspice reports a failure: an error, a time step too small or
+    # an aborted analysis. Its notes and warnings, such as "Warning: singular
+    # matrix" before a gmin step that succeeds, are no failure, and nor is the
+    # deck's title, which ngspice echoes as "Circuit: TITLE".
+    variable failure {^\s*(fatal\s+)?error\y|\yerror:|due to error|timestep too small|simulation\(s\) aborted}
+    variable title {^\s*Circuit:}
 }
 
 proc ::diopter::spice::kitRoot {} {
@@ -43,24 +50,37 @@ proc ::diopter::spice::writeDeck {folder name text} {
     return [file join $folder $name]
 }
 
-# Returns the figures that a run printed as `name = number`. Every name in
-# EXPECTED must be there with a finite number, and an error or a NaN fails.
-proc ::diopter::spice::figures {text expected} {
+# Returns the figures that a run printed as `name = number`, for the names in
+# EXPECTED. Each must be there with a finite decimal number, and a failure line
+# fails the run even with every figure printed. Messages name SOURCE, the log
+# or run that gave TEXT, with the line.
+proc ::diopter::spice::figures {text expected {source ""}} {
+    variable failure
+    variable title
     set figures {}
+    set lineNumber 0
     foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        incr lineNumber
+        set where [expr {$source eq "" ? "line $lineNumber" : "$source:$lineNumber"}]
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$} $line -> name value]} {
             if {$name ni $expected} {
                 continue
             }
-            if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
-                error "diopter: $name is not a finite number: $value" {} {DIOPTER SPICE GARBLED}
+            if {[regexp -nocase {nan|inf} $value]} {
+                error "diopter: $where: $name is not a finite number: $value" {} {DIOPTER SPICE GARBLED}
+            }
+            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] || ![string is double -strict $value]} {
+                error "diopter: $where: $name is not a number: `$value`" {} {DIOPTER SPICE GARBLED}
             }
             dict set figures $name $value
+        } elseif {[regexp -nocase $failure $line] && ![regexp $title $line]} {
+            error "diopter: $where: ngspice reported: [string trim $line]" {} {DIOPTER SPICE NGSPICE}
         }
     }
     foreach name $expected {
         if {![dict exists $figures $name]} {
-            error "diopter: the run printed no $name" {} {DIOPTER SPICE MISSING}
+            set where [expr {$source eq "" ? "" : "$source: "}]
+            error "diopter: ${where}the run printed no $name" {} {DIOPTER SPICE MISSING}
         }
     }
     return $figures
