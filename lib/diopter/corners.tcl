@@ -11,7 +11,17 @@ proc ::diopter::corners::read {file} {
 }
 
 proc ::diopter::corners::parse {text source} {
-    set corners {}
+    set corners [lmap table [tables $text $source corner] {finish $table $source}]
+    if {$corners eq {}} {
+        error "diopter: $source: no \[\[corner\]\] tables" {} {DIOPTER DATA EMPTY}
+    }
+    return $corners
+}
+
+# Every [[KIND]] table of a limits file, as a list of dicts of its keys. A value
+# is a quoted string, a number, true or false, or a list of quoted strings.
+proc ::diopter::corners::tables {text source kind} {
+    set found {}
     set current {}
     set inside 0
     set lineNumber 0
@@ -23,9 +33,9 @@ proc ::diopter::corners::parse {text source} {
         }
         if {[string match {\[*} $line]} {
             if {$inside} {
-                lappend corners [finish $current $source]
+                lappend found $current
             }
-            set inside [expr {$line eq {[[corner]]}}]
+            set inside [expr {$line eq "\[\[$kind\]\]"}]
             set current {}
             continue
         }
@@ -37,18 +47,50 @@ proc ::diopter::corners::parse {text source} {
         }
         if {[regexp {^"([^"]*)"$} $value -> unquoted]} {
             set value $unquoted
-        } elseif {![string is double -strict $value]} {
-            error "diopter: $source:$lineNumber: $key is neither a quoted string nor a number: $value" {} {DIOPTER DATA GARBLED}
+        } elseif {[regexp {^\[\s*((?:"[^"]*"\s*,?\s*)*)\]$} $value -> items]} {
+            set value [regexp -all -inline {[^",\s][^"]*(?=")} $items]
+        } elseif {$value ni {true false} && ![string is double -strict $value]} {
+            error "diopter: $source:$lineNumber: $key is neither a quoted string, a number, a truth value nor a list: $value" {} {DIOPTER DATA GARBLED}
         }
         dict set current $key $value
     }
     if {$inside} {
-        lappend corners [finish $current $source]
+        lappend found $current
     }
-    if {$corners eq {}} {
-        error "diopter: $source: no \[\[corner\]\] tables" {} {DIOPTER DATA EMPTY}
+    return $found
+}
+
+# Rows of the specification with a plain limit at every corner: no samples, no
+# stretch and no corner list. Each is a dict of name, figure, bound (min or
+# max) and limit.
+proc ::diopter::corners::binding {file} {
+    set source $file
+    set rows {}
+    foreach table [tables [::diopter::datafile::text $file] $source spec] {
+        foreach key {name figure} {
+            if {![dict exists $table $key]} {
+                error "diopter: $source: a spec row has no $key" {} {DIOPTER DATA COLUMN}
+            }
+        }
+        if {[dict exists $table samples] || [dict exists $table corners] ||
+                ([dict exists $table stretch] && [dict get $table stretch] eq "true")} {
+            continue
+        }
+        set bounds [lmap bound {min max} {expr {[dict exists $table $bound] ? $bound : [continue]}}]
+        if {[llength $bounds] != 1} {
+            error "diopter: $source: spec row [dict get $table name] needs exactly one of min and max" {} {DIOPTER DATA COLUMN}
+        }
+        set bound [lindex $bounds 0]
+        set limit [dict get $table $bound]
+        if {![string is double -strict $limit]} {
+            error "diopter: $source: spec row [dict get $table name] has a $bound that is not a number: $limit" {} {DIOPTER DATA GARBLED}
+        }
+        lappend rows [dict create name [dict get $table name] figure [dict get $table figure] bound $bound limit $limit]
     }
-    return $corners
+    if {$rows eq {}} {
+        error "diopter: $source: no binding spec rows" {} {DIOPTER DATA EMPTY}
+    }
+    return $rows
 }
 
 proc ::diopter::corners::finish {corner source} {

@@ -3,6 +3,7 @@
 namespace eval ::diopter::predict {
     variable sized {M1 M2 M3 M5 M7}
     variable resistors {M4 M6 M8}
+    variable nodes {in n2 n3 out g3}
     variable photodiode 200e-15
     variable load 30e-15
     variable band {1e8 5e9}
@@ -319,7 +320,8 @@ proc ::diopter::predict::smallSignal {sizes volts corner tables} {
         set values [::diopter::tables::lookup $table $point]
         set drain [expr {[dict get $values id_w] * 1e-6 * $width}]
         set entry [dict create id $drain gm [expr {[dict get $values gm_id] * $drain}] \
-            gds [expr {[dict get $values gds_w] * 1e-6 * $width}] gmb 0.0]
+            gds [expr {[dict get $values gds_w] * 1e-6 * $width}] gmb 0.0 \
+            vds [expr {$reversed ? -[dict get $point vds] : [dict get $point vds]}] vdsat [dict get $values vdsat]]
         foreach name {cgg cgd cgs cdg cdd cds csg csd css} {
             dict set entry $name [expr {[dict get $values ${name}_w] * 1e-15 * $width}]
         }
@@ -347,39 +349,68 @@ proc ::diopter::predict::bodyTransconductance {table point width} {
 
 # Network solve
 
-# Complex numbers are {real imaginary} pairs.
+# Complex numbers are {real imaginary} pairs. The elimination runs on separate
+# real and imaginary rows, because it sits in the optimiser's inner loop.
 proc ::diopter::predict::complexSolve {matrix vector} {
     set count [llength $vector]
+    set real {}
+    set imaginary {}
+    foreach row $matrix value $vector {
+        set realRow {}
+        set imaginaryRow {}
+        foreach entry [concat $row [list $value]] {
+            lappend realRow [lindex $entry 0]
+            lappend imaginaryRow [lindex $entry 1]
+        }
+        lappend real $realRow
+        lappend imaginary $imaginaryRow
+    }
     for {set pivot 0} {$pivot < $count} {incr pivot} {
         set best $pivot
-        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
-            if {[magnitude [lindex $matrix $row $pivot]] > [magnitude [lindex $matrix $best $pivot]]} {
+        set largest -1.0
+        for {set row $pivot} {$row < $count} {incr row} {
+            set size [expr {hypot([lindex $real $row $pivot], [lindex $imaginary $row $pivot])}]
+            if {$size > $largest} {
                 set best $row
+                set largest $size
             }
         }
-        if {[magnitude [lindex $matrix $best $pivot]] < 1e-300} {
+        if {$largest < 1e-300} {
             error "diopter: the network is singular" {} {DIOPTER PREDICT SINGULAR}
         }
-        foreach name {matrix vector} {
+        foreach name {real imaginary} {
             set swap [lindex [set $name] $pivot]
             lset $name $pivot [lindex [set $name] $best]
             lset $name $best $swap
         }
-        set inverse [divide {1.0 0.0} [lindex $matrix $pivot $pivot]]
+        set pivotReal [lindex $real $pivot]
+        set pivotImaginary [lindex $imaginary $pivot]
+        set ar [lindex $pivotReal $pivot]
+        set ai [lindex $pivotImaginary $pivot]
+        set denominator [expr {double($ar) * $ar + double($ai) * $ai}]
+        set inverseReal [expr {$ar / $denominator}]
+        set inverseImaginary [expr {-$ai / $denominator}]
         for {set row 0} {$row < $count} {incr row} {
             if {$row == $pivot} {
                 continue
             }
-            set factor [multiply [lindex $matrix $row $pivot] $inverse]
-            for {set column $pivot} {$column < $count} {incr column} {
-                lset matrix $row $column [subtract [lindex $matrix $row $column] [multiply $factor [lindex $matrix $pivot $column]]]
+            set rowReal [lindex $real $row]
+            set rowImaginary [lindex $imaginary $row]
+            set br [lindex $rowReal $pivot]
+            set bi [lindex $rowImaginary $pivot]
+            if {$br == 0 && $bi == 0} {
+                continue
             }
-            lset vector $row [subtract [lindex $vector $row] [multiply $factor [lindex $vector $pivot]]]
+            set fr [expr {$br * $inverseReal - $bi * $inverseImaginary}]
+            set fi [expr {$br * $inverseImaginary + $bi * $inverseReal}]
+            lset real $row [lmap a $rowReal c $pivotReal d $pivotImaginary {expr {$a - ($fr * $c - $fi * $d)}}]
+            lset imaginary $row [lmap a $rowImaginary c $pivotReal d $pivotImaginary {expr {$a - ($fr * $d + $fi * $c)}}]
         }
     }
     set solution {}
     for {set row 0} {$row < $count} {incr row} {
-        lappend solution [divide [lindex $vector $row] [lindex $matrix $row $row]]
+        lappend solution [divide [list [lindex $real $row end] [lindex $imaginary $row end]] \
+            [list [lindex $real $row $row] [lindex $imaginary $row $row]]]
     }
     return $solution
 }
@@ -442,58 +473,101 @@ proc ::diopter::predict::stamp {values omega} {
     return $result
 }
 
-# Node voltages at FREQUENCY for the currents INJECTED into nodes (a dict of
-# node to amperes, 1 A into in by default), as a dict of node to complex value
-proc ::diopter::predict::network {devices frequency {injected {in 1.0}}} {
+# Conductance and capacitance matrices (S and F) on the nodes in, n2, n3, out
+# and g3, with the photodiode, the load and the WIRING capacitance (a dict of
+# net pair to farads, vdd and vss being ground)
+proc ::diopter::predict::matrices {devices {wiring {}}} {
+    variable nodes
     variable photodiode
     variable load
-    set nodes {in n2 n3 out g3}
-    set omega [expr {2 * acos(-1) * $frequency}]
-    set zero {0.0 0.0}
-    set matrix [lrepeat 5 [lrepeat 5 $zero]]
+    set conductance [lrepeat 5 [lrepeat 5 0.0]]
+    set capacitance $conductance
     foreach device [::diopter::tia::devices] {
         set terminals [dict create {*}[concat {*}[lmap name {d g s b} node [dict get [::diopter::tia::connections] $device] {list $name $node}]]]
-        dict for {key value} [stamp [dict get $devices $device] $omega] {
+
+        # At an angular frequency of 1 the imaginary part is the capacitance.
+        dict for {key value} [stamp [dict get $devices $device] 1.0] {
             lassign $key from to
             set row [lsearch -exact $nodes [dict get $terminals $from]]
             set column [lsearch -exact $nodes [dict get $terminals $to]]
             if {$row < 0 || $column < 0} {
                 continue
             }
-            lset matrix $row $column [list [expr {[lindex $matrix $row $column 0] + [lindex $value 0]}] \
-                [expr {[lindex $matrix $row $column 1] + [lindex $value 1]}]]
+            lset conductance $row $column [expr {[lindex $conductance $row $column] + [lindex $value 0]}]
+            lset capacitance $row $column [expr {[lindex $capacitance $row $column] + [lindex $value 1]}]
         }
     }
-    foreach {node capacitance} [list in $photodiode out $load] {
-        set index [lsearch -exact $nodes $node]
-        lset matrix $index $index 1 [expr {[lindex $matrix $index $index 1] + $omega * $capacitance}]
+    set branches [list [list in vss $photodiode] [list out vss $load]]
+    dict for {pair farads} $wiring {
+        lappend branches [list {*}$pair $farads]
     }
-    set vector [lrepeat 5 $zero]
+    foreach branch $branches {
+        lassign $branch first second farads
+        set a [lsearch -exact $nodes $first]
+        set b [lsearch -exact $nodes $second]
+        foreach index [list $a $b] {
+            if {$index >= 0} {
+                lset capacitance $index $index [expr {[lindex $capacitance $index $index] + $farads}]
+            }
+        }
+        if {$a >= 0 && $b >= 0} {
+            lset capacitance $a $b [expr {[lindex $capacitance $a $b] - $farads}]
+            lset capacitance $b $a [expr {[lindex $capacitance $b $a] - $farads}]
+        }
+    }
+    return [list $conductance $capacitance]
+}
+
+# Node voltages of the network MATRICES at FREQUENCY for the currents INJECTED
+# (a dict of node to amperes), as a list in the order of the nodes. TRANSPOSED
+# solves the adjoint network instead, whose voltages are the transfers from a
+# current into each node to the node injected.
+proc ::diopter::predict::solveNetwork {matrices frequency injected {transposed 0}} {
+    variable nodes
+    lassign $matrices conductance capacitance
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set matrix [lmap conductanceRow $conductance capacitanceRow $capacitance {
+        lmap g $conductanceRow c $capacitanceRow {list $g [expr {$omega * $c}]}
+    }]
+    if {$transposed} {
+        set matrix [lmap column {0 1 2 3 4} {
+            lmap row $matrix {lindex $row $column}
+        }]
+    }
+    set vector [lrepeat 5 {0.0 0.0}]
     dict for {node value} $injected {
         set index [lsearch -exact $nodes $node]
         if {$index >= 0} {
             lset vector $index [list [expr {[lindex $vector $index 0] + $value}] 0.0]
         }
     }
-    set solution [complexSolve $matrix $vector]
+    return [complexSolve $matrix $vector]
+}
+
+# Node voltages at FREQUENCY for the currents INJECTED into nodes (1 A into in
+# by default), as a dict of node to complex value
+proc ::diopter::predict::network {devices frequency {injected {in 1.0}} {wiring {}}} {
+    variable nodes
+    set solution [solveNetwork [matrices $devices $wiring] $frequency $injected]
     return [dict create {*}[concat {*}[lmap node $nodes value $solution {list $node $value}]]]
 }
 
 # Transimpedance, input impedance, bandwidth and peaking of the network, from
 # 1 MHz to 200 GHz at 40 points a decade
-proc ::diopter::predict::response {devices} {
+proc ::diopter::predict::response {devices {wiring {}}} {
     variable lowFrequency
+    set matrices [matrices $devices $wiring]
     set magnitudes {}
     set frequencies {}
     for {set step 0} {$step <= 213} {incr step} {
         set frequency [expr {$lowFrequency * pow(10.0, $step / 40.0)}]
-        set volts [network $devices $frequency]
+        lassign [solveNetwork $matrices $frequency {in 1.0}] in - - out
         if {$step == 0} {
-            set zin [magnitude [dict get $volts in]]
-            set zt [dict get $volts out]
+            set zin [magnitude $in]
+            set zt $out
         }
         lappend frequencies $frequency
-        lappend magnitudes [expr {20 * log10([magnitude [dict get $volts out]])}]
+        lappend magnitudes [expr {20 * log10([magnitude $out])}]
     }
     lassign [shape $frequencies $magnitudes] bandwidth peaking
     return [dict create zt_ohm [lindex $zt 0] zin_ohm $zin bw_hz $bandwidth peaking_db $peaking]
@@ -557,20 +631,27 @@ proc ::diopter::predict::drainNoise {sizes volts corner folder} {
 
 # Root mean square over the band of the input-referred noise density, in
 # pA/rtHz: each device's drain noise is carried to out by the network and
-# divided by the transimpedance there.
-proc ::diopter::predict::inputNoise {devices noise} {
+# divided by the transimpedance there. One adjoint solve a frequency gives the
+# transfer from every node to out.
+proc ::diopter::predict::inputNoise {devices noise {wiring {}}} {
     variable band
+    variable nodes
     lassign $band low high
+    set matrices [matrices $devices $wiring]
     set frequencies {}
     set densities {}
     set steps [expr {int(ceil(log10($high / $low) * 40))}]
     for {set step 0} {$step <= $steps} {incr step} {
         set frequency [expr {$low * pow($high / $low, double($step) / $steps)}]
-        set gain [magnitude [dict get [network $devices $frequency] out]]
+        set transfer {vss {0.0 0.0} vdd {0.0 0.0}}
+        foreach node $nodes value [solveNetwork $matrices $frequency {out 1.0} 1] {
+            dict set transfer $node $value
+        }
+        set gain [magnitude [dict get $transfer in]]
         set output 0.0
         foreach device [::diopter::tia::devices] {
             lassign [dict get [::diopter::tia::connections] $device] drain - source
-            set voltage [dict get [network $devices $frequency [dict create $drain -1.0 $source 1.0]] out]
+            set voltage [subtract [dict get $transfer $source] [dict get $transfer $drain]]
             set output [expr {$output + [dict get $noise $device] * pow([magnitude $voltage], 2)}]
         }
         lappend frequencies $frequency
@@ -586,8 +667,9 @@ proc ::diopter::predict::inputNoise {devices noise} {
 # Prediction at a corner
 
 # Every predicted figure of the point file's design at CORNER, with the widths
-# the point gives at its own corner. Returns a dict of figures and the widths.
-proc ::diopter::predict::at {point corners name tables folder} {
+# the point gives at its own corner and the WIRING capacitance, if any. Returns
+# a dict of figures and the widths.
+proc ::diopter::predict::at {point corners name tables folder {wiring {}}} {
     variable photodiode
     variable boltzmann
     variable band
@@ -611,9 +693,9 @@ proc ::diopter::predict::at {point corners name tables folder} {
     set volts [dict get $dc volts]
     set currents [dict get $dc currents]
     set values [smallSignal $sizes $volts $corner $tables]
-    set response [response $values]
+    set response [response $values $wiring]
     set drainNoise [drainNoise $sizes $volts $corner [file join $folder $name]]
-    set noise [inputNoise $values $drainNoise]
+    set noise [inputNoise $values $drainNoise $wiring]
     set symbols [symbols $values $drainNoise $corner]
 
     set figures [dict create]
