@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict chart clean
+.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart clean
 
 all: netlist layout signoff
 
@@ -31,13 +31,11 @@ signoff: netlist layout
 unit:
 	$(TCLSH) tests/all.tcl
 
-# The committed netlist and point file must be the ones that the sizes give.
+# The committed netlist must be the one that the sizes give.
 check-netlist:
 	mkdir -p build/check
 	$(TCLSH) bin/diopter netlist design/tia/sizes.txt build/check/tia.spice
 	diff -u cells/tia.spice build/check/tia.spice
-	$(TCLSH) bin/diopter point signoff/tia.limits.toml tt cells/tia.spice design/tia/sizes.txt build/check/point.txt
-	diff -u -I '^# Generated' design/tia/point.txt build/check/point.txt
 
 # Each bench figure measured a second way at tt
 check-benches: netlist
@@ -76,9 +74,42 @@ tools:
 check-symbolic: tools
 	$(TCLSH) bin/diopter check-symbolic build/symbolic
 
-# The point file of the hand-sized TIA, from its own operating point at tt
+# The schematic's own operating point at tt, as a point file to set beside the optimiser's
 point: netlist
-	$(TCLSH) bin/diopter point signoff/tia.limits.toml tt cells/tia.spice design/tia/sizes.txt design/tia/point.txt
+	$(TCLSH) bin/diopter point signoff/tia.limits.toml tt cells/tia.spice design/tia/sizes.txt build/point/schematic.txt
+
+# Wiring capacitance per net pair from the last extraction of signoff's run
+wiring:
+	$(TCLSH) bin/diopter wiring build/signoff/tia/netlists/tia.spice design/tia/wiring.txt \
+		"Measured by \`signoff run signoff/tia.toml\` on the layout at commit $$(git rev-parse --short HEAD)."
+
+# The optimiser's own run, outside CI: the search over every corner, then the
+# point and sizes that it gives. SEED, STARTS, EVALUATIONS and ROUNDS set the search.
+SEARCH_SEED ?= 1
+SEARCH_STARTS ?= 6
+EVALUATIONS ?= 1500
+ROUNDS ?= 2
+
+optimise: $(TABLES)
+	mkdir -p build/optimise
+	$(TCLSH) bin/diopter optimise signoff/tia.limits.toml build/tables design/tia/wiring.txt design/tia/starts.txt \
+		design/tia/optimum.txt build/optimise $(SEARCH_SEED) $(SEARCH_STARTS) $(EVALUATIONS) $(ROUNDS) > build/optimise/report.txt; \
+		status=$$?; cat build/optimise/report.txt; exit $$status
+	$(MAKE) size
+
+size: $(TABLES)
+	$(TCLSH) bin/diopter size design/tia/optimum.txt signoff/tia.limits.toml build/tables design/tia/point.txt design/tia/sizes.txt
+
+# The committed point and sizes must be the ones that the optimiser's point gives.
+check-sizes: $(TABLES)
+	mkdir -p build/check-sizes
+	$(TCLSH) bin/diopter size design/tia/optimum.txt signoff/tia.limits.toml build/tables build/check-sizes/point.txt build/check-sizes/sizes.txt
+	diff -u -I '^# Generated' design/tia/point.txt build/check-sizes/point.txt
+	diff -u -I '^# Generated' design/tia/sizes.txt build/check-sizes/sizes.txt
+
+# Tests that need the built tables: the optimiser's path for a specification out of reach
+check-optimise: $(TABLES)
+	$(TCLSH) tests/all.tcl -testdir tests/tabled
 
 # Predictions from the tables against ngspice on the schematic at every corner
 check-predict: netlist $(TABLES)
@@ -89,7 +120,7 @@ chart: $(TABLES)
 	$(TCLSH) study/gmid_chart.tcl build/tables build/chart
 	gnuplot -e "folder='build/chart'" study/gmid_chart.gp
 
-test: unit check-netlist check-benches bias check-symbolic check-tables check-predict layout
+test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout
 	signoff run signoff/tia.toml
 
 clean:

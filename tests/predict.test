@@ -209,4 +209,36 @@ test predict-30 {the reference deck measures every figure the check compares} {
     lmap name $::diopter::prediction::simulated {regexp -line "^echo \"$name = " $deck}
 } {1 1 1 1 1 1 1 1 1 1 1 1 1}
 
+# wiring and the adjoint network
+test predict-31 {a wiring capacitance from in to out sets the hand-computed admittance} {
+    # With only M1's 10 mS to ground at in and M3's 1 mS at out, 10 fF from in to
+    # out gives Y(in, out) = -j omega 10 fF, and 5 fF to vss adds to Y(in, in) alone.
+    set devices [standIn {M1 0.01 M3 1e-3}]
+    lassign [::diopter::predict::matrices $devices {{in out} 10e-15 {in vss} 5e-15}] conductance capacitance
+    list [format %.3g [lindex $capacitance 0 3]] [format %.3g [lindex $capacitance 3 0]] \
+        [format %.3g [lindex $capacitance 0 0]] [format %.3g [lindex $capacitance 3 3]]
+} {-1e-14 -1e-14 2.15e-13 4e-14}
+
+test predict-32 {the adjoint solve gives the transfers that injections at each node give} {
+    set devices [standIn {M1 0.01 M2 1e-3 M3 1e-3 M4 1e-3 M5 1e-3 M6 1e-3 M7 1e-3 M8 1e-3}]
+    dict set devices M2 gm 5e-3
+    dict set devices M2 cgs 20e-15
+    dict set devices M2 css 30e-15
+    set matrices [::diopter::predict::matrices $devices {{in out} 4e-15}]
+    set adjoint [::diopter::predict::solveNetwork $matrices 3e9 {out 1.0} 1]
+    set worst 0.0
+    foreach node {in n2 n3 out g3} transfer $adjoint {
+        set direct [lindex [::diopter::predict::solveNetwork $matrices 3e9 [list $node 1.0]] 3]
+        set worst [expr {max($worst, [::diopter::predict::magnitude [::diopter::predict::subtract $direct $transfer]])}]
+    }
+    # Every transfer is of the order of 100 ohm.
+    list [expr {$worst < 1e-9}] [expr {[::diopter::predict::magnitude [lindex $adjoint 0]] > 10}]
+} {1 1}
+
+test predict-33 {drain noise across the input is input-referred as it is with wiring at the input too} {
+    set devices [standIn {M1 0.01 M2 1e-3 M3 1e-3 M4 1e-3 M5 1e-3 M6 1e-3 M7 1e-3 M8 1e-3}]
+    set bare [::diopter::predict::inputNoise $devices [dict create M1 1e-22 M2 0 M3 0 M4 0 M5 0 M6 0 M7 0 M8 0] {{in vss} 100e-15}]
+    format %.4f $bare
+} 10.0000
+
 cleanupTests

@@ -127,6 +127,15 @@ proc ::diopter::predict::clampPoint {table point} {
     return $point
 }
 
+# The table of a device's TYPE. An expr would take the string form of the
+# table to test it for a number, which doubles the memory that it holds.
+proc ::diopter::predict::pick {type nmos pmos} {
+    if {$type eq "nmos"} {
+        return $nmos
+    }
+    return $pmos
+}
+
 proc ::diopter::predict::current {table width length point} {
     set point [clampPoint $table [dict merge $point [dict create l_um $length]]]
     return [expr {[dict get [::diopter::tables::lookup $table $point id_w] id_w] * 1e-6 * $width}]
@@ -147,7 +156,7 @@ proc ::diopter::predict::widths {devices corner tables} {
         set moved 0.0
         foreach {device node} {M5 in M2 n2 M1 n3 M3 out} {
             set entry [dict get $devices $device]
-            set table [expr {[dict get $entry type] eq "nmos" ? $nmos : $pmos}]
+            set table [pick [dict get $entry type] $nmos $pmos]
             set biased [bias $device [dict get $entry type] $volts]
             set drain [expr {$device eq "M3" ? $vdd - [dict get $volts out] : [dict get $biased vds]}]
             set drain [expr {min(1.2, max(0.0, $drain))}]
@@ -178,7 +187,7 @@ proc ::diopter::predict::widths {devices corner tables} {
     set currents [dict create M6 [dict get $devices M5 id] M7 [dict get $devices M7 id] M8 [dict get $devices M7 id]]
     foreach device {M6 M7 M8} {
         set entry [dict get $devices $device]
-        set table [expr {[dict get $entry type] eq "nmos" ? $nmos : $pmos}]
+        set table [pick [dict get $entry type] $nmos $pmos]
         set perWidth [current $table 1.0 [dict get $entry l] [bias $device [dict get $entry type] $volts]]
         set widths($device) [expr {[dict get $currents $device] / $perWidth}]
     }
@@ -197,7 +206,7 @@ proc ::diopter::predict::currents {sizes volts nmos pmos} {
     foreach device [::diopter::tia::devices] {
         set size [dict get $sizes $device]
         set type [dict get $size type]
-        set table [expr {$type eq "nmos" ? $nmos : $pmos}]
+        set table [pick $type $nmos $pmos]
         set point [bias $device $type $volts]
 
         # A reversed VDS is mirrored, which the symmetric device allows.
@@ -309,7 +318,7 @@ proc ::diopter::predict::smallSignal {sizes volts corner tables} {
     foreach device [::diopter::tia::devices] {
         set size [dict get $sizes $device]
         set type [dict get $size type]
-        set table [expr {$type eq "nmos" ? $nmos : $pmos}]
+        set table [pick $type $nmos $pmos]
         set width [dict get $size w]
         set point [bias $device $type $volts]
         set reversed [expr {[dict get $point vds] < 0}]
@@ -711,6 +720,13 @@ proc ::diopter::predict::at {point corners name tables folder {wiring {}}} {
     dict set figures bw_ghz [expr {[dict get $response bw_hz] * 1e-9}]
     dict set figures peaking_db [dict get $response peaking_db]
     dict set figures noise_pa $noise
+    dict set figures zt_dbohm [expr {20 * log10(abs([dict get $response zt_ohm]))}]
+    foreach device {M2 M3} {
+        dict set figures gm[string index $device 1]_ms [expr {[dict get $values $device gm] * 1e3}]
+    }
+    foreach device $::diopter::predict::sized {
+        dict set figures headroom_[string tolower $device] [expr {[dict get $values $device vds] - [dict get $values $device vdsat]}]
+    }
 
     # The relations at the same operating point
     dict set figures rin3_ohm [::diopter::relations::evaluate rin3 $symbols]

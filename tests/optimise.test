@@ -1,0 +1,214 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set limits [file join $root signoff tia.limits.toml]
+set rows [::diopter::corners::binding $limits]
+
+# Figures of one corner that meet every row with room to spare
+proc passing {args} {
+    set figures [dict create zt_dbohm 47.0 bw_ghz 6.0 peaking_db 1.0 zin_ohm 80.0 noise_pa 20.0 idd_ma 1.0 \
+        gm2_ms 4.0 gm3_ms 4.0 headroom_m1 0.1 headroom_m2 0.1 headroom_m3 0.1 headroom_m5 0.1 headroom_m7 0.1]
+    return [dict merge $figures $args]
+}
+
+# Constraints that are violated, as a sorted list of constraint:corner
+proc violated {figures} {
+    set found {}
+    foreach constraint [::diopter::optimise::constraints $::rows $figures] {
+        if {[dict get $constraint violation] > 0} {
+            lappend found [dict get $constraint constraint]:[dict get $constraint corner]
+        }
+    }
+    return [lsort $found]
+}
+
+proc caseFile {name} {
+    return [file join $::here cases $name]
+}
+
+# binding rows
+test optimise-1 {the locked limits give the binding rows without samples, stretch or corner lists} {
+    lmap row $rows {dict get $row name}
+} {zt bw noise idd peaking zin startup}
+
+test optimise-2 {a row with both a least and a greatest value fails} {
+    codeOf {::diopter::corners::binding [caseFile limits_two_bounds.toml]}
+} {DIOPTER DATA COLUMN}
+
+test optimise-3 {a row whose limit is a word fails} {
+    codeOf {::diopter::corners::binding [caseFile limits_garbled_limit.toml]}
+} {DIOPTER DATA GARBLED}
+
+test optimise-4 {a missing limits file fails} {
+    codeOf {::diopter::corners::binding [caseFile nothing.toml]}
+} {DIOPTER DATA MISSING}
+
+# constraints just past each limit
+test optimise-5 {figures with room to spare meet every constraint} {
+    list [violated [dict create tt [passing] ss [passing]]] \
+        [::diopter::optimise::verdict [::diopter::optimise::constraints $rows [dict create tt [passing]]]]
+} {{} feasible}
+
+foreach {number figure under over constraint} {
+    6  zt_dbohm   45.99 46.01 zt
+    7  bw_ghz     4.99  5.01  bw
+    8  noise_pa   35.01 34.99 noise
+    9  idd_ma     2.501 2.499 idd
+    10 peaking_db 2.01  1.99  peaking
+    11 zin_ohm    120.1 119.9 zin
+    12 headroom_m2 0.049 0.051 headroom_m2
+    13 headroom_m7 0.049 0.051 headroom_m7
+} {
+    test optimise-$number "$constraint just past its limit fails and just inside passes" {
+        list [violated [dict create ss_cold [passing $figure $under]]] [violated [dict create ss_cold [passing $figure $over]]]
+    } [list $constraint:ss_cold {}]
+}
+
+test optimise-14 {a gm2 spread just past 1.5 to 1 fails, in both orders of the corners} {
+    list [violated [dict create tt [passing gm2_ms 4.0] ff [passing gm2_ms 6.04]]] \
+        [violated [dict create tt [passing gm2_ms 6.04] ff [passing gm2_ms 4.0]]] \
+        [violated [dict create tt [passing gm2_ms 4.0] ff [passing gm2_ms 5.96]]]
+} {spread_gm2:all spread_gm2:all {}}
+
+test optimise-15 {a gm3 spread is taken from the greatest and least of three corners} {
+    set constraint [lindex [lsearch -all -inline -index 1 [::diopter::optimise::constraints $rows \
+        [dict create tt [passing gm3_ms 5.0] ss [passing gm3_ms 3.0] ff [passing gm3_ms 6.3]]] spread_gm3] 0]
+    format %.3f [dict get $constraint value]
+} 2.100
+
+test optimise-16 {a corner whose loop does not settle counts as violated} {
+    violated [dict create tt [passing] ss_cold {}]
+} {dc:ss_cold}
+
+test optimise-17 {violations are weighted per dB and per 12 % of the limit} {
+    set constraints [::diopter::optimise::constraints $rows [dict create tt [passing zt_dbohm 45.0 bw_ghz 4.0 headroom_m1 0.0]]]
+    lmap constraint $constraints {
+        expr {[dict get $constraint violation] > 0 ? "[dict get $constraint constraint]=[format %.2f [dict get $constraint violation]]" : [continue]}
+    }
+} {zt=1.00 bw=1.64 headroom_m1=1.00}
+
+test optimise-18 {a spec out of reach is infeasible and its row is reported with corner and figure} {
+    set reach [::diopter::corners::binding [caseFile limits_out_of_reach.toml]]
+    set figures [dict create tt [passing]]
+    set constraints [::diopter::optimise::constraints $reach $figures]
+    set report [::diopter::optimise::report [::diopter::optimise::verdict $constraints] $figures $constraints {} start 1 3 0]
+    list [::diopter::optimise::verdict $constraints] [regexp {zt\s+tt\s+47 against 80} $report] [regexp {^Optimiser: infeasible} $report]
+} {infeasible 1 1}
+
+test optimise-19 {no constraint at all is never feasible} {
+    ::diopter::optimise::verdict {}
+} infeasible
+
+test optimise-20 {rows that the prediction has no figure for are named} {
+    ::diopter::optimise::unjudged $rows
+} startup
+
+# worst figures of the report
+test optimise-21 {the report gives the least headroom of a corner, in both orders} {
+    set one [::diopter::optimise::report feasible [dict create tt [passing headroom_m1 0.06 headroom_m7 0.2]] {} {} start 1 1 0]
+    set two [::diopter::optimise::report feasible [dict create tt [passing headroom_m1 0.2 headroom_m7 0.06]] {} {} start 1 1 0]
+    list [regexp {\m60$} [lindex [split $one \n] 2]] [regexp {\m60$} [lindex [split $two \n] 2]]
+} {1 1}
+
+test optimise-22 {the Z_T spread is the greatest over the least, in both orders} {
+    set low [passing zt_dbohm 46.0]
+    set high [passing zt_dbohm 52.0]
+    list [format %.4f [lindex [::diopter::optimise::product [dict create tt $low ff $high]] 1]] \
+        [format %.4f [lindex [::diopter::optimise::product [dict create tt $high ff $low]] 1]]
+} {1.9953 1.9953}
+
+test optimise-23 {the Z_T x BW product of a corner by hand} {
+    # 200 ohm at 46.0206 dB times 5 GHz is 1 THz ohm.
+    format %.4f [dict get [lindex [::diopter::optimise::product [dict create tt [passing zt_dbohm 46.0206 bw_ghz 5.0]]] 0] tt]
+} 1.0000
+
+# unit cube
+test optimise-24 {values survive the unit cube, on log and linear scales} {
+    set values [dict get [::diopter::optimise::readValues [caseFile optimum_good.txt]] values]
+    set back [::diopter::optimise::fromCube [::diopter::optimise::toCube $values]]
+    set worst 0.0
+    dict for {name value} $values {
+        set worst [expr {max($worst, abs([dict get $back $name] - $value) / $value)}]
+    }
+    list [expr {$worst < 1e-12}] [lindex [::diopter::optimise::toCube $values] 0]
+} [list 1 [expr {log(300 / 20.0) / log(1500 / 20.0)}]]
+
+test optimise-25 {lengths are put on the 10 nm grid and never under 0.13 um} {
+    set values [::diopter::optimise::rounded {l_m1 0.3449 l_m2 0.1301 i_a1_ua 123.456}]
+    list [dict get $values l_m1] [dict get $values l_m2] [dict get $values i_a1_ua]
+} {0.34 0.13 123.456}
+
+# point files
+test optimise-26 {a good point file reads} {
+    dict get [::diopter::optimise::readValues [caseFile optimum_good.txt]] values gm_id_m5
+} 15
+
+test optimise-27 {a value at the edge of its range reads} {
+    dict get [::diopter::optimise::readValues [caseFile optimum_edge.txt]] values i_branch_ua
+} 1500
+
+foreach {number name code} {
+    28 garbled    {DIOPTER DATA GARBLED}
+    29 missing    {DIOPTER OPTIMISE VARIABLE}
+    30 past_range {DIOPTER OPTIMISE RANGE}
+    31 unknown    {DIOPTER OPTIMISE VARIABLE}
+    32 twice      {DIOPTER OPTIMISE VARIABLE}
+    33 nothing    {DIOPTER DATA MISSING}
+} {
+    test optimise-$number "a point file that is $name fails" {
+        codeOf [list ::diopter::optimise::readValues [caseFile optimum_$name.txt]]
+    } $code
+}
+
+test optimise-34 {a point file round-trips} {
+    set values [dict get [::diopter::optimise::readValues [caseFile optimum_good.txt]] values]
+    set file [file join $root build tests optimise point.txt]
+    ::diopter::optimise::writeValues $file $values {{a note}}
+    set again [::diopter::optimise::readValues $file]
+    list [expr {[dict get $again values] eq $values}] [dict get $again header]
+} {1 {{a note}}}
+
+test optimise-35 {the committed starts read} {
+    set starts [::diopter::optimise::readStarts [file join $root design tia starts.txt]]
+    list [dict keys $starts] [dict get $starts first_cut r_m4_ohm]
+} {{first_cut budget} 464.3}
+
+test optimise-36 {a start cut short fails} {
+    codeOf {::diopter::optimise::readStarts [caseFile starts_garbled.txt]}
+} {DIOPTER DATA GARBLED}
+
+test optimise-37 {a start outside a range fails} {
+    codeOf {::diopter::optimise::readStarts [caseFile starts_past_range.txt]}
+} {DIOPTER OPTIMISE RANGE}
+
+test optimise-38 {a search result without its objective fails} {
+    codeOf {::diopter::optimise::headerValue {{violation 0}} objective result.txt}
+} {DIOPTER OPTIMISE RESULT}
+
+# sizes
+test optimise-39 {fingers near 5 um, never under the least finger width} {
+    list [::diopter::optimise::fingers 12.0] [::diopter::optimise::fingers 0.64] [::diopter::optimise::fingers 0.25] \
+        [::diopter::optimise::fingers 2.4] [::diopter::optimise::fingers 47.6]
+} {2 1 1 1 10}
+
+test optimise-40 {widths land on whole fingers of the 10 nm grid} {
+    set sizes [::diopter::optimise::gridSizes {M1 {type nmos w 12.345 l 0.3 nf 2} M7 {type nmos w 0.25 l 0.13 nf 1}}]
+    list [dict get $sizes M1 w] [dict get $sizes M1 l] [dict get $sizes M7 w]
+} {12.34 0.30 0.30}
+
+test optimise-41 {the devices of a point carry one branch current and M4's resistance} {
+    set devices [::diopter::optimise::devices [dict get [::diopter::optimise::readValues [caseFile optimum_good.txt]] values]]
+    list [dict get $devices M1 id] [dict get $devices M3 id] [dict get $devices M4 r] [dict get $devices M8 l] \
+        [dict get $devices M3 type]
+} {0.0003 0.0003 500 0.5 pmos}
+
+# missing inputs of a search
+test optimise-42 {a search without its wiring file fails} {
+    codeOf {::diopter::optimise::context $limits [file join $root build tables] [caseFile nothing.txt] {} [file join $root build tests optimise]}
+} {DIOPTER WIRING MISSING}
+
+test optimise-43 {a design without its tables fails} {
+    set values [dict get [::diopter::optimise::readValues [caseFile optimum_good.txt]] values]
+    codeOf {::diopter::optimise::design $values [::diopter::corners::read $limits] [caseFile no_tables]}
+} {DIOPTER DATA MISSING}
+
+cleanupTests
