@@ -10,6 +10,9 @@ set sizes [::diopter::sizes::read $sizesFile [::diopter::tia::devices]]
 
 # Rules and pitches (um)
 set m1Space 0.18
+set m1WideSpace 0.22
+set m1WideWidth 0.30
+set m1WideRun 1.0
 set m2Space 0.21
 set diffSpace 0.21
 set lineWidth 0.26
@@ -23,6 +26,7 @@ set wellOverDiff 0.31
 set wellOverTap 0.24
 set railHeight 0.36
 set tapToDevice 0.54
+set latchUpReach 20.0
 set padCover 20
 set minPadHeight 0.37
 
@@ -34,6 +38,10 @@ set quietSpace 0.5
 
 proc onGrid {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc upToGrid {value} {
+    return [format %.3f [expr {ceil($value * 200.0 - 1e-6) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -111,6 +119,11 @@ proc device {instance type size gateSide source drain} {
     magic::gencell sg13g2::$model $instance w $fingerWidth l $length nf $fingers m 1 \
         conn_gates [expr {$fingers > 1}] viagate 0 guard 0 doports 0 {*}$gates \
         viasrc [viaCover $source $contactHeight] viadrn [viaCover $drain $contactHeight]
+
+    # Magic names a generated cell by a 30-bit hash of its parameters, and two
+    # devices that hash alike would be drawn into one cell. Each cell is renamed
+    # after its instance, so the next device always gets a fresh cell.
+    cellname rename [instance list celldef $instance] tia_$instance
     select cell $instance
     set area [box values]
 
@@ -219,20 +232,58 @@ proc padStretch {device xs direction} {
     }
 }
 
-# Every riser in XS keeps a riser pitch from every one in OTHERS.
-proc clearOf {xs others} {
-    foreach x $xs {
-        foreach other $others {
-            if {abs($x - $other) < $::riserPitch - 1e-6} {return 0}
-        }
+# The Metal1 plate that ties up a dummy, as left bottom right top
+proc plate {dummy} {
+    lassign [dict get $dummy sd] drain source
+    return [list [expr {$drain - $::stripeHalf}] [expr {[high $dummy contact] - 0.05}] \
+        [expr {$source + $::stripeHalf}] [high $dummy poly]]
+}
+
+# Space from a Metal1 line to a shape of that width and height beside it
+proc spaceTo {width height} {
+    if {min($width, $height) >= $::m1WideWidth && max($width, $height) > $::m1WideRun} {
+        return $::m1WideSpace
     }
-    return 1
+    return $::m1Space
 }
 
 proc shifted {xs offset} {
     set result {}
     foreach x $xs {lappend result [expr {$x + $offset}]}
     return $result
+}
+
+# How far right the risers XS must move to keep a riser pitch from every one
+# in OTHERS, or to line up with them where ALIGN is set. No smaller move can
+# settle every pair, so the first clear place is never jumped over.
+proc clearing {xs others align} {
+    set shift 0.0
+    foreach x $xs {
+        foreach other $others {
+            set apart [expr {$x - $other}]
+            if {abs($apart) >= $::riserPitch - 1e-6 || ($align && abs($apart) < 0.001)} continue
+            if {$align && $apart < 0} {
+                set need [expr {-$apart}]
+            } else {
+                set need [expr {$::riserPitch - $apart}]
+            }
+            set shift [expr {max($shift, $need)}]
+        }
+    }
+    return [upToGrid $shift]
+}
+
+# Moves the left edge of a device right until its risers clear OTHERS. Every
+# move clears a pair for good or lines it up, and a lined-up pair is passed at
+# most once more, so the loop ends.
+proc slide {deviceVar left others align} {
+    upvar $deviceVar device
+    while 1 {
+        set risers [shifted [drains $device] [expr {$left - [edge $device left]}]]
+        set shift [clearing $risers $others $align]
+        if {$shift <= 0} {return $left}
+        set left [expr {$left + $shift}]
+    }
 }
 
 # Draw the devices
@@ -314,6 +365,17 @@ dict for {name pair} $dummies {
     }
 }
 set n2Bottom [expr {$nmosTop + $m1Space}]
+
+# The dummies of M5 and M7 lie under n2, and a plate that is both wide and
+# longer than 1 um needs the larger space of M1.e.
+foreach name {M5 M7} {
+    dict for {side dummy} [dict get $dummies $name] {
+        lassign [plate $dummy] left bottom right top
+        set space [spaceTo [expr {$right - $left}] [expr {$top - $bottom}]]
+        set n2Bottom [expr {max($n2Bottom, $top + $space)}]
+    }
+}
+
 set n2Top [expr {$n2Bottom + $lineWidth}]
 set n3Bottom [expr {$n2Top + $quietSpace}]
 set n3Top [expr {$n3Bottom + $lineWidth}]
@@ -347,40 +409,14 @@ place m4 [expr {$m4Right - [width $m4]}] [expr {$pmosTop - [height $m4]}]
 place m3 [expr {$m4Right + 2 * $wellOverDiff + $wellGap}] [expr {$pmosTop - [height $m3]}]
 
 set strapRight [expr {max([tcl::mathfunc::max {*}$outRisers], [tcl::mathfunc::max {*}[drains $m3]]) + $padHalf}]
-# The searches step 10 nm at a time and give up after 100 um, to avoid a
-# Magic run that never ends on a sizing they cannot place.
-set searchSteps 10000
 
-set m6Left [expr {[edge $m3 right] + $diffSpace}]
-for {set step 0} {1} {incr step} {
-    if {$step > $searchSteps} {
-        error "tia: found no place for M6 whose risers clear the others"
-    }
-    set risers [shifted [drains $m6] [expr {$m6Left - [edge $m6 left]}]]
-    if {[tcl::mathfunc::min {*}$risers] - $padHalf >= $strapRight + $m2Space
-            && [clearOf $risers [drains $m7]]} {
-        break
-    }
-    set m6Left [expr {$m6Left + 0.01}]
-}
+set m6Offset [expr {[tcl::mathfunc::min {*}[drains $m6]] - [edge $m6 left]}]
+set m6Left [expr {max([edge $m3 right] + $diffSpace, $strapRight + $m2Space + $padHalf - $m6Offset)}]
+set m6Left [slide m6 [upToGrid $m6Left] [drains $m7] 0]
 place m6 $m6Left [expr {$pmosTop - [height $m6]}]
 
 # M8 shares n3 with M7, so its risers either line up with M7's or keep clear.
-set m8Left [expr {[edge $m6 right] + $diffSpace}]
-for {set step 0} {1} {incr step} {
-    if {$step > $searchSteps} {
-        error "tia: found no place for M8 whose risers line up with M7's or clear them"
-    }
-    set aligned 1
-    foreach x [shifted [drains $m8] [expr {$m8Left - [edge $m8 left]}]] {
-        foreach other [drains $m7] {
-            set apart [expr {abs($x - $other)}]
-            if {$apart > 0.001 && $apart < $riserPitch - 1e-6} {set aligned 0}
-        }
-    }
-    if {$aligned} break
-    set m8Left [expr {$m8Left + 0.01}]
-}
+set m8Left [slide m8 [upToGrid [expr {[edge $m6 right] + $diffSpace}]] [drains $m7] 1]
 place m8 $m8Left [expr {$pmosTop - [height $m8]}]
 
 # Wells and taps
@@ -389,6 +425,15 @@ set tapBottom [expr {$pmosTop + $tapToDevice}]
 set tapTop [expr {$tapBottom + $railHeight}]
 set tapMid [expr {($tapBottom + $tapTop) / 2.0}]
 set wellTop [expr {$tapTop - 0.03 + $wellOverTap}]
+
+# The n-taps run only above the PMOS row, so fingers too long for them to
+# reach under LU.a are refused here rather than written out dirty.
+foreach name {M3 M4 M6 M8} {
+    set reach [expr {$tapBottom + 0.03 - [edge [set [string tolower $name]] bottom]}]
+    if {$reach > $latchUpReach} {
+        error "tia: $name's fingers end [format %.2f $reach] um from the n-tap, beyond the $latchUpReach um of LU.a"
+    }
+}
 
 proc tap {diffusion contact left right bottom top} {
     rect $diffusion [expr {$left + 0.05}] [expr {$bottom + 0.03}] [expr {$right - 0.05}] [expr {$top - 0.03}]
@@ -430,10 +475,8 @@ foreach x [sources $m7] {
 # The via sits low on the plate to keep the riser clear of the n2 risers.
 dict for {name pair} $dummies {
     dict for {side dummy} $pair {
-        lassign [dict get $dummy sd] drain source
-        set plateBottom [expr {[high $dummy contact] - 0.05}]
-        set plateTop [high $dummy poly]
-        rect m1 [expr {$drain - $stripeHalf}] $plateBottom [expr {$source + $stripeHalf}] $plateTop
+        lassign [plate $dummy] plateLeft plateBottom plateRight plateTop
+        rect m1 $plateLeft $plateBottom $plateRight $plateTop
         set gate [lindex [dict get $dummy gates] 0]
         set plateVia [expr {$plateBottom + $viaEnd + $viaHalf + 0.005}]
         riser $gate [expr {$plateVia + $viaHalf + $viaEnd}] $railMid
@@ -480,11 +523,14 @@ foreach x [sources $m2] {
 }
 
 # n2: M5 and M6 drains, M2 and M7 gates
+#
+# The line reaches left of M2's last gate wherever an M6 riser lands there.
 
 set m2GateX [lindex [dict get $m2 gates] end]
 set m7GateX [lindex [dict get $m7 gates] 0]
+set n2Left [expr {min($m2GateX - $stripeHalf, [tcl::mathfunc::min {*}[drains $m6]] - $viaHalf - $viaEnd)}]
 set n2Right [tcl::mathfunc::max $m7GateX {*}[drains $m6] {*}[drains $m5]]
-hline m1 [expr {$m2GateX - $stripeHalf}] [expr {$n2Right + 0.15}] $n2Bottom $n2Top
+hline m1 $n2Left [expr {$n2Right + 0.15}] $n2Bottom $n2Top
 vline m1 $m2GateX $stripeHalf [low $m2 poly] $n2Top
 vline m1 $m7GateX $stripeHalf [low $m7 poly] $n2Top
 foreach x [drains $m5] {
