@@ -116,6 +116,10 @@ test optimise-22 {the Z_T spread is the greatest over the least, in both orders}
         [format %.4f [lindex [::diopter::optimise::product [dict create tt $high ff $low]] 1]]
 } {1.9953 1.9953}
 
+test optimise-44 {a Z_T printed as a whole number of dB is taken as it is} {
+    format %.4f [dict get [lindex [::diopter::optimise::product [dict create ff [passing zt_dbohm 46 bw_ghz 5.0]]] 0] ff]
+} 0.9976
+
 test optimise-23 {the Z_T x BW product of a corner by hand} {
     # 200 ohm at 46.0206 dB times 5 GHz is 1 THz ohm.
     format %.4f [dict get [lindex [::diopter::optimise::product [dict create tt [passing zt_dbohm 46.0206 bw_ghz 5.0]]] 0] tt]

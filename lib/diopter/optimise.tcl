@@ -285,7 +285,7 @@ proc ::diopter::optimise::product {figures} {
         if {$values eq {}} {
             continue
         }
-        set zt [expr {pow(10.0, [dict get $values zt_dbohm] / 20)}]
+        set zt [expr {pow(10.0, [dict get $values zt_dbohm] / 20.0)}]
         dict set products $corner [expr {$zt * [dict get $values bw_ghz] * 1e-3}]
         lappend transimpedances $zt
     }
