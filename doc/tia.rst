@@ -1,5 +1,5 @@
-Regulated-cascode TIA, first cut
-================================
+Regulated-cascode TIA
+=====================
 
 The TIA takes the photodiode current at ``in`` and gives a single-ended voltage at ``out`` that rises with it. M2 is the common-gate input. A1 (M5 with the triode load M6) and A2 (M7 with the triode load M8) drive the gate of M1 from the input node, so M1 sinks exactly the current that M2 passes. A1 also drives M2's gate, and M3 with its gate resistor M4 loads the output. Every device is a thin-oxide sg13_lv device, and the cell holds no resistor, capacitor or inductor.
 
@@ -22,7 +22,7 @@ The TIA takes the photodiode current at ``in`` and gives a single-ended voltage 
      - ground
      - ground and substrate
 
-The sizes below were found by hand for this first cut. The tool will resize the TIA once its tables, relations and optimiser exist.
+The sizes are the optimiser's (doc/optimise.rst). The hand-sized first cut that came before them is kept below, because its runs explain where the feasible region of this topology ends.
 
 Bias
 ----
@@ -31,8 +31,19 @@ Nothing references the branch current. The loop through A1, A2 and M1 settles th
 
 The first cut therefore runs M1 as a near-constant current sink. It is long (0.5 um) and driven hard (V(n3) near 0.9 V), so its current depends on V(n3) and M1 alone, and its small gm keeps M1's share of the signal small. M8 is long too, which steadies V(n3) over the corners. The cost is that M1 sits at the edge of saturation, because V(in) is only about 0.47 V. The variation now lands on A1 instead, whose current (M5) moves 9.5 to 1, since V(in) + VGS2 + the drop across M6 must fit under 1.2 V at every corner.
 
+@@OPTIMISER@@
+Layout
+------
+
+layout/tia.tcl draws the cell in Magic from design/tia/sizes.txt with the kit's sg13_lv_nmos and sg13_lv_pmos generators, and every position follows from the sizes and from the generated devices' bounding boxes. The NMOS row sits above a vss tap rail, with the ``in`` bus on Metal1 between them, so M1's drains, M2's sources and M5's gates drop straight onto it. M1, M5 and M7 have shorted dummies at both ends. The n2, n3 and g3 lines run in a channel above the NMOS row, and the ``out`` strap on Metal2 runs at the top of the channel, under M3 and away from ``in`` and n2. The PMOS row hangs from a vdd tap rail, with M4 in its own n-well tied to ``out``. Routing uses Metal1 and Metal2 only and lands on every pad of the generators. The ports and the inner nets n2, n3 and g3 are labelled on metal in the top cell.
+
+Because the optimiser picks the sizes, the script must draw any sizes clean. tests/cases/sizes_layout_*.txt holds ten sizings (the first cut, every width doubled, narrow and wide devices, odd finger counts, long dummies, long M2 devices, and two devices whose generated cells Magic would give one name). Each passes drc, lvs and pex under ``signoff run signoff/tia.toml --only drc,lvs,pex``, and 377 of 380 random sizings (finger widths of 0.3 to 19 um, up to 40 fingers, L up to 10 um) passed the same way. The script refuses the other three with a message, because the n-taps run only above the PMOS row and a PMOS finger longer than about 19.4 um would break the latch-up rule LU.a. Each generated device cell is renamed after its instance, because Magic names the cells by a hash of their parameters and two devices can share one.
+
+The hand-sized first cut
+------------------------
+
 Hand sizing
------------
+~~~~~~~~~~~
 
 We chose these targets at tt, 27 C:
 
@@ -207,7 +218,7 @@ After the first extraction we redrew M2, M3, M4 and M5 in fingers near 5 um with
      - 3
 
 Operating point over the corners
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make bias`` runs the schematic's operating point at the nine corners with the tool's own decks and reads the device currents from probes. That is allowed there, because it runs on the schematic, and the op bench of the sign-off has no probes.
 
@@ -332,7 +343,7 @@ The spread of M2's and M3's current is 1.81 to 1, from 238 uA at ss_hot to 432 u
 ``make bias`` also lists every saturated device with less than 50 mV between VDS and VDSsat. M1 misses at eight corners (down to -173 mV at ff_hot, where it is in triode) and M2 at six (down to -75 mV at ss_cold). With V(out) - V(in) near 0.18 V at tt, M2 has no more room in this topology at 1.2 V. These misses are a known cost of the first cut and stand on the pending list.
 
 Figures on the schematic
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/tia.toml BENCH --schematic`` for the benches op, ac, noise and startup gives these figures at the nine corners. The mismatch rows hold over 30 samples at tt.
 
@@ -440,17 +451,10 @@ On the schematic the first cut misses zt at tt_cold and ff_cold, bw at ss_cold a
 
 We have not seen the startup bench catch the latched state. No sizing tried so far settles there, from a supply ramp or from a node set that starts it there, so the bench has only been shown to catch a measurement taken in the middle of the ramp.
 
-Layout
-------
-
-layout/tia.tcl draws the cell in Magic from design/tia/sizes.txt with the kit's sg13_lv_nmos and sg13_lv_pmos generators, and every position follows from the sizes and from the generated devices' bounding boxes. The cell is 32 um by 9.4 um (301 um2). The NMOS row sits above a vss tap rail, with the ``in`` bus on Metal1 between them, so M1's drains, M2's sources and M5's gates drop straight onto it. M1, M5 and M7 have shorted dummies at both ends. The n2, n3 and g3 lines run in a channel above the NMOS row, and the ``out`` strap on Metal2 runs at the top of the channel, under M3 and away from ``in`` and n2. The PMOS row hangs from a vdd tap rail, with M4 in its own n-well tied to ``out``. Routing uses Metal1 and Metal2 only and lands on every pad of the generators. The ports and the inner nets n2, n3 and g3 are labelled on metal in the top cell.
-
-In the whole sign-off run of ``make test`` on a clean clone (CI's command), drc passes with no error in the kit's KLayout deck (density and antenna rules are not run by signoff on this cell), lvs matches 8 devices and 4 ports, and pex gives 45.2 fF of wiring capacitance. We have not run the kit's own KLayout LVS deck yet (``make klvs`` is on the pending list).
-
 Figures after extraction
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The same run judges every row on the extracted netlist with parasitics ("rc"):
+In the whole sign-off run of ``make test`` on a clean clone (CI's command) the first cut's cell was 32 um by 9.4 um (301 um2), drc passed with no error in the kit's KLayout deck (density and antenna rules are not run by signoff on this cell), lvs matched 8 devices and 4 ports, and pex gave 45.2 fF of wiring capacitance. The same run judged every row on the extracted netlist with parasitics ("rc"):
 
 .. list-table::
    :header-rows: 1

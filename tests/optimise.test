@@ -174,7 +174,7 @@ test optimise-34 {a point file round-trips} {
 test optimise-35 {the committed starts read} {
     set starts [::diopter::optimise::readStarts [file join $root design tia starts.txt]]
     list [dict keys $starts] [dict get $starts first_cut r_m4_ohm]
-} {{first_cut budget} 464.3}
+} {{first_run first_cut budget} 464.3}
 
 test optimise-36 {a start cut short fails} {
     codeOf {::diopter::optimise::readStarts [caseFile starts_garbled.txt]}

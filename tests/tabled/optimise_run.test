@@ -32,6 +32,6 @@ test optimise-run-3 {diopter size turns the point into a point file and sizes th
     set devices [dict get [::diopter::predict::readPoint $point] devices]
     list $status [dict get $read M8 l] [dict get $devices M5 gm_id] [dict get $devices M2 id] \
         [expr {[dict get $devices M6 r] > 0}]
-} {0 0.5 15.0000 0.0003 1}
+} {0 0.50 15.0000 0.0003 1}
 
 cleanupTests

@@ -1,0 +1,107 @@
+Optimiser
+=========
+
+``diopter optimise`` sizes the TIA by searching the few quantities that the DC loop leaves free, at tt, and judging every candidate at the nine corners with its widths held. It minimises the supply current at tt subject to every binding row of the specification at every corner, at least 50 mV of VDS - VDSsat on each saturated device, and a spread of at most 1.5 to 1 in gm2 and in gm3. ``diopter size`` then turns the best point into design/tia/point.txt and design/tia/sizes.txt, from which the netlist and the layout are generated.
+
+The search
+----------
+
+The loop ties most device quantities together. M1, M2 and M3 carry one current, V(in) is VGS5, V(n2) is V(in) plus VGS2, M7's gate sits at V(n2), and R6 and R8 follow from the nodes. So the search moves only these 16 variables:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Range
+     - Scale
+   * - ``i_branch_ua`` (M1, M2, M3)
+     - 20 to 1500 uA
+     - log
+   * - ``i_a1_ua`` (M5), ``i_a2_ua`` (M7)
+     - 20 to 1500 uA, 10 to 1500 uA
+     - log
+   * - ``gm_id_m1``, ``gm_id_m2``, ``gm_id_m3``, ``gm_id_m5``
+     - 2 to 22 /V
+     - linear
+   * - ``l_m1`` to ``l_m8``
+     - 0.13 to 2.0 um
+     - log
+   * - ``r_m4_ohm``
+     - 50 to 20000 ohm
+     - log
+
+A candidate is judged in five steps:
+
+1. The widths come from the tables at tt, as in ``diopter predict`` (doc/predict.rst), with V(in), V(n2), V(n3) and V(out) iterated until they settle.
+2. At each of the nine corners the DC loop is solved again by Newton's method with the widths held. A corner whose loop does not settle counts as 10 units of violation.
+3. The small-signal network of in, n2, n3, out and g3 gives Z_T, Z_in, the bandwidth and the peaking. Each net pair also carries its wiring capacitance from design/tia/wiring.txt, so the figures are those of the laid-out cell rather than the schematic.
+4. The input noise comes from the same network. During the search each device's drain noise is PSP's own ``sid`` over 4kT gm (4kT gds for the triode devices), a factor taken once per corner at the start point, because an ngspice run per candidate would cost more than the rest of the evaluation.
+5. The headroom of M1, M2, M3, M5 and M7 is VDS minus the table's VDSsat, and gm2 and gm3 give their spread over the corners.
+
+Each violation is weighted so that a unit is worth about 1 dB: the figures in dB per dB, every other figure per 12 % of its limit, the headroom per 50 mV and the spreads per 12 % of 1.5. The objective is the supply current at tt in mA plus 100 times the weighted violation, so the current only counts once every constraint is met. The rows of the specification are read from the limits file. The startup row has no predicted figure and is named in the report as not judged, and the mismatch twins are not judged either, because the tables hold no mismatch.
+
+The search runs tcllib's Nelder-Mead (``math::optimize::nelderMead``) in the unit cube of the variables, with an initial simplex of 0.1 on every side. When it settles it starts again from its best point with half the simplex, until its count of evaluations is spent. Each start runs in its own process through the tool's pool, so the starts share the cores. The starts are the rows of design/tia/starts.txt and as many more as asked for, drawn with a fixed seed within 0.15 of the first row on every side of the cube. After the first round the better half of the results start again for each further round.
+
+The best point then has its lengths put on the 10 nm grid, is sized, and is predicted again at every corner with ``diopter predict``, which takes the drain noise from PSP at that very point. design/tia/optimum.txt is written as feasible only when that prediction meets every constraint. Otherwise it is written as infeasible, and the report gives each violated constraint with its corner, figure and limit, the Z_T x BW product at every corner and the spread of Z_T.
+
+Sizes
+-----
+
+``diopter size`` splits each width into fingers near 5 um, the finger width of the tables' reference device, so that the tables describe the layout's devices as closely as they can. Each finger is put on the 10 nm grid and is at least 0.3 um wide. The point file gives gm/ID and ID for M1, M2, M3, M5 and M7 (M7's gm/ID from its bias at the nodes), and the resistances of M4, M6 and M8 (R6 and R8 from the nodes). ``make check-sizes`` reruns ``diopter size`` on the committed point and requires the committed point file and sizes, and ``make check-optimise`` runs the whole optimiser on a specification out of reach (Z_T of at least 80 dBohm at tt alone, 3 evaluations) and requires it to say infeasible.
+
+Wiring
+------
+
+design/tia/wiring.txt holds the capacitance between each pair of the seven nets, summed from signoff's extracted netlist by ``diopter wiring`` (``make wiring`` after a sign-off run). vdd and vss are ground in the network, so a capacitance to either of them loads its net alone, while one between two inner nets couples them. The file names the sign-off run and the commit that it was measured on. The sizes change the wiring, so the loop is: optimise, size, draw, extract, measure the wiring, and optimise again from the last point.
+
+On the first cut this brings the prediction close to signoff's extracted figures (the search's figures with the first cut's wiring against the extracted run of doc/tia.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Z_T (dBohm)
+     - Bandwidth (GHz)
+     - Peaking (dB)
+     - Z_in (ohm)
+   * - tt
+     - 47.30 / 47.52
+     - 5.27 / 5.32
+     - 1.84 / 1.48
+     - 74.2 / 75.8
+   * - ss_cold
+     - 46.92 / 47.21
+     - 4.14 / 4.21
+     - 5.13 / 3.75
+     - 147.9 / 148.1
+   * - ss_hot
+     - 49.86 / 50.05
+     - 4.12 / 4.13
+     - 1.64 / 1.23
+     - 98.2 / 99.6
+   * - ff_cold
+     - 44.86 / 45.16
+     - 6.68 / 6.76
+     - 1.74 / 1.46
+     - 56.8 / 58.5
+
+The prediction is 0.2 to 0.3 dB low in Z_T and up to 4 % low in bandwidth, and it overstates the peaking by up to 1.4 dB where the peaking is large, so each error leans to the safe side.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Does
+   * - ``make optimise``
+     - the whole search, then ``make size`` (outside CI; ``SEARCH_SEED``, ``SEARCH_STARTS``, ``EVALUATIONS`` and ``ROUNDS`` set it)
+   * - ``make size``
+     - design/tia/point.txt and design/tia/sizes.txt from design/tia/optimum.txt
+   * - ``make wiring``
+     - design/tia/wiring.txt from the last sign-off run's extraction
+   * - ``make check-sizes``
+     - the committed point and sizes against a fresh ``diopter size``
+   * - ``make check-optimise``
+     - the optimiser's infeasible path, on the built tables

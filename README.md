@@ -2,7 +2,7 @@
 
 diopter-sizer is a gm/ID sizing tool written in Tcl for broadband amplifiers on IHP SG13G2. We prove it on the front end of a 10 Gb/s optical receiver at 1.2 V: an inductorless regulated-cascode transimpedance amplifier (TIA) after "Designing and Simulating of an Inductorless, Low-Power and Low-Noise Trans-Impedance Amplifier Based on Active Feedback for 10 Gbps Applications Using the Ratio of Trans-Conductance to Drain Current Methodology", followed later by a CTLE.
 
-The TIA is hand-sized in this first cut (doc/tia.rst). Its sizes live in design/tia/sizes.txt, and both the schematic (cells/tia.spice) and the Magic layout (layout/tia.tcl) are generated from that one file.
+The TIA is sized by the tool's optimiser (doc/optimise.rst, with its results in doc/tia.rst). Its sizes live in design/tia/sizes.txt, and both the schematic (cells/tia.spice) and the Magic layout (layout/tia.tcl) are generated from that one file.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ Two commands do everything on a fresh machine of this project's kind:
 | command | does |
 |---|---|
 | `make` | the main job: builds the TIA's netlist and layout from source and runs its sign-off |
-| `make test` | the tests: tcltest suite, the bench cross-check, the symbolic check of the relations, the device tables with their acceptance check, the prediction check, the views from source and the whole sign-off run |
+| `make test` | the tests: tcltest suite, the bench cross-check, the symbolic check of the relations, the device tables with their acceptance check, the sizes against the optimiser's point, the optimiser's infeasible path, the prediction check, the views from source and the whole sign-off run |
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs, checks the tools, runs `make test` and prints the open items.
 
@@ -27,13 +27,13 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima (Debian
 |---|---|
 | bin/diopter | command-line entry of the tool |
 | lib/diopter | the Tcl package |
-| design/tia | sizes of the TIA and its point file |
+| design/tia | the optimiser's point, starts and wiring, and the sizes and point file of the TIA |
 | cells | schematic netlists, generated from the sizes |
 | layout | Magic Tcl layout scripts |
 | benches | ngspice testbenches that signoff runs |
 | signoff | signoff configuration, the locked limits and the pending list |
 | study | runs outside CI |
-| doc | design notes (the TIA, the device tables, the relations, the prediction) and the design review table |
+| doc | design notes (the TIA, the device tables, the relations, the prediction, the optimiser) and the design review table |
 | derive | the Maxima rederivation of the relations |
 | tests | tcltest files, with our own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -50,7 +50,12 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima (Debian
 | `bin/diopter check-tables LIMITS TABLES FOLDER PENDING [SEED]` | compares the tables with direct operating points at 20 random and 4 fixed points; `make check-tables SEED=N` runs it as a score |
 | `bin/diopter check-symbolic FOLDER` | checks each relation against its rederivation in Maxima, symbolically and at one point (doc/derivation.rst) |
 | `bin/diopter point LIMITS CORNER NETLIST SIZES OUT` | writes the point file of a schematic from its own operating point at CORNER |
-| `bin/diopter predict LIMITS POINT CORNER TABLES` | predicts the operating point, the network's figures and the relations at CORNER from a point file (doc/predict.rst) |
+| `bin/diopter predict LIMITS POINT CORNER TABLES [WIRING]` | predicts the operating point, the network's figures and the relations at CORNER from a point file (doc/predict.rst), with the wiring capacitance of WIRING if it is given |
+| `bin/diopter optimise LIMITS TABLES WIRING STARTS OUT FOLDER [SEED COUNT EVALUATIONS ROUNDS]` | searches the TIA's independent set over every corner and writes the best point to OUT, as feasible or infeasible (doc/optimise.rst) |
+| `bin/diopter search LIMITS TABLES WIRING START OUT EVALUATIONS` | one search from one start, as the optimiser runs it in its pool |
+| `bin/diopter size OPTIMUM LIMITS TABLES POINT SIZES` | turns the optimiser's point into a point file and a sizes file |
+| `bin/diopter wiring EXTRACTED OUT [NOTE]` | sums the wiring capacitance of each net pair of an extracted netlist |
+| `bin/diopter help` | prints the usage |
 | `bin/diopter check-predict LIMITS POINT NETLIST SIZES TABLES FOLDER PENDING` | holds the predictions against ngspice on the schematic at every corner |
 
 ## Make targets
@@ -60,7 +65,12 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima (Debian
 | `make tables` | builds the 18 device tables in build/tables |
 | `make check-tables` | the table acceptance check, with the fixed seed |
 | `make check-symbolic` | the symbolic check of the relations |
-| `make point` | regenerates design/tia/point.txt from the sizes |
+| `make optimise` | the optimiser's own run, then `make size` (outside CI) |
+| `make size` | design/tia/point.txt and design/tia/sizes.txt from the optimiser's point |
+| `make check-sizes` | the committed point and sizes against a fresh `diopter size` |
+| `make check-optimise` | the tests that need the built tables, among them the optimiser on a specification out of reach |
+| `make wiring` | design/tia/wiring.txt from the last sign-off run's extraction |
+| `make point` | the schematic's own operating point at tt as a point file, in build/point |
 | `make check-predict` | the prediction check at the nine corners |
 | `make bias` | the schematic's operating point at the nine corners |
 | `make check-benches` | the bench cross-check |
