@@ -50,7 +50,7 @@ The prediction check
 
 ``make check-predict`` predicts at the nine corners, each corner in its own process so that the table loads share the cores, and runs ngspice on cells/tia.spice with the tool's own decks (an operating point, an AC sweep and a noise run). Every node voltage must lie within 30 mV and every other figure within 30 %. L1 is formed on the ngspice side by the same relation from ngspice's own operating point, because an AC measurement at out also sees the output node's capacitance, whose C/gm3² is larger than L1 itself. A miss must stand in signoff/pending as ``diopter:predict:CORNER:FIGURE`` with both numbers, and a listed row that no longer misses fails the check too.
 
-Every figure of the network solve lies within its tolerance at every corner. From ``make check-predict`` (predicted / ngspice):
+On the optimiser's sizes every figure of the network solve lies within its tolerance at every corner but the peaking at ff_hot. From ``make check-predict`` (predicted / ngspice):
 
 .. list-table::
    :header-rows: 1
@@ -63,71 +63,71 @@ Every figure of the network solve lies within its tolerance at every corner. Fro
      - Noise (pA/rtHz)
      - Worst node
    * - tt
-     - 47.30 / 47.33
-     - 5.85 / 6.22
-     - 1.74 / 1.78
-     - 74.2 / 73.8
-     - 19.95 / 19.62
-     - 16.6 mV
-   * - tt_cold
-     - 45.86 / 45.93
-     - 6.24 / 6.59
-     - 2.73 / 2.74
-     - 82.4 / 81.9
-     - 21.69 / 21.37
-     - 19.3 mV
-   * - tt_hot
-     - 48.96 / 48.96
-     - 5.01 / 5.35
-     - 0.74 / 0.80
-     - 73.7 / 73.2
-     - 18.50 / 17.99
-     - 12.8 mV
-   * - ss
-     - 48.27 / 48.35
-     - 4.87 / 5.15
-     - 3.38 / 3.40
-     - 113.3 / 112.1
-     - 22.00 / 21.36
+     - 47.60 / 47.94
+     - 5.63 / 5.61
+     - 1.16 / 0.95
+     - 80.0 / 83.3
+     - 19.74 / 19.03
      - 18.0 mV
+   * - tt_cold
+     - 47.27 / 47.62
+     - 5.69 / 5.67
+     - 1.32 / 1.11
+     - 84.6 / 88.2
+     - 18.62 / 17.94
+     - 19.2 mV
+   * - tt_hot
+     - 48.01 / 48.33
+     - 5.38 / 5.36
+     - 0.81 / 0.64
+     - 80.0 / 82.9
+     - 20.79 / 20.04
+     - 16.3 mV
+   * - ss
+     - 49.34 / 49.70
+     - 4.68 / 4.66
+     - 1.89 / 1.61
+     - 111.0 / 115.8
+     - 19.58 / 18.68
+     - 18.2 mV
    * - ss_cold
-     - 46.92 / 47.03
-     - 4.53 / 4.77
-     - 5.10 / 5.00
-     - 147.9 / 146.7
-     - 23.59 / 23.09
-     - 20.1 mV
+     - 48.93 / 49.29
+     - 4.76 / 4.75
+     - 2.64 / 2.36
+     - 120.2 / 125.4
+     - 18.64 / 17.79
+     - 19.4 mV
    * - ss_hot
-     - 49.86 / 49.90
-     - 4.57 / 4.86
-     - 1.52 / 1.57
-     - 98.2 / 97.5
-     - 20.18 / 19.35
-     - 14.8 mV
+     - 49.65 / 50.00
+     - 4.54 / 4.51
+     - 1.21 / 0.96
+     - 106.4 / 110.6
+     - 20.70 / 19.72
+     - 16.6 mV
    * - ff
-     - 46.37 / 46.38
-     - 6.59 / 7.02
-     - 0.99 / 1.05
-     - 55.4 / 55.0
-     - 18.69 / 18.52
-     - 11.0 mV
+     - 46.01 / 46.32
+     - 6.76 / 6.75
+     - 0.78 / 0.64
+     - 60.4 / 62.6
+     - 20.34 / 19.78
+     - 16.5 mV
    * - ff_cold
-     - 44.87 / 44.91
-     - 7.39 / 7.82
-     - 1.65 / 1.69
-     - 56.8 / 56.6
-     - 20.14 / 19.98
-     - 13.9 mV
+     - 45.56 / 45.88
+     - 6.98 / 6.96
+     - 0.90 / 0.75
+     - 61.2 / 63.6
+     - 19.28 / 18.73
+     - 17.6 mV
    * - ff_hot
-     - 48.19 / 48.16
-     - 5.44 / 5.83
-     - 0.35 / 0.41
-     - 58.6 / 58.1
-     - 17.40 / 17.11
-     - 8.3 mV
+     - 46.62 / 46.90
+     - 6.21 / 6.21
+     - 0.43 / 0.32
+     - 63.6 / 65.7
+     - 21.11 / 20.54
+     - 14.6 mV
 
-The worst node is V(n3) at every corner, already 16.6 mV off at tt, where the point fixes it as M1's VGS. M1's 1.4 um fingers are the likely cause, because the tables describe 5 um fingers and study/finger_width.tcl gives 4.7 % more gm/ID for M1's own. The widths that the tool derives show the same effect: M7 comes out at 0.53 um against the schematic's 0.64 um, and M1 at 2.70 um against 2.80 um. The bandwidth comes out 5 to 7 % low at every corner. That fits the capacitances of M2 and M5, whose overlaps and junctions per width the tables overstate by about 10 % for their six and nine fingers (``diopter:tables:geometry``).
+Z_T comes out 0.3 to 0.4 dB low and Z_in 3 to 4 % low at every corner, the bandwidth within 0.7 %, and every node within 19.4 mV. The peaking at ff_hot reads 0.43 dB against 0.32 dB, which is 33 % of a figure far under its limit. L1 misses at tt_cold (0.44 against 0.23 nH) and at ss_hot (1.20 against 0.60 nH), because at these sizes L1 is the difference of rds4 and 1/gm3, which nearly cancel. L1 is negative at tt, tt_hot and the three ff corners, where rds4 falls under 1/gm3 and M3 with M4 no longer behaves as an inductor, and it reaches 10 nH only at ss_cold. The three misses stand in signoff/pending. The single-pole f-3dB of eq. 31 and the noise relation, which missed on the first cut, now lie within 30 %.
 
-Four relation figures miss, and they stand in signoff/pending. The single-pole f-3dB of eq. 31 reads 39 to 58 % high at tt_hot, ff and ff_hot, where the n2 and output poles share the bandwidth. The noise relation reads 46 % high at ss_cold, where M4's resistance is largest and the relation takes g3 as resistive. L1 agrees within 8 % at every corner, and it is negative at ff_hot, where rds4 falls under 1/gm3 and M3 with M4 no longer behaves as an inductor.
+On the hand-sized first cut the same check gave its bandwidth 5 to 7 % low at every corner and V(n3) up to 20.1 mV off, which fits the finger widths of that cut (M1's 1.4 um fingers and M7's 0.64 um finger against the tables' 5 um, ``diopter:tables:geometry``). The optimiser's sizes put most devices in fingers near 5 um, and the bandwidth error has gone. On that cut the single-pole f-3dB read 39 to 58 % high at tt_hot, ff and ff_hot, and the noise relation 46 % high at ss_cold.
 
 The check is run with a planted fault as well. tests/faults/ss_as_ff.patch makes the tool take the ff tables at the three ss corners. It is a ``[[fault]]`` of signoff/tia.toml, and the check must fail on it.

@@ -31,7 +31,462 @@ Nothing references the branch current. The loop through A1, A2 and M1 settles th
 
 The first cut therefore runs M1 as a near-constant current sink. It is long (0.5 um) and driven hard (V(n3) near 0.9 V), so its current depends on V(n3) and M1 alone, and its small gm keeps M1's share of the signal small. M8 is long too, which steadies V(n3) over the corners. The cost is that M1 sits at the edge of saturation, because V(in) is only about 0.47 V. The variation now lands on A1 instead, whose current (M5) moves 9.5 to 1, since V(in) + VGS2 + the drop across M6 must fit under 1.2 V at every corner.
 
-@@OPTIMISER@@
+Sizes from the optimiser
+------------------------
+
+``make optimise`` (doc/optimise.rst) searched the TIA twice. The first run took its wiring from the first cut's extraction. The second took it from the extraction of the first run's layout (49.0 fF in all, design/tia/wiring.txt) and started from the first run's point as well as from the first cut, the plan's budget and five starts drawn with seed 1. Each run made 8 searches of 1500 evaluations, then 4 more from the better half, so 18000 evaluations in all. The second run took 29 min 17 s on the 8 cores of this machine and 9972 s of processor time, about 0.55 s an evaluation with the table loads included, and no process held more than 1.56 GB (``/usr/bin/time -v make optimise SEARCH_STARTS=5``). The first run took 36 min 8 s while other runs shared the machine. @@TWOCORE@@
+
+Neither run found a feasible point. The second run's best point has a weighted violation of 6.08, against 6.34 for the first run on the first cut's wiring, and the two points differ by under 2 % in every variable. design/tia/optimum.txt is therefore written as infeasible, and design/tia/point.txt and design/tia/sizes.txt are the sizes of its point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variable
+     - Value
+     - Device
+     - W (um)
+     - L (um)
+     - Fingers
+   * - branch current (M1, M2, M3)
+     - 224.6 uA
+     - M1
+     - 2.27
+     - 0.13
+     - 1
+   * - M5 current
+     - 526.4 uA
+     - M2
+     - 22.85
+     - 0.13
+     - 5
+   * - M7 current
+     - 1075.5 uA
+     - M3
+     - 54.34
+     - 0.18
+     - 11
+   * - gm/ID of M1
+     - 5.41 /V
+     - M4
+     - 20.16
+     - 0.15
+     - 4
+   * - gm/ID of M2
+     - 13.11 /V
+     - M5
+     - 39.36
+     - 0.27
+     - 8
+   * - gm/ID of M3
+     - 11.98 /V
+     - M6
+     - 7.26
+     - 0.13
+     - 1
+   * - gm/ID of M5
+     - 10.64 /V
+     - M7
+     - 3.77
+     - 0.15
+     - 1
+   * - R4
+     - 343.7 ohm
+     - M8
+     - 22.70
+     - 0.41
+     - 5
+
+The search puts most of its current into A1 and A2 (M5 at 526 uA and M7 at 1.08 mA), because a large gm5 and a low R8 keep the n2 and n3 poles above the input pole. The supply current is 1.80 mA at tt on the schematic, against 0.79 mA for the hand-sized cut. The objective counts the current only once every constraint holds, so at an infeasible point the current is not minimised.
+
+The optimiser's own prediction at that point, with the wiring and with PSP's noise at the point (``make optimise``, second run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Z_T (dBohm)
+     - BW (GHz)
+     - Peaking (dB)
+     - Z_in (ohm)
+     - Noise (pA/rtHz)
+     - IDD (mA)
+     - gm2 (mS)
+     - gm3 (mS)
+     - Z_T x BW (THzohm)
+   * - tt
+     - 47.60
+     - 5.14
+     - 1.31
+     - 80.0
+     - 19.5
+     - 1.827
+     - 2.94
+     - 2.69
+     - 1.233
+   * - tt_cold
+     - 47.27
+     - 5.19
+     - 1.47
+     - 84.6
+     - 18.4
+     - 1.872
+     - 2.86
+     - 2.75
+     - 1.199
+   * - tt_hot
+     - 48.01
+     - 4.92
+     - 0.94
+     - 80.0
+     - 20.7
+     - 1.789
+     - 3.06
+     - 2.72
+     - 1.236
+   * - ss
+     - 49.34
+     - 4.26
+     - 1.99
+     - 111.0
+     - 19.6
+     - 1.477
+     - 2.50
+     - 2.27
+     - 1.248
+   * - ss_cold
+     - 48.93
+     - 4.32
+     - 2.71
+     - 120.2
+     - 18.6
+     - 1.522
+     - 2.47
+     - 2.38
+     - 1.208
+   * - ss_hot
+     - 49.65
+     - 4.14
+     - 1.32
+     - 106.4
+     - 20.9
+     - 1.446
+     - 2.61
+     - 2.29
+     - 1.258
+   * - ff
+     - 46.01
+     - 6.18
+     - 0.92
+     - 60.4
+     - 20.0
+     - 2.290
+     - 3.70
+     - 3.34
+     - 1.236
+   * - ff_cold
+     - 45.56
+     - 6.39
+     - 1.05
+     - 61.2
+     - 19.0
+     - 2.347
+     - 3.63
+     - 3.42
+     - 1.212
+   * - ff_hot
+     - 46.62
+     - 5.70
+     - 0.53
+     - 63.6
+     - 20.9
+     - 2.235
+     - 3.72
+     - 3.29
+     - 1.221
+
+On the schematic the prediction check's ngspice runs (``make check-predict``) and ``make bias`` give these figures, with the VDS - VDSsat of each saturated device:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Z_T (dBohm)
+     - BW (GHz)
+     - Peaking (dB)
+     - Z_in (ohm)
+     - Noise (pA/rtHz)
+     - IDD (mA)
+     - M1 (mV)
+     - M2 (mV)
+     - M3 (mV)
+     - M5 (mV)
+     - M7 (mV)
+   * - tt
+     - 47.94
+     - 5.61
+     - 0.95
+     - 83.3
+     - 19.03
+     - 1.796
+     - 141
+     - 70
+     - 348
+     - 870
+     - 367
+   * - tt_cold
+     - 47.62
+     - 5.67
+     - 1.11
+     - 88.2
+     - 17.94
+     - 1.840
+     - 173
+     - 60
+     - 385
+     - 928
+     - 366
+   * - tt_hot
+     - 48.33
+     - 5.36
+     - 0.64
+     - 82.9
+     - 20.04
+     - 1.757
+     - 87
+     - 81
+     - 299
+     - 800
+     - 381
+   * - ss
+     - 49.70
+     - 4.66
+     - 1.61
+     - 115.8
+     - 18.68
+     - 1.450
+     - 188
+     - 41
+     - 393
+     - 941
+     - 407
+   * - ss_cold
+     - 49.29
+     - 4.75
+     - 2.36
+     - 125.4
+     - 17.79
+     - 1.492
+     - 215
+     - 28
+     - 432
+     - 998
+     - 413
+   * - ss_hot
+     - 50.00
+     - 4.51
+     - 0.96
+     - 110.6
+     - 19.72
+     - 1.418
+     - 138
+     - 54
+     - 344
+     - 872
+     - 415
+   * - ff
+     - 46.32
+     - 6.75
+     - 0.64
+     - 62.6
+     - 19.78
+     - 2.253
+     - 89
+     - 93
+     - 306
+     - 805
+     - 342
+   * - ff_cold
+     - 45.88
+     - 6.96
+     - 0.75
+     - 63.6
+     - 18.73
+     - 2.308
+     - 122
+     - 83
+     - 344
+     - 862
+     - 337
+   * - ff_hot
+     - 46.90
+     - 6.21
+     - 0.32
+     - 65.7
+     - 20.54
+     - 2.198
+     - 35
+     - 104
+     - 256
+     - 735
+     - 360
+
+gm2 spreads 1.49 to 1 (3.64 mS at ff_hot to 2.45 mS at ss_cold) and gm3 1.51 to 1 (3.38 mS at ff_cold to 2.24 mS at ss), both at the budget's edge. The branch current itself spreads 2.23 to 1 and M5's current 3.31 to 1. M2 has less than 50 mV of headroom at ss and ss_cold, and M1 at ff_hot. The prediction lies 0.3 to 0.4 dB under ngspice in Z_T and within 0.5 % in bandwidth, and every node within 19.4 mV.
+
+After extraction
+~~~~~~~~~~~~~~~~
+
+``signoff run signoff/tia.toml --only drc,lvs,pex,spec`` on the regenerated layout passes drc, lvs and pex. The cell is 318.8 um2 and carries 48.7 fF of wiring, against the 49.0 fF that the search took. Every row after extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - zt (dBohm)
+     - bw (GHz)
+     - peaking (dB)
+     - zin (ohm)
+     - noise (pA/rtHz)
+     - idd (mA)
+     - startup (mV)
+   * - tt
+     - 48.22
+     - 5.07
+     - 0.99
+     - 87.3
+     - 18.87
+     - 1.747
+     - 3.6e-07
+   * - tt_cold
+     - 47.89
+     - 5.13
+     - 1.10
+     - 92.2
+     - 17.76
+     - 1.788
+     - 3.6e-07
+   * - tt_hot
+     - 48.59
+     - 4.85
+     - 0.71
+     - 86.9
+     - 20.05
+     - 1.712
+     - 3.6e-07
+   * - ss
+     - 49.92
+     - 4.19
+     - 1.43
+     - 119.5
+     - 19.06
+     - 1.418
+     - 3.5e-07
+   * - ss_cold
+     - 49.52
+     - 4.27
+     - 2.01
+     - 128.9
+     - 18.13
+     - 1.458
+     - 3.6e-07
+   * - ss_hot
+     - 50.21
+     - 4.06
+     - 0.91
+     - 114.4
+     - 20.28
+     - 1.388
+     - 3.6e-07
+   * - ff
+     - 46.65
+     - 6.13
+     - 0.75
+     - 66.6
+     - 19.31
+     - 2.178
+     - 3.7e-07
+   * - ff_cold
+     - 46.22
+     - 6.33
+     - 0.85
+     - 67.6
+     - 18.22
+     - 2.227
+     - 3.6e-07
+   * - ff_hot
+     - 47.21
+     - 5.68
+     - 0.45
+     - 69.7
+     - 20.27
+     - 2.128
+     - 3.6e-07
+   * - tt, 30 samples
+     - 47.79 to 48.48
+     - 4.89 to 5.38
+     - 0.79 to 1.41
+     - 81.8 to 90.2
+     - 18.62 to 19.22
+     - 1.725 to 1.763
+     - not run
+   * - limit
+     - at least 46
+     - at least 5
+     - at most 2
+     - at most 120
+     - at most 35
+     - at most 2.5
+     - at most 10
+
+The zt row now holds at every corner, with its least value 46.22 dBohm at ff_cold, where the first cut gave 45.16 dBohm. The noise, idd and startup rows hold as before. Four rows miss, each as attempt 1 of 3:
+
+- bw, 4.06 GHz at ss_hot (at least 5), and under 5 GHz at tt_hot, ss and ss_cold as well;
+- bw_mismatch, 4.89 GHz at tt sample 28, with 4 of the 30 samples under 5 GHz, because tt itself sits at 5.07 GHz and the search holds no margin for mismatch;
+- peaking, 2.01 dB at ss_cold (at most 2);
+- zin, 128.9 ohm at ss_cold (at most 120).
+
+The binding constraint is the spread of Z_T against a nearly fixed Z_T x BW product. The product stays between 1.20 and 1.26 THzohm at every corner in the search's prediction (1.27 to 1.32 after extraction), while Z_T spreads 1.58 to 1 after extraction (46.22 dBohm at ff_cold to 50.21 dBohm at ss_hot). With Z_T of at least 200 ohm at the low corner, the high corner then has Z_T near 324 ohm and so a bandwidth near 4 GHz. The spread follows gm2, gm3 and A1's gain. gm2 and gm3 already sit at the 1.5 to 1 budget, and A1's gain falls at ss because M5 runs at 260 uA there against 862 uA at ff_hot, since V(in) + VGS2 and the drop across M6 must fit under 1.2 V. The headroom of M2 at ss_cold binds the other way, so the search cannot buy A1's gain with a larger VGS2 or a larger drop across M6. The low A1 gain at ss_cold is also what leaves zin and the peaking just over their limits there. This agrees with the plan's view that the topology is short by about 1.5 dB of Z_T spread, which a reference for the branch current or a lower input capacitance must close.
+
+Outside the specification's supply the point moves as follows (``tclsh study/supply_edge.tcl``, schematic / extracted, with the headroom from the schematic). At ss_cold a lower supply takes the headroom of M2 down to 19 mV and the bandwidth down to 3.4 GHz, and at ff_hot a higher supply takes M1 down to 28 mV, so the point sits within about 25 mV of the headroom edge at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and supply
+     - Z_T (dBohm)
+     - BW (GHz)
+     - Peaking (dB)
+     - Z_in (ohm)
+     - IDD (mA)
+     - Least VDS - VDSsat
+   * - ss_cold, 1.14 V
+     - 51.05 / 51.23
+     - 3.77 / 3.41
+     - 2.45 / 2.07
+     - 168.5 / 172.0
+     - 1.248 / 1.222
+     - 19 mV (M2)
+   * - ss_cold, 1.26 V
+     - 47.87 / 48.13
+     - 5.74 / 5.13
+     - 2.29 / 1.98
+     - 97.7 / 101.0
+     - 1.756 / 1.711
+     - 38 mV (M2)
+   * - ff_hot, 1.14 V
+     - 47.75 / 48.03
+     - 5.54 / 5.08
+     - 0.25 / 0.36
+     - 75.7 / 79.9
+     - 1.913 / 1.856
+     - 42 mV (M1)
+   * - ff_hot, 1.26 V
+     - 46.15 / 46.47
+     - 6.88 / 6.27
+     - 0.39 / 0.53
+     - 57.7 / 61.6
+     - 2.499 / 2.415
+     - 28 mV (M1)
+
 Layout
 ------
 
