@@ -28,7 +28,7 @@ build/gds/tia.gds: layout/tia.tcl design/tia/sizes.txt
 signoff: netlist layout
 	signoff run signoff/tia.toml
 
-unit:
+unit: tools
 	$(TCLSH) tests/all.tcl
 
 # The committed netlist must be the one that the sizes give.
@@ -62,7 +62,7 @@ check-tables: $(TABLES)
 
 # Debian packages that the checks use, installed where they are missing, so
 # that `make test` needs no set-up of its own on a fresh machine
-DEBIAN_PACKAGES := maxima
+DEBIAN_PACKAGES := maxima tcllib
 
 tools:
 	@missing=""; for package in $(DEBIAN_PACKAGES); do \
@@ -90,25 +90,25 @@ SEARCH_STARTS ?= 6
 EVALUATIONS ?= 1500
 ROUNDS ?= 2
 
-optimise: $(TABLES)
+optimise: tools $(TABLES)
 	mkdir -p build/optimise
 	$(TCLSH) bin/diopter optimise signoff/tia.limits.toml build/tables design/tia/wiring.txt design/tia/starts.txt \
 		design/tia/optimum.txt build/optimise $(SEARCH_SEED) $(SEARCH_STARTS) $(EVALUATIONS) $(ROUNDS) > build/optimise/report.txt; \
 		status=$$?; cat build/optimise/report.txt; exit $$status
 	$(MAKE) size
 
-size: $(TABLES)
+size: tools $(TABLES)
 	$(TCLSH) bin/diopter size design/tia/optimum.txt signoff/tia.limits.toml build/tables design/tia/point.txt design/tia/sizes.txt
 
 # The committed point and sizes must be the ones that the optimiser's point gives.
-check-sizes: $(TABLES)
+check-sizes: tools $(TABLES)
 	mkdir -p build/check-sizes
 	$(TCLSH) bin/diopter size design/tia/optimum.txt signoff/tia.limits.toml build/tables build/check-sizes/point.txt build/check-sizes/sizes.txt
 	diff -u -I '^# Generated' design/tia/point.txt build/check-sizes/point.txt
 	diff -u -I '^# Generated' design/tia/sizes.txt build/check-sizes/sizes.txt
 
 # Tests that need the built tables: the optimiser's path for a specification out of reach
-check-optimise: $(TABLES)
+check-optimise: tools $(TABLES)
 	$(TCLSH) tests/all.tcl -testdir tests/tabled
 
 # Predictions from the tables against ngspice on the schematic at every corner

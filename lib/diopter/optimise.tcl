@@ -1,7 +1,5 @@
 # The optimiser: the TIA's independent set searched over every corner
 
-package require math::optimize
-
 namespace eval ::diopter::optimise {
     # variable, scale, least and greatest value
     variable variables {
@@ -371,6 +369,7 @@ proc ::diopter::optimise::context {limitsFile tables wiringFile start folder} {
 # Nelder-Mead in the unit cube from START, restarted from the best point until
 # EVALUATIONS are spent. Returns the best evaluation with its values.
 proc ::diopter::optimise::search {context start evaluations {log {}}} {
+    package require math::optimize
     variable budget
     variable best
     set budget $evaluations
