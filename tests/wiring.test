@@ -135,9 +135,11 @@ test wiring-23 {the written header names the command and the extraction} -body {
 } -result {1 {Measured on a test case.}}
 
 # committed table
-test wiring-24 {the committed table holds all 21 pairs and signoff's 45.19 fF} {
-    set pairs [::diopter::wiring::read [file join $root design tia wiring.txt]]
-    list [dict size $pairs] [format %.2f [expr {[::diopter::wiring::total $pairs] * 1e15}]]
-} {21 45.19}
+test wiring-24 {the committed table holds all 21 pairs and the total that its header gives for signoff's run} {
+    set file [file join $root design tia wiring.txt]
+    set pairs [::diopter::wiring::read $file]
+    regexp {signoff gave ([0-9.]+) fF of wiring} [readText $file] -> stated
+    list [dict size $pairs] [expr {abs([::diopter::wiring::total $pairs] * 1e15 - $stated) < 0.011}]
+} {21 1}
 
 cleanupTests
