@@ -39,13 +39,13 @@ First review
      - A first hand sizing spread M2's current 35 to 1. zt binds at the high-current corner and bw at the low one, and their product leaves room for about 1.5 to 1.
      - high
      - The spread of gm2 and gm3 is a budget line, measured on the hand-sized schematic before layout, and later an optimiser constraint.
-     - ``make bias`` at the nine corners (doc/tia.rst gives the figures). The first cut spreads M2's current 1.81 to 1, which stands as ``diopter:bias:spread``. The optimiser's constraint is not built yet (``diopter:optimiser:search``).
+     - ``make bias`` at the nine corners (doc/tia.rst gives the figures), and the optimiser's spread constraint with its tests optimise-14 and optimise-15 in tests/optimise.test (a spread just past 1.5 to 1 in both orders of the corners). On the optimiser's sizes gm3 spreads 1.51 to 1 on the schematic, which stands as ``diopter:bias:spread``.
    * - 5
      - The bandwidth budget contradicted the zt row.
      - At R_in = 50 ohm, Z_T is 3.4 x 50 = 170 ohm (44.6 dBohm), so R_in must be 59 ohm or more, which puts the input pole near 8 GHz and needs gm5 near 3.4 mS at n2.
      - high
      - Bandwidth is budgeted as three poles plus the peaking, with a capacitance budget at n2.
-     - ``make check-predict``, whose full small-signal solve gives the bandwidth within 5 to 7 % of ngspice at the nine corners (doc/predict.rst). The single-pole eq. 31 misses by up to 58 % where the poles share the bandwidth, which stands in signoff/pending.
+     - ``make check-predict``, whose full small-signal solve gives the bandwidth within 0.7 % of ngspice at the nine corners on the optimiser's sizes, and within 5 to 7 % on the first cut (doc/predict.rst).
    * - 6
      - M4's overdrive collapses at ss_cold with its bulk at vdd.
      - V(out) is vdd minus M3's VSG, so M4's overdrive loses two PMOS thresholds and falls from 0.28 V at tt to about 50 mV at ss_cold, and a design flat at tt peaks by about 5 dB there.
@@ -57,7 +57,7 @@ First review
      - ID1 = ID2 = ID3, V(n2) = VGS5 + VGS2, and R6 and R8 follow from node voltages, so a search over all 21 variables never lands on a consistent loop.
      - high
      - Search the independent set at tt and solve the DC loop again at the other corners with the widths fixed.
-     - Not built yet (``diopter:optimiser:search``).
+     - ``make check-predict`` on the optimiser's point, whose DC loop lands within 19.4 mV of ngspice's operating point at every node and corner, and ``make check-sizes``, which rebuilds the point file and the sizes from the optimiser's point.
    * - 8
      - One expression string cannot serve both Tcl and Maxima.
      - In Tcl ``expr`` 1/2 is 0 and 2^3 is 1, and Maxima needs no ``$``.
