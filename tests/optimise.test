@@ -188,6 +188,24 @@ test optimise-38 {a search result without its objective fails} {
     codeOf {::diopter::optimise::headerValue {{violation 0}} objective result.txt}
 } {DIOPTER OPTIMISE RESULT}
 
+test optimise-45 {drawn starts repeat with their seed and lie within 0.15 of the first start, inside the cube} {
+    set starts [::diopter::optimise::readStarts [file join $root design tia starts.txt]]
+    set one [::diopter::optimise::drawStarts $starts 1 4]
+    set again [::diopter::optimise::drawStarts $starts 1 4]
+    set other [::diopter::optimise::drawStarts $starts 2 4]
+    set first [::diopter::optimise::toCube [lindex $starts 1]]
+    set farthest 0.0
+    set inside 1
+    foreach {name values} [lrange $one 6 end] {
+        foreach position [::diopter::optimise::toCube $values] origin $first {
+            set farthest [expr {max($farthest, abs($position - $origin))}]
+            set inside [expr {$inside && $position >= -1e-12 && $position <= 1 + 1e-12}]
+        }
+    }
+    list [llength $one] [expr {$one eq $again}] [expr {$one ne $other}] [expr {$farthest <= 0.15 + 1e-9}] $inside \
+        [lindex $one 6]
+} {14 1 1 1 1 drawn1}
+
 # sizes
 test optimise-39 {fingers near 5 um, never under the least finger width} {
     list [::diopter::optimise::fingers 12.0] [::diopter::optimise::fingers 0.64] [::diopter::optimise::fingers 0.25] \

@@ -569,11 +569,9 @@ proc ::diopter::optimise::headerValue {header key file} {
     return [lindex $line 1]
 }
 
-# Searches from every start of STARTS and from COUNT more drawn around the
-# first with SEED, each in its own process, then from the better half of the
-# results again for each further round. Returns the best result.
-proc ::diopter::optimise::searchAll {limitsFile tables wiringFile startsFile folder seed count evaluations rounds} {
-    set starts [readStarts $startsFile]
+# STARTS (pairs of name and values) with COUNT more drawn with SEED within
+# 0.15 of the first on every side of the cube, and held inside it
+proc ::diopter::optimise::drawStarts {starts seed count} {
     expr {srand($seed)}
     set first [toCube [lindex $starts 1]]
     for {set index 1} {$index <= $count} {incr index} {
@@ -581,6 +579,14 @@ proc ::diopter::optimise::searchAll {limitsFile tables wiringFile startsFile fol
             expr {min(1.0, max(0.0, $position + 0.3 * (rand() - 0.5)))}
         }]]
     }
+    return $starts
+}
+
+# Searches from every start of STARTS and from COUNT more drawn around the
+# first with SEED, each in its own process, then from the better half of the
+# results again for each further round. Returns the best result.
+proc ::diopter::optimise::searchAll {limitsFile tables wiringFile startsFile folder seed count evaluations rounds} {
+    set starts [drawStarts [readStarts $startsFile] $seed $count]
     set results {}
     for {set round 1} {$round <= $rounds} {incr round} {
         set jobs {}
