@@ -34,7 +34,7 @@ The first cut therefore runs M1 as a near-constant current sink. It is long (0.5
 Sizes from the optimiser
 ------------------------
 
-``make optimise`` (doc/optimise.rst) searched the TIA twice. The first run took its wiring from the first cut's extraction. The second took it from the extraction of the first run's layout (49.0 fF in all, design/tia/wiring.txt) and started from the first run's point as well as from the first cut, the plan's budget and five starts drawn with seed 1. Each run made 8 searches of 1500 evaluations, then 4 more from the better half, so 18000 evaluations in all. The second run took 29 min 17 s on the 8 cores of this machine and 9972 s of processor time, about 0.55 s an evaluation with the table loads included, and no process held more than 1.56 GB (``/usr/bin/time -v make optimise SEARCH_STARTS=5``). The first run took 36 min 8 s while other runs shared the machine. Held to two cores, a shorter run of the same optimiser (``taskset -c 0,1 bin/diopter optimise ... 1 1 300 1``, the three rows of design/tia/starts.txt and one drawn start, 300 evaluations each, one round) took 616 s for its 1200 evaluations and the check of its point, about 0.63 s an evaluation in each of the two processes after 100 s of table loads. At that rate the full run would take about 1 h 45 min on two cores, which we estimated and did not run. The shorter run ended at a weighted violation of 6.09 from the first run's point, within 0.01 of the full run.
+``make optimise`` (doc/optimise.rst) searched the TIA twice. The first run took its wiring from the first cut's extraction. The second took it from the extraction of the first run's layout (49.0 fF in all, design/tia/wiring.txt) and started from the first run's point as well as from the first cut, a start taken from the budgets of diopter-sizer architecture (Budgets and design risks) and five starts drawn with seed 1. Each run made 8 searches of 1500 evaluations, then 4 more from the better half, so 18000 evaluations in all. The second run took 29 min 17 s on the 8 cores of this machine and 9972 s of processor time, about 0.55 s an evaluation with the table loads included, and no process held more than 1.56 GB (``/usr/bin/time -v make optimise SEARCH_STARTS=5``). The first run took 36 min 8 s while other runs shared the machine. Held to two cores, a shorter run of the same optimiser (``taskset -c 0,1 bin/diopter optimise ... 1 1 300 1``, the three rows of design/tia/starts.txt and one drawn start, 300 evaluations each, one round) took 616 s for its 1200 evaluations and the check of its point, about 0.63 s an evaluation in each of the two processes after 100 s of table loads. At that rate the full run would take about 1 h 45 min on two cores, which we estimated and did not run. The shorter run ended at a weighted violation of 6.09 from the first run's point, within 0.01 of the full run.
 
 Neither run found a feasible point. The second run's best point has a weighted violation of 6.08, against 6.34 for the first run on the first cut's wiring, and the two points differ by under 2 % in every variable. design/tia/optimum.txt is therefore written as infeasible, and design/tia/point.txt and design/tia/sizes.txt are the sizes of its point:
 
@@ -444,7 +444,7 @@ The zt row now holds at every corner, with its least value 46.22 dBohm at ff_col
 - peaking, 2.01 dB at ss_cold (at most 2);
 - zin, 128.9 ohm at ss_cold (at most 120).
 
-The binding constraint is the spread of Z_T against a nearly fixed Z_T x BW product. The product stays between 1.20 and 1.26 THzohm at every corner in the search's prediction (1.27 to 1.32 after extraction), while Z_T spreads 1.58 to 1 after extraction (46.22 dBohm at ff_cold to 50.21 dBohm at ss_hot). With Z_T of at least 200 ohm at the low corner, the high corner then has Z_T near 324 ohm and so a bandwidth near 4 GHz. The spread follows gm2, gm3 and A1's gain. gm2 and gm3 already sit at the 1.5 to 1 budget, and A1's gain falls at ss because M5 runs at 260 uA there against 862 uA at ff_hot, since V(in) + VGS2 and the drop across M6 must fit under 1.2 V. The headroom of M2 at ss_cold binds the other way, so the search cannot buy A1's gain with a larger VGS2 or a larger drop across M6. The low A1 gain at ss_cold is also what leaves zin and the peaking just over their limits there. This agrees with the plan's view that the topology is short by about 1.5 dB of Z_T spread, which a reference for the branch current or a lower input capacitance must close.
+The binding constraint is the spread of Z_T against a nearly fixed Z_T x BW product. The product stays between 1.20 and 1.26 THzohm at every corner in the search's prediction (1.27 to 1.32 after extraction), while Z_T spreads 1.58 to 1 after extraction (46.22 dBohm at ff_cold to 50.21 dBohm at ss_hot). With Z_T of at least 200 ohm at the low corner, the high corner then has Z_T near 324 ohm and so a bandwidth near 4 GHz. The spread follows gm2, gm3 and A1's gain. gm2 and gm3 already sit at the 1.5 to 1 budget, and A1's gain falls at ss because M5 runs at 260 uA there against 862 uA at ff_hot, since V(in) + VGS2 and the drop across M6 must fit under 1.2 V. The headroom of M2 at ss_cold binds the other way, so the search cannot buy A1's gain with a larger VGS2 or a larger drop across M6. The low A1 gain at ss_cold is also what leaves zin and the peaking just over their limits there. This agrees with diopter-sizer architecture (Budgets and design risks), which expects the topology to fall short by about 1.5 dB of Z_T spread and a reference for the branch current or a lower input capacitance to close it.
 
 Outside the specification's supply the point moves as follows (``tclsh study/supply_edge.tcl``, schematic / extracted, with the headroom from the schematic). At ss_cold a lower supply takes the headroom of M2 down to 19 mV and the bandwidth down to 3.4 GHz, and at ff_hot a higher supply takes M1 down to 28 mV, so the point sits within about 25 mV of the headroom edge at both ends.
 

@@ -622,37 +622,16 @@ proc ::diopter::optimise::searchAll {limitsFile tables wiringFile startsFile fol
 
 # Figures of the point file at every corner from diopter predict, with PSP's
 # own drain noise and the wiring, as a dict of corner to figures
-proc ::diopter::optimise::verify {limitsFile pointFile tables wiringFile corners folder} {
+proc ::diopter::optimise::checkPoint {limitsFile pointFile tables wiringFile corners folder} {
     variable saturated
     set names {zt_dbohm bw_ghz peaking_db zin_ohm noise_pa idd_ma gm2_ms gm3_ms v_in v_n2 v_n3 v_out}
     foreach device $saturated {
         lappend names headroom_[string tolower $device]
     }
-    set jobs {}
-    foreach corner $corners {
-        set runFolder [file normalize [file join $folder [dict get $corner name]]]
-        file mkdir $runFolder
-        lappend jobs [list $runFolder {} [list [info nameofexecutable] $::diopter::sweep::program predict \
-            [file normalize $limitsFile] [file normalize $pointFile] [dict get $corner name] \
-            [file normalize $tables] [file normalize $wiringFile]]]
-    }
-    set finished [::diopter::pool::run $jobs]
-    set figures {}
-    foreach corner $corners job $jobs {
-        lassign [dict get $finished [lindex $job 0]] status output
-        if {$status} {
-            if {[string match "*did not converge*" $output]} {
-                dict set figures [dict get $corner name] {}
-                continue
-            }
-            error "diopter: the prediction at [dict get $corner name] failed:\n$output" {} {DIOPTER OPTIMISE RUN}
-        }
-        dict set figures [dict get $corner name] [::diopter::spice::figures $output $names]
-    }
-    return $figures
+    return [::diopter::prediction::predictAll $limitsFile $pointFile $corners $tables $folder $names $wiringFile 1]
 }
 
-# The whole optimiser: the searches, the best point sized and verified with
+# The whole optimiser: the searches, the best point sized and predicted again with
 # PSP's noise, and OUT written with its status. Returns the report.
 proc ::diopter::optimise::run {limitsFile tables wiringFile startsFile out folder seed count evaluations rounds command} {
     set began [clock milliseconds]
@@ -667,7 +646,7 @@ proc ::diopter::optimise::run {limitsFile tables wiringFile startsFile out folde
     set pointFile [file join $folder point.txt]
     size $candidate $limitsFile $tables $pointFile [file join $folder sizes.txt] "diopter size $candidate"
     set corners [::diopter::corners::read $limitsFile]
-    set figures [verify $limitsFile $pointFile $tables $wiringFile $corners [file join $folder verify]]
+    set figures [checkPoint $limitsFile $pointFile $tables $wiringFile $corners [file join $folder check]]
     set rows [::diopter::corners::binding $limitsFile]
     set constraints [constraints $rows $figures]
     set violation [violation $constraints]

@@ -147,21 +147,31 @@ proc ::diopter::prediction::check {limitsFile pointFile netlist sizesFile tables
 }
 
 # Predictions at every corner, each in its own tclsh so that the table loads
-# share the cores. Returns a dict of corner to predicted figures.
-proc ::diopter::prediction::predictAll {limitsFile pointFile corners tables folder} {
+# share the cores. Returns a dict of corner to predicted figures, the check's
+# own or NAMES, with the wiring of WIRINGFILE where one is given. With
+# UNSETTLED set, a corner whose DC loop does not settle gets {} rather than
+# failing the whole run.
+proc ::diopter::prediction::predictAll {limitsFile pointFile corners tables folder {names {}} {wiringFile ""} {unsettled 0}} {
     variable pairs
-    set names [lsort -unique [dict keys $pairs]]
+    if {$names eq {}} {
+        set names [lsort -unique [dict keys $pairs]]
+    }
+    set wiring [expr {$wiringFile eq "" ? {} : [list [file normalize $wiringFile]]}]
     set jobs {}
     foreach corner $corners {
-        set runFolder [file join $folder [dict get $corner name]]
+        set runFolder [file normalize [file join $folder [dict get $corner name]]]
         file mkdir $runFolder
         lappend jobs [list $runFolder {} [list [info nameofexecutable] $::diopter::sweep::program predict \
-            [file normalize $limitsFile] [file normalize $pointFile] [dict get $corner name] [file normalize $tables]]]
+            [file normalize $limitsFile] [file normalize $pointFile] [dict get $corner name] [file normalize $tables] {*}$wiring]]
     }
     set results [::diopter::pool::run $jobs]
     set table {}
-    foreach corner $corners {
-        lassign [dict get $results [file join $folder [dict get $corner name]]] status output
+    foreach corner $corners job $jobs {
+        lassign [dict get $results [lindex $job 0]] status output
+        if {$status && $unsettled && [string match "*did not converge*" $output]} {
+            dict set table [dict get $corner name] {}
+            continue
+        }
         if {$status} {
             error "diopter: the prediction at [dict get $corner name] failed:\n$output" {} {DIOPTER PREDICTION RUN}
         }
