@@ -50,4 +50,17 @@ test corners-8 {keys of other tables are not read as corner keys} {
     list [llength $corners] [dict get [lindex $corners 0] name]
 } {1 tt}
 
+test corners-9 {a spec table keeps lists of quoted names and truth values} {
+    set tables [::diopter::corners::tables "\[\[spec\]\]\nname = \"bw_tt\"\ncorners = \[\"tt\", \"ss_cold\"\]\nstretch = true\n" inline spec]
+    list [dict get [lindex $tables 0] corners] [dict get [lindex $tables 0] stretch]
+} {{tt ss_cold} true}
+
+test corners-10 {a list of unquoted names fails} {
+    codeOf {::diopter::corners::tables "\[\[spec\]\]\ncorners = \[tt\]\n" inline spec}
+} {DIOPTER DATA GARBLED}
+
+test corners-11 {a truth value other than true or false fails} {
+    codeOf {::diopter::corners::tables "\[\[spec\]\]\nstretch = yes\n" inline spec}
+} {DIOPTER DATA GARBLED}
+
 cleanupTests
