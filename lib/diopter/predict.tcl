@@ -428,12 +428,6 @@ proc ::diopter::predict::magnitude {a} {
     return [expr {hypot([lindex $a 0], [lindex $a 1])}]
 }
 
-proc ::diopter::predict::multiply {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
-}
-
 proc ::diopter::predict::divide {a b} {
     lassign $a ar ai
     lassign $b br bi
