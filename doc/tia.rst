@@ -1016,4 +1016,4 @@ After extraction the first cut misses zt at ff_cold, bw at tt_hot and the three 
 Measurements checked a second way
 ---------------------------------
 
-``make check-benches`` runs each bench at tt on the schematic and measures each figure a second way. The supply current is compared with the sum of the device currents, zin with the hand formula 1/(gm2 (1 + A1) + gm1 A1 A2) from the operating point and with the slope of a DC sweep, zt with the slope of a DC sweep (which must be positive), the bandwidth and the peaking with sine inputs in transient runs, the noise with a trapezoid integral of the written density, and the start-up error with separate decks. The noise is also compared with ngspice's own integrated total, which is finite on the schematic. At the sizes above the hand formula gives 71.0 ohm against 73.8 ohm from the bench (4 %), and every other figure agrees within 0.01 % or 0.002 dB.
+``make check-benches`` runs each bench at tt on the schematic and measures each figure a second way. The supply current is compared with the sum of the device currents, zin with the hand formula 1/(gm2 (1 + A1) + gm1 A1 A2) from the operating point and with the slope of a DC sweep, zt with the slope of a DC sweep (which must be positive), the bandwidth and the peaking with sine inputs in transient runs, the noise with a trapezoid integral of the written density, and the start-up error with separate decks. The noise is also compared with ngspice's own integrated total, which is finite on the schematic. At the optimiser's sizes the hand formula gives 81.9 ohm against 83.3 ohm from the bench (1.8 %), and every other figure agrees within 0.05 % or 0.006 dB (``make check-benches``). On the first cut the hand formula gave 71.0 ohm against 73.8 ohm (4 %).
