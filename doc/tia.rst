@@ -34,7 +34,7 @@ The first cut therefore runs M1 as a near-constant current sink. It is long (0.5
 Sizes from the optimiser
 ------------------------
 
-``make optimise`` (doc/optimise.rst) searched the TIA twice. The first run took its wiring from the first cut's extraction. The second took it from the extraction of the first run's layout (49.0 fF in all, design/tia/wiring.txt) and started from the first run's point as well as from the first cut, a start taken from the budgets of diopter-sizer architecture (Budgets and design risks) and five starts drawn with seed 1. Each run made 8 searches of 1500 evaluations, then 4 more from the better half, so 18000 evaluations in all. The second run took 29 min 17 s on the 8 cores of this machine and 9972 s of processor time, about 0.55 s an evaluation with the table loads included, and no process held more than 1.56 GB (``/usr/bin/time -v make optimise SEARCH_STARTS=5``). The first run took 36 min 8 s while other runs shared the machine. Held to two cores, a shorter run of the same optimiser (``taskset -c 0,1 bin/diopter optimise ... 1 1 300 1``, the three rows of design/tia/starts.txt and one drawn start, 300 evaluations each, one round) took 616 s for its 1200 evaluations and the check of its point, about 0.63 s an evaluation in each of the two processes after 100 s of table loads. At that rate the full run would take about 1 h 45 min on two cores, which we estimated and did not run. The shorter run ended at a weighted violation of 6.09 from the first run's point, within 0.01 of the full run.
+``make optimise`` (doc/optimise.rst) searched the TIA twice. The first run took its wiring from the first cut's extraction. The second took it from the extraction of the first run's layout (49.0 fF in all, design/tia/wiring.txt) and started from the first run's point as well as from the first cut, a start taken from the budgets of diopter-sizer architecture (Budgets and design risks) and five starts drawn with seed 1. Each run made 8 searches of 1500 evaluations, then 4 more from the better half, so 18000 evaluations in all. The second run took 29 min 17 s on the 8 cores of this machine and 9972 s of processor time, about 0.55 s an evaluation with the table loads included, and no process held more than 1.56 GB (``/usr/bin/time -v make optimise SEARCH_STARTS=5``). The first run took 36 min 8 s while other runs shared the machine. Held to two cores (``taskset -c 0,1 make optimise SEARCH_STARTS=5`` in a clean clone), the same run took 1 h 32 min 7 s and 10974 s of processor time, and it wrote exactly the committed point, sizes and point file, so the search repeats with its seed and starts. Before it, a shorter run on two cores (the three rows of design/tia/starts.txt and one drawn start, 300 evaluations each, one round) took 616 s and ended at a weighted violation of 6.09.
 
 Neither run found a feasible point. The second run's best point has a weighted violation of 6.08, against 6.34 for the first run on the first cut's wiring, and the two points differ by under 2 % in every variable. design/tia/optimum.txt is therefore written as infeasible, and design/tia/point.txt and design/tia/sizes.txt are the sizes of its point:
 
