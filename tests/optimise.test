@@ -157,6 +157,9 @@ foreach {number name code} {
     31 unknown    {DIOPTER OPTIMISE VARIABLE}
     32 twice      {DIOPTER OPTIMISE VARIABLE}
     33 nothing    {DIOPTER DATA MISSING}
+    46 nan        {DIOPTER DATA GARBLED}
+    47 inf        {DIOPTER DATA GARBLED}
+    48 hex        {DIOPTER DATA GARBLED}
 } {
     test optimise-$number "a point file that is $name fails" {
         codeOf [list ::diopter::optimise::readValues [caseFile optimum_$name.txt]]
@@ -205,6 +208,13 @@ test optimise-45 {drawn starts repeat with their seed and lie within 0.15 of the
     list [llength $one] [expr {$one eq $again}] [expr {$one ne $other}] [expr {$farthest <= 0.15 + 1e-9}] $inside \
         [lindex $one 6]
 } {14 1 1 1 1 drawn1}
+
+test optimise-49 {a data file is written with its folder and reads back} {
+    set file [file join $root build tests optimise written deep lines.txt]
+    file delete -force [file join $root build tests optimise written]
+    ::diopter::datafile::write $file {{# note} {name value} {a 1.5}}
+    dict get [lindex [dict get [::diopter::datafile::read $file {name value} {value}] rows] 0] value
+} 1.5
 
 # sizes
 test optimise-39 {fingers near 5 um, never under the least finger width} {

@@ -9,6 +9,20 @@ proc ::diopter::datafile::read {file required numeric} {
     return [parse [text $file] $file $required $numeric]
 }
 
+# A plain decimal number. Tcl's own test also takes NaN, Inf and hex, which a
+# range check then lets through.
+proc ::diopter::datafile::isNumber {value} {
+    return [expr {[regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] && [string is double -strict $value]}]
+}
+
+# Writes LINES to FILE, making its folder first
+proc ::diopter::datafile::write {file lines} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 proc ::diopter::datafile::text {file} {
     if {![file readable $file]} {
         error "diopter: cannot read $file" {} {DIOPTER DATA MISSING}
@@ -51,7 +65,7 @@ proc ::diopter::datafile::parse {text source required numeric} {
         }
         set row {}
         foreach name $columns value $trimmed {
-            if {$name in $numeric && ![string is double -strict $value]} {
+            if {$name in $numeric && ![isNumber $value]} {
                 error "diopter: $source:$lineNumber: $name is not a number: $value" {} {DIOPTER DATA GARBLED}
             }
             dict set row $name $value

@@ -38,9 +38,7 @@ proc ::diopter::predict::writePoint {corner netlist sizesFile folder out command
         lappend lines [format "%-7s %-5s %5.2f %3d  %-8s %-8s %s" $device [dict get $size type] \
             [dict get $size l] [dict get $size nf] {*}$fields]
     }
-    set channel [open $out w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::diopter::datafile::write $out $lines
 }
 
 # Reads a point file into a dict of corner (the corner it holds at) and

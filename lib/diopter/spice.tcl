@@ -69,7 +69,7 @@ proc ::diopter::spice::figures {text expected {source ""}} {
             if {[regexp -nocase {nan|inf} $value]} {
                 error "diopter: $where: $name is not a finite number: $value" {} {DIOPTER SPICE GARBLED}
             }
-            if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $value] || ![string is double -strict $value]} {
+            if {![::diopter::datafile::isNumber $value]} {
                 error "diopter: $where: $name is not a number: `$value`" {} {DIOPTER SPICE GARBLED}
             }
             dict set figures $name $value

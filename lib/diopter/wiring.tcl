@@ -58,12 +58,7 @@ proc ::diopter::wiring::value {text source lineNumber} {
 # Returns a dict keyed by net pair {a b}, a before b, of the summed capacitance
 # in farads. A capacitor with both ends on one net is dropped.
 proc ::diopter::wiring::measure {extracted} {
-    if {![file readable $extracted]} {
-        fail MISSING "cannot read $extracted"
-    }
-    set channel [open $extracted r]
-    set text [::read $channel]
-    close $channel
+    set text [translated [list ::diopter::datafile::text $extracted]]
 
     # logical lines
     set lines {}
@@ -131,20 +126,23 @@ proc ::diopter::wiring::write {pairs out command {notes {}}} {
         lassign $pair netA netB
         lappend lines [format "%-6s %-6s %9.3f" $netA $netB [expr {[dict get $pairs $pair] * 1e15}]]
     }
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts $channel [join $lines \n]
-    close $channel
+    ::diopter::datafile::write $out $lines
+}
+
+# Runs SCRIPT and gives an error of the data file reader this file's own code
+proc ::diopter::wiring::translated {script} {
+    if {[catch {uplevel 1 $script} result options]} {
+        set code [dict get $options -errorcode]
+        if {[lrange $code 0 1] eq {DIOPTER DATA}} {
+            fail [lindex $code 2] [string range $result [string length "diopter: "] end]
+        }
+        return -options $options $result
+    }
+    return $result
 }
 
 proc ::diopter::wiring::read {file} {
-    if {[catch {::diopter::datafile::read $file {net_a net_b c_ff} {}} table options]} {
-        set code [dict get $options -errorcode]
-        if {[lrange $code 0 1] eq {DIOPTER DATA}} {
-            fail [lindex $code 2] [string range $table [string length "diopter: "] end]
-        }
-        return -options $options $table
-    }
+    set table [translated [list ::diopter::datafile::read $file {net_a net_b c_ff} {}]]
 
     set pairs {}
     foreach row [dict get $table rows] {
@@ -163,7 +161,7 @@ proc ::diopter::wiring::read {file} {
         if {[dict exists $pairs $pair]} {
             fail DUPLICATE "$file: nets $netA and $netB are listed twice"
         }
-        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $femtofarads]} {
+        if {![::diopter::datafile::isNumber $femtofarads]} {
             fail GARBLED "$file: $netA to $netB is not a number: $femtofarads"
         }
         if {$femtofarads < 0} {
