@@ -1,0 +1,29 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# Draws the layout from the sizes of CASE in a tree of its own, as layout/tia.tcl
+# takes its sizes from beside itself. Returns {gds-written output}.
+proc drawCase {name} {
+    set tree [file join $::root build tests layout $name]
+    file delete -force $tree
+    file mkdir [file join $tree layout] [file join $tree design tia] [file join $tree build magic] [file join $tree build gds]
+    file copy [file join $::root layout tia.tcl] [file join $tree layout tia.tcl]
+    file link -symbolic [file join $tree lib] [file join $::root lib]
+    file copy [file join $::here cases sizes_layout_$name.txt] [file join $tree design tia sizes.txt]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set here [pwd]
+    cd [file join $tree build magic]
+    catch {exec magic -dnull -noconsole -rcfile $rc ../../layout/tia.tcl < /dev/null 2>@1} output
+    cd $here
+    return [list [file exists [file join $tree build gds tia.gds]] $output]
+}
+
+test layout-1 {PMOS fingers that end just inside the n-tap's reach are drawn} {
+    lindex [drawCase latchup_inside] 0
+} 1
+
+test layout-2 {PMOS fingers that end just past the n-tap's reach are refused with their reach} {
+    lassign [drawCase latchup_past] written output
+    list $written [regexp {M3's fingers end 20\.07 um from the n-tap, beyond the 20\.0 um of LU\.a} $output]
+} {0 1}
+
+cleanupTests
