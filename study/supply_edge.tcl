@@ -128,6 +128,7 @@ if {$extracted} {
 foreach deck $decks {
     lassign $deck runFolder name vdd
     if {![suppliedAt $runFolder $name $vdd]} {
-        puts "warning: [file join $runFolder $name] does not supply the TIA from vdd=$vdd"
+        puts stderr "study: [file join $runFolder $name] does not supply the TIA from vdd=$vdd, so its figures are void"
+        exit 1
     }
 }
