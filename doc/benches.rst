@@ -56,7 +56,7 @@ The run takes about 40 s a corner on one core. The deck limits the time step to 
 Figures after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The step and eye figures of the committed sizes at the nine corners, from the sign-off run of ``.ci/run`` on a clean clone at commit 268d140, on the extracted netlist:
+The step and eye figures of the adopted sizes (doc/tia.rst, The adopted sizes) at the nine corners, on the extracted netlist, from their trial sign-off (``signoff run signoff/tia.toml --only drc,lvs,pex,spec`` in a work tree with those sizes):
 
 .. list-table::
    :header-rows: 1
@@ -71,86 +71,86 @@ The step and eye figures of the committed sizes at the nine corners, from the si
      - width10 (ps)
      - width200 (ps)
    * - tt
-     - 54.1
-     - 36.0
-     - 2.173
-     - 10.80
-     - 21.40
-     - 41.66
-     - 75
-     - 72
+     - 59.9
+     - 19.5
+     - 2.217
+     - 11.07
+     - 22.02
+     - 42.71
+     - 85
+     - 85
    * - tt_cold
-     - 53.5
-     - 35.2
-     - 2.173
-     - 10.79
-     - 21.41
-     - 40.99
-     - 78
-     - 75
+     - 59.4
+     - 19.9
+     - 2.169
+     - 10.81
+     - 21.47
+     - 41.21
+     - 87
+     - 87
    * - tt_hot
-     - 57.4
-     - 33.6
-     - 2.180
-     - 10.83
-     - 21.48
-     - 41.98
-     - 76
-     - 75
+     - 63.2
+     - 17.3
+     - 2.297
+     - 11.46
+     - 22.81
+     - 44.91
+     - 86
+     - 86
    * - ss
-     - 65.5
-     - 35.5
-     - 1.875
-     - 9.16
-     - 17.77
-     - 32.72
-     - 73
-     - 67
+     - 72.8
+     - 20.5
+     - 1.990
+     - 9.79
+     - 19.10
+     - 35.68
+     - 83
+     - 82
    * - ss_cold
-     - 65.8
-     - 35.1
-     - 1.899
-     - 9.35
-     - 18.07
-     - 33.01
-     - 74
-     - 69
+     - 72.9
+     - 22.4
+     - 1.811
+     - 9.07
+     - 18.02
+     - 33.76
+     - 80
+     - 83
    * - ss_hot
-     - 67.6
-     - 34.0
-     - 1.893
-     - 9.33
-     - 18.25
-     - 34.53
-     - 74
-     - 71
+     - 74.7
+     - 18.3
+     - 2.016
+     - 9.96
+     - 19.55
+     - 37.25
+     - 84
+     - 84
    * - ff
-     - 47.4
-     - 31.7
-     - 2.191
-     - 10.92
-     - 21.49
-     - 41.59
-     - 90
-     - 91
+     - 52.0
+     - 16.1
+     - 2.100
+     - 10.42
+     - 20.61
+     - 40.43
+     - 95
+     - 96
    * - ff_cold
-     - 45.8
-     - 31.6
-     - 2.090
-     - 10.24
-     - 19.96
-     - 38.27
-     - 91
-     - 92
+     - 50.4
+     - 16.8
+     - 2.041
+     - 10.10
+     - 19.94
+     - 38.96
+     - 95
+     - 96
    * - ff_hot
-     - 51.9
-     - 28.2
-     - 2.369
-     - 11.85
-     - 23.72
-     - 47.46
-     - 86
-     - 86
+     - 56.9
+     - 13.2
+     - 2.299
+     - 11.48
+     - 22.83
+     - 45.13
+     - 94
+     - 94
    * - stretch row
      -
      - at most 25
@@ -161,18 +161,20 @@ The step and eye figures of the committed sizes at the nine corners, from the si
      -
      -
 
-The eye10 row holds at every corner, with 1.875 mV at ss the least. The overshoot misses its stretch row at every corner, which the 2.3 to 3.5 dB of peaking after extraction leads us to expect (tia:spec:peaking). The eye height grows almost in proportion to the current. At 200 uA it falls short of twenty times the 10 uA eye by 4 % at tt and by 9 to 13 % at the ss corners, while at ff_hot it matches.
+Both stretch rows hold at every corner. The overshoot is at most 22.4 %, at ss_cold, where the peaking is largest (1.85 dB), and eye10 is at least 1.811 mV, also at ss_cold. The eye height grows almost in proportion to the current. At 200 uA it falls short of twenty times the 10 uA eye by 4 % at tt and by 7 to 10 % at the ss corners, and at ff_hot it falls 2 % short.
+
+At attempt 2's sizes (the sign-off run of ``.ci/run`` on a clean clone at 268d140) the overshoot was 28.2 to 36.0 %, with 2.3 to 3.5 dB of peaking, and eye10 was at least 1.875 mV, at ss.
 
 Start-up
 --------
 
-The loop from ``in`` through A1 and A2 back to M1's gate could in principle hold a second state, with M1 fully on and the input pulled low, which a plain operating point can miss. The startup bench ramps a copy's supply from 0 to 1.2 V in 10 ns, runs for 200 ns, and prints err_mv, the output's distance from a reference copy on a steady supply. The reference's operating point starts from ``.nodeset v(in_ref)=0.42``, within 35 mV of the normal V(in) at every corner of the extracted cell (0.387 V at ff_hot to 0.448 V at ss_cold). Without it, a cell with two states can put the reference in the latched one and the ramped copy in the normal one, and the figure then fails for the wrong reason.
+The loop from ``in`` through A1 and A2 back to M1's gate could in principle hold a second state, with M1 fully on and the input pulled low, which a plain operating point can miss. The startup bench ramps a copy's supply from 0 to 1.2 V in 10 ns, runs for 200 ns, and prints err_mv, the output's distance from a reference copy on a steady supply. The reference's operating point starts from ``.nodeset v(in_ref)=0.42``, within 50 mV of the normal V(in) at every corner (0.387 V at ff_hot to 0.448 V at ss_cold in attempt 2's extracted cell, 0.405 to 0.465 V on the schematic of the adopted sizes). Without it, a cell with two states can put the reference in the latched one and the ramped copy in the normal one, and the figure then fails for the wrong reason.
 
 The bench prints two more figures, which no row judges. states counts the DC solutions of the free cell. A third copy has ``in`` held by a voltage source swept from 0 to the supply in 1 mV steps, and each sign change of the current in that source is one solution, because n2, n3 and ``out`` each follow from V(in). err_ramps_mv is the worst output error after ramps of 0.1, 1, 100 and 1000 ns, each with a 1 ns step floor so that the bench stays near 35 s a corner.
 
 tests/cases/startup_latched.spice is the TIA with a latch added. An inverter on ``in`` that trips near 0.31 V and a second inverter drive a pmos from vdd to n3, which overpowers M7 while ``in`` sits low and is off at the normal 0.42 V. The latched state holds V(in) at 0.24 V rather than near 0, because M1 in triode works against M2's branch. A 50 fF capacitor from vdd to the first inverter's output holds it high during the ramp, so the 10 ns ramp ends latched. The bench gives err_mv = 361 mV and states = 3 on it at tt, so it fails the row. startup_latched_slow.spice has no capacitor. Its 10 ns ramp ends normal and passes the row, while states = 3 and err_ramps_mv = 361 mV (from the 1000 ns ramp) still show the second state. tests/startup.test holds both, with stand-ins that check the count of crossings at the ends of the sweep.
 
-``make study-startup`` (``tclsh study/startup_latch.tcl FOLDER NETLIST``) runs the count and the five ramps at the nine corners with a 100 ps step. On the last sign-off run's extracted netlist every corner has exactly one state, and no ramp from 0.1 to 1000 ns leaves the output more than 0.001 mV from the operating point:
+``make study-startup`` (``tclsh study/startup_latch.tcl FOLDER NETLIST``) runs the count and the five ramps at the nine corners with a 100 ps step. On attempt 2's extracted netlist (the sign-off run at 268d140) every corner has exactly one state, and no ramp from 0.1 to 1000 ns leaves the output more than 0.001 mV from the operating point:
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +250,7 @@ tests/cases/startup_latched.spice is the TIA with a latch added. An inverter on 
      - 1
      - 2.0e-04
 
-The schematic also has one state at every corner. In the sign-off run of ``.ci/run`` at commit 268d140 the bench itself gave states = 1 at every corner, err_mv of 3.1e-08 to 5.5e-08 mV and err_ramps_mv of at most 0.022 mV. The count sees only a state that shows at ``in``. A cell that latched on a node of its own, with the same V(in) in both states, would be counted as 1, and only its ramp errors would show it (the stand-in startup_ramp_fast.spice is such a cell).
+The schematic also has one state at every corner. In the sign-off run of ``.ci/run`` at commit 268d140 the bench itself gave states = 1 at every corner, err_mv of 3.1e-08 to 5.5e-08 mV and err_ramps_mv of at most 0.022 mV. On the adopted sizes the trial sign-off gave states = 1 at every corner, err_mv of 2.6e-08 to 4.4e-08 mV and err_ramps_mv of at most 0.033 mV. The count sees only a state that shows at ``in``. A cell that latched on a node of its own, with the same V(in) in both states, would be counted as 1, and only its ramp errors would show it (the stand-in startup_ramp_fast.spice is such a cell).
 
 Planted faults
 --------------
@@ -275,11 +277,11 @@ Each fault of signoff/tia.toml is a patch in tests/faults that signoff applies t
      - spec:zin
      - yes (14.2 kohm at tt in a trial run)
    * - m5_half_width
-     - design/tia/sizes.txt gives M5 half its width and fingers
+     - design/tia/sizes.txt gives M5 half its width, in four fingers rather than nine
      - spec:bw
      - no, because bw fails without it (tia:faults:m5_half_width)
 
-With M5 halved, a trial run gave 5.22 GHz at tt and 4.17 to 4.21 GHz at the ss corners, so the fault will be caught once bw holds. The same run brought the peaking under 2 dB at the five corners it ran (1.36 to 1.85 dB), which points at A1's gain as a handle on the peaking.
+On attempt 2's sizes with M5 halved, a trial run gave 5.22 GHz at tt and 4.17 to 4.21 GHz at the ss corners, so the fault will be caught once bw holds. The same run brought the peaking under 2 dB at the five corners it ran (1.36 to 1.85 dB), which points at A1's gain as a handle on the peaking.
 
 Measurements checked a second way
 ---------------------------------

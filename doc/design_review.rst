@@ -273,24 +273,24 @@ The sizes with R3 lean on the junction of M3's n-well on s3, which the kit's ext
      - ``::diopter::spice::header`` loads no cornerCAP, and a deck with a cap_cmim instance stops with "unknown subckt". The sizes file, the netlister, layout/tia.tcl and the optimiser's network have no capacitor.
      - high
      - A capacitor corner in the header, a capacitor row in the sizes, the netlister and the layout, and a capacitor element in the optimiser's network, all before a re-size is judged.
-     - Not built. Issue 15 stays open with it.
+     - Not built, because the capacitor was not adopted. The trial sign-off of attempt 3's sizes holds the peaking in both views without it (1.85 dB without the junctions and 1.38 dB with them, at ss_cold), and bw, which a capacitor only lowers, is the row that misses (doc/tia.rst, The adopted sizes).
    * - 2
      - 100 fF does not close the peaking in signoff's view at the committed sizes.
      - At ss_cold the peaking is 2.06 dB at cap_typ and 2.10 dB at cap_bcs without the junctions, 1.60 dB with them, and bw at ss_hot is 4.48 / 4.18 GHz. The hump left at the ss corners lies at 0.9 to 1.3 GHz, and it falls only about 0.5 dB per 100 fF.
      - high
      - The re-size judges the peaking over the whole sweep from 1 MHz, as the tool's network already does, and takes 100 fF as below the working range unless the new sizes show otherwise.
-     - Not built.
+     - Not built, with finding 1. The peaking of the adopted sizes at ss_cold is judged over the whole sweep by signoff's ac bench and by ``make wells``.
    * - 3
      - The capacitor's process corner moves the figures, and ff_hot becomes a bandwidth corner.
      - At 200 fF with the junctions, bw at ff_hot falls from 5.79 to 4.27 GHz at cap_typ and to 3.88 GHz at cap_wcs, below ss_hot's 3.91 GHz. cap_bcs adds up to 0.18 dB of peaking without the junctions.
      - medium
      - The optimiser and the sign-off's corners cover cap_bcs for the peaking and cap_wcs for the bandwidth, at ff_hot as well as at the ss corners.
-     - Not built. The specification's corners set no cap, so this also needs the crossing study (``diopter:study:crossing``).
+     - Not built, with finding 1. The specification's corners set no cap, and the adopted sizes have no capacitor for them to move.
    * - 4
      - The MIM's bottom plate (Metal5, MINUS) couples to the substrate and to the routing below.
      - About 1.6 fF at 100 fF and 2.5 fF at 200 fF to the substrate, and up to about 2 fF more over the Metal1 and Metal2 routing.
      - low
      - MINUS goes on vss, so that the coupling lands there and not between s3 and out or g3. The schematic's w and l match the drawn plate, because LVS compares them within 1 %.
-     - Not built.
+     - Not built, with finding 1.
 
 The reviewer found these sound. No corner peaks more with the capacitor than without it, in either view and at any cap corner. Z_T, Z_in and the operating point do not change. The 10 ns and 0.1 ns ramps end on the normal operating point with and without the capacitor. The slowest settling, 10.04 ns to within 10 mV at ss_cold with the junctions and 200 fF, is far inside the bench's 200 ns. A square plate is 8.11 um for 100 fF and 11.5 um for 200 fF (1.5 fF/um2 and 40 aF/um). It fits over M3, whose layout uses only Metal1 and Metal2, and its mismatch (1 % over the root of its area in um2) is about 0.1 %.

@@ -38,7 +38,7 @@ A candidate is judged in five steps:
 4. The input noise comes from the same network. During the search each device's drain noise is PSP's own ``sid`` over 4kT gm (4kT gds for the triode devices), a factor taken once per corner at the start point, because an ngspice run per candidate would cost more than the rest of the evaluation.
 5. The headroom of each saturated device (M1, M2, M3, M5 and M7, and M9 in the cascode) is VDS minus the table's VDSsat, and gm2 and the output conductance give their spread over the corners.
 
-The search holds margins inside three rows, so that extraction error and mismatch fit between the prediction and the specification: a bandwidth of at least 5.3 GHz, a peaking of at most 1.7 dB and a supply current of at most 2.4 mA. The limits file itself is left as it is. Each violation is weighted so that a unit is worth about 1 dB: the figures in dB per dB, every other figure per 12 % of its limit, the headroom per 50 mV and the spreads per 12 % of 1.5. The objective is the supply current at tt in mA plus 100 times the weighted violation, so the current only counts once every constraint is met. The rows of the specification are read from the limits file. The startup row has no predicted figure and is named in the report as not judged, and the mismatch twins are not judged either, because the tables hold no mismatch.
+The search holds margins inside three rows, so that extraction error and mismatch fit between the prediction and the specification: a bandwidth of at least 5.3 GHz, a peaking of at most 1.3 dB and a supply current of at most 2.4 mA. The limits file itself is left as it is. The peaking's margin started at 1.7 dB and came down to 1.3 dB, because the tool's peaking lay up to 0.43 dB under signoff's after extraction (doc/tia.rst, Attempt 3 on bandwidth and peaking). Each violation is weighted so that a unit is worth about 1 dB: the figures in dB per dB, every other figure per 12 % of its limit, the headroom per 50 mV and the spreads per 12 % of 1.5. The objective is the supply current at tt in mA plus 100 times the weighted violation, so the current only counts once every constraint is met. The rows of the specification are read from the limits file. The startup row has no predicted figure and is named in the report as not judged, and the mismatch twins are not judged either, because the tables hold no mismatch.
 
 The search runs tcllib's Nelder-Mead (``math::optimize::nelderMead``) in the unit cube of the variables, with an initial simplex of 0.1 on every side. When it settles it starts again from its best point with half the simplex, until its count of evaluations is spent. Each start runs in its own process through the tool's pool, so the starts share the cores. The starts are the rows of design/tia/starts.txt and as many more as asked for, drawn with a fixed seed within 0.15 of the first row on every side of the cube. After the first round the better half of the results start again for each further round.
 

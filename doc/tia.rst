@@ -23,7 +23,7 @@ The TIA takes the photodiode current at ``in`` and gives a single-ended voltage 
      - ground and substrate
 
 
-The sizes are the optimiser's (doc/optimise.rst). R3 came out of the bias reference study below. The sizes without R3 and the hand-sized first cut that came before them are kept further down, because their runs explain where the feasible region of the plain topology ends.
+The sizes are the optimiser's (doc/optimise.rst), from the third attempt on the bandwidth and the peaking (Attempt 3 on bandwidth and peaking, The adopted sizes). R3 came out of the bias reference study below. The sizes of attempt 2, the sizes without R3 and the hand-sized first cut that came before them are kept as well, because their runs explain where the feasible region of the topology ends.
 
 Bias
 ----
@@ -118,10 +118,10 @@ The degenerated candidate at the kit's resistor corners (res_bcs and res_wcs, ab
 
 The change had a design review before it was built (doc/design_review.rst, Fourth review). The reviewer found that R3 costs M2 about 0.15 mV of headroom per ohm at ss_cold, raises zin, and leaves the spread to be settled together with the headroom, which is what the optimiser then did. The reviewer found the loops stable, the active inductor passive to 200 GHz and no new start-up state.
 
-Sizes from the optimiser
-------------------------
+Attempt 2: sizes from the optimiser with R3
+-------------------------------------------
 
-``make optimise SEARCH_STARTS=3`` (doc/optimise.rst) searched the degenerated candidate again with the junctions of the wells and with the wiring of its first layout (tests/cases/sizes_degenerated.txt, the sizes without R3 and R3 of 1.00 um, 49.4 fF in all, design/tia/wiring.txt). It started from the study's best degenerated point, the sizes without R3 with R3 at 150 ohm, the first cut, the budget start of diopter-sizer architecture and three starts drawn with seed 1, 7 searches of 1500 evaluations and 3 more from the better half. It took 50 min 36 s while the study's other searches shared the machine. It found no feasible point. Its best has a weighted violation of 1.59, against 6.08 for the sizes without R3, so design/tia/optimum.txt is written as infeasible, and design/tia/point.txt and design/tia/sizes.txt are the sizes of its point:
+``make optimise SEARCH_STARTS=3`` (doc/optimise.rst) searched the degenerated candidate again with the junctions of the wells and with the wiring of its first layout (tests/cases/sizes_degenerated.txt, the sizes without R3 and R3 of 1.00 um, 49.4 fF in all, design/tia/wiring.txt). It started from the study's best degenerated point, the sizes without R3 with R3 at 150 ohm, the first cut, the budget start of diopter-sizer architecture and three starts drawn with seed 1, 7 searches of 1500 evaluations and 3 more from the better half. It took 50 min 36 s while the study's other searches shared the machine. It found no feasible point. Its best has a weighted violation of 1.59, against 6.08 for the sizes without R3. design/tia/optimum.txt was written as infeasible, and design/tia/point.txt and design/tia/sizes.txt held the sizes of its point from 83aeca7 until attempt 3:
 
 .. list-table::
    :header-rows: 1
@@ -401,7 +401,7 @@ The peaking misses because signoff's netlist lacks the junction of M3's well, wi
 Well junctions
 ~~~~~~~~~~~~~~
 
-The kit's Magic extraction rules give no n-well a junction to the substrate, so neither signoff's extracted netlist nor the schematic carries the junction of M3's well on s3 or of M4's well on ``out``. A well on vdd needs none, because its junction sits across the supply. M3's well is 62.5 by 6.4 um here, which is 69 fF at its voltage at tt, and M4's is 13 fF. The kit models no plain n-well junction, so the tool takes its deep n-well diode (ddnwpsub) of the same area and edge as a stand-in, and the layout writes each well's outline beside the GDS (build/gds/tia_wells.txt). The tool's network carries both junctions wherever it carries the wiring, and the optimiser searched with them (doc/optimise.rst).
+The kit's Magic extraction rules give no n-well a junction to the substrate, so neither signoff's extracted netlist nor the schematic carries the junction of M3's well on s3 or of M4's well on ``out``. A well on vdd needs none, because its junction sits across the supply. At attempt 2's sizes M3's well is 62.5 by 6.4 um, which is 69 fF at its voltage at tt, and M4's is 13 fF. The kit models no plain n-well junction, so the tool takes its deep n-well diode (ddnwpsub) of the same area and edge as a stand-in, and the layout writes each well's outline beside the GDS (build/gds/tia_wells.txt). The tool's network carries both junctions wherever it carries the wiring, and the optimiser searched with them (doc/optimise.rst).
 
 ``make wells`` (``tclsh study/well_junctions.tcl``) runs signoff's extracted netlist at the nine corners with and without those diodes on its wells (pending row ``diopter:pex:well-junctions`` for signoff's part). Each cell gives the figure without / with the junctions:
 
@@ -459,19 +459,19 @@ The kit's Magic extraction rules give no n-well a junction to the substrate, so 
      - 2.26 / 0.59
      - 42.70 / 42.70
 
-The junctions leave Z_T and Z_in as they are and take the bandwidth down by 7 to 11 %, to 4.47 GHz at ss_hot. They also damp the active inductor, whose peaking falls from 3.48 to 1.52 dB at tt and reaches 2.03 dB at ss_cold. So with the junctions, which the layout has, the design misses bw at the three ss corners (4.47 to 4.62 GHz) and the peaking by 0.03 dB at ss_cold, and it meets every other row. Without them, as signoff sees it, it misses the peaking at every corner. A design that rests on a parasitic which the sign-off cannot see, and whose value here comes from a stand-in model, is not one we would sign off by hand either. The next attempt must make the damping an element of its own (a capacitor from s3 to vss that signoff extracts, or a smaller M3 well), so that both views agree.
+The junctions leave Z_T and Z_in as they are and take the bandwidth down by 7 to 11 %, to 4.47 GHz at ss_hot. They also damp the active inductor, whose peaking falls from 3.48 to 1.52 dB at tt and reaches 2.03 dB at ss_cold. So with the junctions, which the layout has, the design misses bw at the three ss corners (4.47 to 4.62 GHz) and the peaking by 0.03 dB at ss_cold, and it meets every other row. Without them, as signoff sees it, it misses the peaking at every corner. A design that rests on a parasitic which the sign-off cannot see, and whose value here comes from a stand-in model, is not one we would sign off by hand either. We planned to make the damping an element of its own in the next attempt (a capacitor from s3 to vss that signoff extracts, or a smaller M3 well), so that both views agree. Attempt 3 found sizes that hold the peaking in both views without such an element instead (below).
 
-With the kit's resistor corners and the junctions (``make wells RES=bcs`` and ``make wells RES=wcs``), Z_T lies within 46.01 to 48.78 dBohm and the bandwidth falls to 4.39 GHz at ss_hot with res_wcs, while the peaking reaches 2.15 dB at ss_cold with res_bcs.
+At attempt 2's sizes with the kit's resistor corners and the junctions (``make wells RES=bcs`` and ``make wells RES=wcs``), Z_T lay within 46.01 to 48.78 dBohm and the bandwidth fell to 4.39 GHz at ss_hot with res_wcs, while the peaking reached 2.15 dB at ss_cold with res_bcs.
 
 Attempt 3 on bandwidth and peaking
 ----------------------------------
 
-This attempt asks the sizes to hold in both views at once, the extraction as signoff sees it and the same netlist with the well junctions. It is not finished. The candidates, the analysis of the product and the search's changes below are in place, and the searches that they allow are recorded as they ran.
+This attempt asks the sizes to hold in both views at once, the extraction as signoff sees it and the same netlist with the well junctions. It ended with the sizes of a search that holds the peaking at 1.3 dB in the tool's network (The adopted sizes, below). In both views they meet the peaking at every corner and over the 30 samples, and the step's overshoot as well. They miss bw at the three ss corners, by 4 to 6 % in signoff's view and by 10 to 12 % with the junctions. No sizing that the searches found does better at ss without giving up Z_T at ff_cold or the peaking, so bw is recorded as out of reach by sizing after three attempts (Record of the three attempts).
 
 Candidates that take the dependence away
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each candidate was first tried on the extracted netlist of the committed sizes (signoff's run at 263c836), edited by hand and run at the nine corners with and without the well junctions (``study/well_junctions.tcl``). The capacitors are ideal here, to see what a damping element can do at best before a cap_cmim with its own parasitics is drawn. Each cell gives the worst over the nine corners without / with the junctions:
+Each candidate was first tried on the extracted netlist of attempt 2's sizes (signoff's run at 263c836), edited by hand and run at the nine corners with and without the well junctions (``study/well_junctions.tcl``). The capacitors are ideal here, to see what a damping element can do at best before a cap_cmim with its own parasitics is drawn. Each cell gives the worst over the nine corners without / with the junctions:
 
 .. list-table::
    :header-rows: 1
@@ -479,7 +479,7 @@ Each candidate was first tried on the extracted netlist of the committed sizes (
    * - Candidate
      - BW least (GHz)
      - Peaking worst (dB)
-   * - committed sizes
+   * - attempt 2's sizes
      - 4.83 / 4.47
      - 3.48 / 2.03
    * - 100 fF from s3 to vss
@@ -498,12 +498,12 @@ Each candidate was first tried on the extracted netlist of the committed sizes (
      - 4.74 / 4.51
      - 3.21 / 3.11
 
-A damping capacitor on s3 does what it should. At 200 fF, three times the junction, the two views' peaking lies within 0.5 dB of each other and under 2 dB. It costs 13 % of the bandwidth at ss_hot, which the ss corners do not have to give. Putting M3's body on vdd removes its well's junction, but M3's 112 source junctions then sit between s3 and vdd, and the body effect lowers gm3, so the bandwidth collapses to about 2 GHz. M4's body on vdd moves its 13 fF into the extraction and changes little. A smaller M3 well needs a smaller M3, because the well is the device's own outline plus its margins. So no candidate closes both views at the committed sizes, and the damping capacitor is only worth drawing together with sizes that have the bandwidth to pay for it.
+A damping capacitor on s3 does what it should. At 200 fF, three times the junction, the two views' peaking lies within 0.5 dB of each other and under 2 dB. It costs 13 % of the bandwidth at ss_hot, which the ss corners do not have to give. Putting M3's body on vdd removes its well's junction, but M3's 112 source junctions then sit between s3 and vdd, and the body effect lowers gm3, so the bandwidth collapses to about 2 GHz. M4's body on vdd moves its 13 fF into the extraction and changes little. A smaller M3 well needs a smaller M3, because the well is the device's own outline plus its margins. So no candidate closes both views at attempt 2's sizes, and the damping capacitor is only worth drawing together with sizes that have the bandwidth to pay for it. The searches below found no such sizes. They hold the peaking in both views without a capacitor, and the bandwidth at ss, which a capacitor can only lower, is the row that misses. So the capacitor was not drawn, and the tool's support for it (doc/design_review.rst, Fifth review) was not built.
 
 Where the product goes
 ~~~~~~~~~~~~~~~~~~~~~~
 
-``tclsh study/product.tcl design/tia/optimum.txt design/tia/wiring_fit.txt build/tables ss_hot tt ff_cold`` takes the tool's network at the committed point, lowers each net's capacitance to ground by a tenth in turn and gives the change in bandwidth:
+``tclsh study/product.tcl design/tia/optimum.txt design/tia/wiring_fit.txt build/tables ss_hot tt ff_cold``, run while design/tia/optimum.txt held attempt 2's point, takes the tool's network at that point, lowers each net's capacitance to ground by a tenth in turn and gives the change in bandwidth:
 
 .. list-table::
    :header-rows: 1
@@ -547,12 +547,53 @@ Where the product goes
 
 The input node holds most of the bandwidth at every corner, and the n2 pole of A1 holds almost none. The input's capacitance is mostly the 200 fF photodiode, so it cannot be made smaller. What moves between the corners is the resistance that it sees. Z_in is 60 ohm at ss_hot against 34 ohm at ff_cold in the tool's prediction, because gm2 (1 + A1) falls with the slow devices and the heat. The product is lost in R_in at the ss corners, so the lever is gm2 and A1's gain at ss within the supply current, which is what the search trades.
 
+One variable at a time
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tclsh study/levers.tcl study/attempt3/optimum.txt design/tia/wiring_fit.txt build/tables`` takes the first search's point of this attempt (below), moves each search variable by 10 % on its own and gives the tool's least Z_T, least bandwidth and worst peaking over the nine corners and both views, and the greatest supply current. At the point itself these are 45.69 dBohm at ff_cold, 4.30 GHz at ss_hot with the junctions, 1.73 dB at ss_cold without them, and 2.401 mA at ff_cold. The moves that raise the least bandwidth by 0.1 GHz or more are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Move
+     - Z_T least (dBohm)
+     - BW least (GHz)
+     - Peaking worst (dB)
+     - IDD greatest (mA)
+   * - branch current +10 %
+     - 45.34
+     - 4.43
+     - 1.96
+     - 2.445
+   * - gm/ID of M1 +10 %
+     - 44.81
+     - 4.60
+     - 3.02
+     - 2.415
+   * - gm/ID of M5 +10 %
+     - 45.21
+     - 4.57
+     - 3.00
+     - 2.397
+   * - L of M2 +10 %
+     - 45.45
+     - 4.41
+     - 2.33
+     - 2.400
+   * - R3 -10 %
+     - 45.16
+     - 4.40
+     - 1.88
+     - 2.401
+
+Every move that buys bandwidth at ss pays for it in Z_T at ff_cold, in peaking, or in both. More current in the branch or more gain in A1 (M5 further into weak inversion, M1 with more gm) lowers R_in at every corner alike, so the ratio between the corners stays and the ff corners lose the Z_T. A lower R3 does the same through the output. The moves that lower the peaking (M4's resistance -10 % gives 1.42 dB, the branch current -10 % 1.43 dB) each cost 0.05 to 0.17 GHz. So a 16 % rise of the least bandwidth at an unchanged Z_T is not within reach of any one variable, and the searches below show that no mix of them reaches it either.
+
 The search
 ~~~~~~~~~~
 
-The optimiser (doc/optimise.rst) now judges the bandwidth and peaking at each corner as the worse of two responses of the network, with the wells' junctions and without them. It holds its own margins inside the rows: a predicted bandwidth of at least 5.3 GHz, a peaking of at most 1.7 dB and a supply current of at most 2.4 mA. The rows themselves are unchanged. Its wiring now follows the finger counts (design/tia/wiring_fit.txt, ``make wiring-fit``). Each net pair has a fixed part and a part per finger of the devices whose drain, gate or source lies on both of its nets, fitted to the two layouts whose extractions are committed. The pair gets a part per finger only where those fingers grow by half or more between the two layouts, which holds for out to s3 (0.640 fF a finger of M3), g3 to s3 (0.191 fF) and g3 to out (0.093 fF). Every other pair keeps the larger of its two measured values. The fit gives 161.7 fF for the layout at the committed sizes, where signoff measured 159.3 fF, and 68.3 fF for the first R3 layout, where it measured 49.4 fF, so it errs towards more wiring.
+The optimiser (doc/optimise.rst) now judges the bandwidth and peaking at each corner as the worse of two responses of the network, with the wells' junctions and without them. It holds its own margins inside the rows: a predicted bandwidth of at least 5.3 GHz, a peaking of at most 1.7 dB (1.3 dB from the searches with a tighter margin on) and a supply current of at most 2.4 mA. The rows themselves are unchanged. Its wiring now follows the finger counts (design/tia/wiring_fit.txt, ``make wiring-fit``). Each net pair has a fixed part and a part per finger of the devices whose drain, gate or source lies on both of its nets, fitted to the two layouts whose extractions are committed. The pair gets a part per finger only where those fingers grow by half or more between the two layouts, which holds for out to s3 (0.640 fF a finger of M3), g3 to s3 (0.191 fF) and g3 to out (0.093 fF). Every other pair keeps the larger of its two measured values. The fit gives 161.7 fF for the layout of attempt 2's sizes, where signoff measured 159.3 fF, and 68.3 fF for the first R3 layout, where it measured 49.4 fF, so it errs towards more wiring.
 
-At the committed point the new search sees a weighted violation of 19.65 where the old one saw 1.59. Without the junctions the tool predicts a peaking of 4.14 dB at tt, against 3.48 dB from signoff, and with them 2.12 dB against 1.52 dB from ``make wells``, so it leans towards more peaking by about 0.6 dB. Its bandwidth agrees within 0.1 GHz without the junctions (6.03 against 6.04 GHz at tt, 4.79 against 4.83 GHz at ss_hot).
+At attempt 2's point the new search sees a weighted violation of 19.65 where the old one saw 1.59. Without the junctions the tool predicts a peaking of 4.14 dB at tt, against 3.48 dB from signoff, and with them 2.12 dB against 1.52 dB from ``make wells``, so it leans towards more peaking by about 0.6 dB. Its bandwidth agrees within 0.1 GHz without the junctions (6.03 against 6.04 GHz at tt, 4.79 against 4.83 GHz at ss_hot).
 
 The first search
 ~~~~~~~~~~~~~~~~
@@ -620,9 +661,11 @@ Those sizes were laid out, extracted and run through ``signoff run signoff/tia.t
      - 1.26 to 1.75 (signoff)
      - 49.4 to 52.4
 
-In signoff's view the trial misses only bw at the three ss corners (4.70 to 4.80 GHz) and the peaking at ss_cold by 0.16 dB, and every tt sample meets the peaking. The tool predicted 1.73 dB there without the junctions, 0.43 dB under signoff, where at the committed sizes it lay 0.66 dB over (4.14 against 3.48 dB at tt), so its error in the peaking is larger than the margin that the search holds. With the junctions it meets the peaking everywhere and misses bw at the ss corners by more (4.43 to 4.54 GHz). The supply current is at most 2.26 mA, the noise at most 23.4 pA/rtHz and the step's overshoot at most 24.7 %, so step_overshoot holds as well. Against the committed sizes it gives up 0.13 GHz at ss_hot in signoff's view for 1.3 dB less peaking, and the two views now lie within 0.9 dB of each other. It is kept out of the committed sizes until the attempt ends, because the bandwidth still misses.
+In signoff's view the trial misses only bw at the three ss corners (4.70 to 4.80 GHz) and the peaking at ss_cold by 0.16 dB, and every tt sample meets the peaking. The tool predicted 1.73 dB there without the junctions, 0.43 dB under signoff, where at attempt 2's sizes it lay 0.66 dB over (4.14 against 3.48 dB at tt), so its error in the peaking is larger than the margin that the search holds. With the junctions it meets the peaking everywhere and misses bw at the ss corners by more (4.43 to 4.54 GHz). The supply current is at most 2.26 mA, the noise at most 23.4 pA/rtHz and the step's overshoot at most 24.7 %, so step_overshoot holds as well. Against attempt 2's sizes it gives up 0.13 GHz at ss_hot in signoff's view for 1.3 dB less peaking, and the two views now lie within 0.9 dB of each other. It stayed a trial, because its peaking still missed at ss_cold.
 
 At the trial's sizes the fitted wiring gives 117.6 fF, where the fresh extraction gives 108.2 fF (``make wiring`` in that work tree). The largest differences are out to s3, 41.0 fF fitted against 31.7 fF extracted, where this layout gives 0.495 fF a finger of M3 against the fit's 0.640 fF, and g3 to out and g3 to s3, each about 3.8 fF under the extraction. A third layout in the fit, or a part per finger that follows M3's gate length, would narrow it.
+
+The wiring does not explain the tool's error in the peaking. With the trial's own extracted wiring in place of the fit (``study/levers.tcl`` on the same point with build/wiring/wiring.txt of that work tree), the tool gives the bandwidth within 2 % of signoff in both views (4.64 against 4.72 GHz at ss_cold without the junctions, 4.40 against 4.47 GHz with them), but the peaking stays low by about 0.5 dB (1.65 against 2.16 dB at ss_cold, 1.39 against 1.52 dB at tt, 0.28 against 0.66 dB at tt with the junctions). Z_in comes out 9 % low at tt (46.7 against 51.1 ohm) and Z_T 0.65 dB low at ff_cold. These errors lie in the devices' small-signal values, where the tables' reference fingers differ from the drawn ones (``diopter:tables:geometry``), and the fitted wiring moves the prediction by only 0.1 GHz and 0.1 to 0.2 dB against them. For 64 fingers of 0.25 um the out to s3 wiring per finger falls to 0.495 fF, against 0.618 fF at 0.18 um and 0.640 fF at 0.17 um, roughly as one over the gate length plus 0.14 um, which is the spacing of the drain and source straps. The fit was left on finger counts, because the sizes below keep M3's fingers and gate length close to the trial's.
 
 The frontier
 ~~~~~~~~~~~~
@@ -657,7 +700,263 @@ The same search was run with the Z_T rows raised to 46.5 and 47.0 dBohm in a cop
      - 2.400
      - 6.76
 
-No search reached its Z_T target, and each spent the whole 2.4 mA at ff_cold. The least bandwidth stays at 4.2 to 4.3 GHz whatever Z_T is asked, once the peaking is held at 1.7 dB in both views. With 600 evaluations a search this frontier is coarse. The product that it shows at the ss corners, 1.01 to 1.19 THzohm, is no better than the committed sizes' 1.10 THzohm at ss_hot in the same view. The two runs took 3799 and 3830 s.
+No search reached its Z_T target, and each spent the whole 2.4 mA at ff_cold. The least bandwidth stays at 4.2 to 4.3 GHz whatever Z_T is asked, once the peaking is held at 1.7 dB in both views. With 600 evaluations a search this frontier is coarse. The product that it shows at the ss corners, 1.01 to 1.19 THzohm, is no better than attempt 2's 1.10 THzohm at ss_hot in the same view. The two runs took 3799 and 3830 s.
+
+
+Searches with a tighter peaking margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first search's trial showed the tool's peaking 0.43 dB under signoff's at ss_cold, more than the 0.3 dB between the search's margin and the row. Two more searches therefore held the peaking at 1.5 dB and at 1.3 dB, each in a work tree whose optimise.tcl carried that margin. Both started from design/tia/starts.txt, to which the first search's point was added as a fifth row (attempt3_first), and from one drawn start, with 600 evaluations a search and two rounds (``tclsh bin/diopter optimise signoff/tia.limits.toml build/tables design/tia/wiring_fit.txt design/tia/starts.txt build/p/optimum.txt build/p 1 1 600 2``). Each ran on three cores, took 2198 s (1.3 dB) and 2219 s (1.5 dB), and held at most 1.56 GB. Both ended infeasible. Each point was then laid out, extracted and run through ``signoff run signoff/tia.toml --only drc,lvs,pex,spec`` and ``make wells`` in a work tree of its own. Each cell gives the worst over the nine corners without / with the junctions:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Peaking margin
+     - Tool's violation
+     - Cell (um2)
+     - BW least (GHz)
+     - Peaking worst (dB)
+     - Z_T least (dBohm)
+     - Overshoot worst (%)
+   * - 1.7 dB (the first search)
+     - 5.90
+     - 1066.7
+     - 4.70 / 4.43
+     - 2.16 / 1.75
+     - 46.34
+     - 24.7
+   * - 1.5 dB
+     - 6.05
+     - 1148.8
+     - 4.68 / 4.38
+     - 1.98 / 1.54
+     - 46.33
+     - 23.2
+   * - 1.3 dB
+     - 6.46
+     - 1112.0
+     - 4.71 / 4.41
+     - 1.85 / 1.38
+     - 46.29
+     - 22.4
+
+The tighter margin cost the tool's least bandwidth at most 0.05 GHz, and signoff's view of the 1.3 dB point lost none against the first search. From the first search's point the 1.3 dB search moved mostly M4's resistance (148.7 to 132.3 ohm), M3's gate length (0.25 to 0.22 um) and gm/ID (17.2 to 18.1 /V) and R3 (234 to 243 ohm), moves that the levers above show to cost little bandwidth. The 1.3 dB point meets the peaking in both views with 0.15 dB to spare, so it was adopted, and the search's peaking margin is now 1.3 dB. ``make optimise SEARCH_STARTS=1 EVALUATIONS=600 ROUNDS=2`` runs the same search on the committed files.
+
+The adopted sizes
+~~~~~~~~~~~~~~~~~
+
+design/tia/optimum.txt, design/tia/point.txt and design/tia/sizes.txt hold the 1.3 dB search's point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+   * - M1
+     - nmos
+     - 4.54
+     - 0.13
+     - 1
+   * - M2
+     - nmos
+     - 25.10
+     - 0.15
+     - 5
+   * - M3
+     - pmos
+     - 348.60
+     - 0.22
+     - 70
+   * - M4
+     - pmos
+     - 44.55
+     - 0.13
+     - 9
+   * - M5
+     - nmos
+     - 43.56
+     - 0.25
+     - 9
+   * - M6
+     - pmos
+     - 6.91
+     - 0.13
+     - 1
+   * - M7
+     - nmos
+     - 3.61
+     - 0.13
+     - 1
+   * - M8
+     - pmos
+     - 16.80
+     - 0.33
+     - 3
+   * - R3
+     - rppd
+     - 2.00
+     - 1.61
+     - 1
+
+The branch current is 372 uA at tt on the schematic, A1's 497 uA and A2's 993 uA (``make bias``). The trial sign-off of these sizes, with ``make wells`` on the same extracted netlist, gave these figures. Each bandwidth and peaking cell gives the figure without / with the junctions, and the other figures do not depend on them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Z_T (dBohm)
+     - BW (GHz)
+     - Peaking (dB)
+     - Z_in (ohm)
+     - Noise (pA/rtHz)
+     - IDD (mA)
+   * - tt
+     - 47.01
+     - 5.91 / 5.52
+     - 1.42 / 0.38
+     - 50.5
+     - 22.69
+     - 1.784
+   * - tt_cold
+     - 46.80
+     - 5.94 / 5.54
+     - 1.35 / 0.56
+     - 53.0
+     - 20.72
+     - 1.788
+   * - tt_hot
+     - 47.55
+     - 5.63 / 5.21
+     - 1.16 / 0.23
+     - 51.7
+     - 23.68
+     - 1.803
+   * - ss
+     - 47.94
+     - 4.81 / 4.52
+     - 1.54 / 0.95
+     - 68.7
+     - 21.89
+     - 1.435
+   * - ss_cold
+     - 47.76
+     - 4.73 / 4.45
+     - 1.85 / 1.38
+     - 74.7
+     - 20.06
+     - 1.445
+   * - ss_hot
+     - 48.36
+     - 4.71 / 4.41
+     - 1.33 / 0.66
+     - 67.1
+     - 23.15
+     - 1.452
+   * - ff
+     - 46.60
+     - 6.90 / 6.27
+     - 0.89 / 0.05
+     - 40.2
+     - 23.13
+     - 2.253
+   * - ff_cold
+     - 46.29
+     - 7.10 / 6.47
+     - 0.91 / 0.14
+     - 40.4
+     - 21.46
+     - 2.259
+   * - ff_hot
+     - 47.24
+     - 6.34 / 5.67
+     - 0.59 / 0.00
+     - 43.4
+     - 23.55
+     - 2.260
+   * - tt, 30 samples
+     - 46.92 to 47.13
+     - 5.82 to 6.02 (signoff)
+     - 1.14 to 1.60 (signoff)
+     - 49.2 to 52.1
+     - 22.36 to 23.04
+     - 1.761 to 1.807
+   * - limit
+     - at least 46
+     - at least 5
+     - at most 2
+     - at most 120
+     - at most 35
+     - at most 2.5
+
+Every binding row but bw holds at the nine corners and over the 30 samples. bw misses at ss, ss_cold and ss_hot in both views, with 4.71 GHz at ss_hot the least in signoff's view and 4.41 GHz with the junctions. The supply current at ff_cold is 2.259 mA after extraction and 2.389 mA on the schematic, and the greatest after extraction is 2.260 mA at ff_hot. The startup bench finds one DC state at every corner, with its error at most 4.4e-08 mV after the 10 ns ramp and 0.033 mV after the other ramps. Of the stretch rows, step_overshoot now holds (13.2 to 22.4 %) and eye10 holds (1.81 mV at ss_cold least), while bw_tt misses with 5.91 GHz. Against attempt 2's sizes, signoff's view gives up 0.12 GHz at ss_hot for 1.63 dB less peaking, and the two views of the peaking lie within 1.1 dB of each other, where they differed by up to 2 dB.
+
+The tool's own figures for the point (``tclsh study/levers.tcl design/tia/optimum.txt design/tia/wiring_fit.txt build/tables``) lie under signoff's as before. It gives 4.55 / 4.29 GHz at ss_hot against 4.71 / 4.41 GHz, a peaking of 1.43 / 0.98 dB at ss_cold against 1.85 / 1.38 dB, and 45.64 dBohm at ff_cold against 46.29 dBohm. At tt its peaking is 1.48 dB against 1.42 dB.
+
+M3's well is 42.9 by 6.4 um, which is 49 fF at its voltage at tt, and M4's 5.5 by 6.4 um, 15 fF. The cell is 1112.0 um2. The fitted wiring gives 123.3 fF for these sizes, and a fresh extraction of their layout gives 115.5 fF (``make wiring`` in the trial's work tree). Every pair that differs by more than 1 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Fit (fF)
+     - Extracted (fF)
+   * - out, s3
+     - 44.81
+     - 37.49
+   * - g3, s3
+     - 13.46
+     - 15.97
+   * - g3, out
+     - 10.29
+     - 14.04
+   * - n2, n3
+     - 4.48
+     - 3.27
+   * - n2, vss
+     - 10.36
+     - 9.15
+   * - n3, vss
+     - 6.52
+     - 5.13
+   * - vdd, vss
+     - 3.02
+     - 2.00
+
+out to s3 comes to 0.536 fF a finger of M3 at 0.22 um, between the 0.495 fF at 0.25 um and the fit's 0.640 fF, as the strap spacing above suggests. The pairs on g3 come out higher than the fit. M4 has nine fingers here against four and five in the fitted layouts, while the fit's parts per finger on g3 come mostly from M3's growth, which may explain it.
+
+Record of the three attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+bw has had three attempts, each with its sizes, its sign-off run and its least bandwidth over the nine corners. The records below are what the locked specification's out_of_reach entry for the row needs, and signoff/pending carries the row as attempt 3 of 3 until the lock takes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes
+     - Run
+     - BW least (GHz)
+     - What else missed
+   * - 1
+     - the optimiser's sizes without R3 (acc6ebf)
+     - ``signoff run signoff/tia.toml --only drc,lvs,pex,spec`` at acc6ebf (After extraction without R3)
+     - 4.06 at ss_hot
+     - peaking 2.01 dB and zin 128.9 ohm at ss_cold, bw_mismatch 4.89 GHz
+   * - 2
+     - the optimiser's sizes with R3 (83aeca7)
+     - the signoff run of ``.ci/run`` on a clean clone at 263c836 (Attempt 2, After extraction)
+     - 4.83 at ss_hot, 4.47 with the junctions
+     - peaking 3.48 dB at tt, peaking_mismatch 3.74 dB
+   * - 3
+     - the 1.3 dB search's sizes (this section)
+     - the trial sign-off above, then the signoff run of ``.ci/run`` on the commit that adopts them
+     - 4.71 at ss_hot, 4.41 with the junctions
+     - none
+
+The first attempt lacked spread, the second and third lack product at the ss corners. Z_T x BW at ss_hot is 1.23 THzohm in signoff's view of the adopted sizes (262 ohm times 4.71 GHz), and 5 GHz at that Z_T would need 1.31 THzohm. The levers and the frontier above show that the sizes cannot buy it without giving up Z_T at ff_cold, because every corner's R_in moves together. diopter-sizer architecture (Budgets and design risks) names the two ways out, a reference for the branch current so that the ss corners get the ff corners' gm, or a smaller input capacitance. The first is the bias trim of a later release (``diopter:release:bias-trim``). The second is the photodiode's.
 
 
 Layout
@@ -665,7 +964,7 @@ Layout
 
 layout/tia.tcl draws the cell in Magic from design/tia/sizes.txt with the kit's sg13_lv_nmos and sg13_lv_pmos generators, and every position follows from the sizes and from the generated devices' bounding boxes. The NMOS row sits above a vss tap rail, with the ``in`` bus on Metal1 between them, so M1's drains, M2's sources and M5's gates drop straight onto it. M1, M5 and M7 have shorted dummies at both ends. The n2, n3 and g3 lines run in a channel above the NMOS row, and the ``out`` strap on Metal2 runs at the top of the channel, under M3 and away from ``in`` and n2. The PMOS row hangs from the n-tap rails. M4 has its own n-well tied to ``out``, M3 its own tied to s3 by a tap of its own, and M6 and M8 share one on vdd, each well 1.8 um from the next (NW.b1). Routing uses Metal1 and Metal2 only and lands on every pad of the generators. R3 comes from the kit's rppd generator (w 2.00 um, L from the sizes, no bends) and lies above the taps, centred on the gap between M3's tap and the vdd tap, with each head tied to its tap by a Metal1 plate. Magic writes no EXTBlock for the resistor, so the script adds it as a mask hint 0.18 um around the poly (Rppd.d). The ports and the inner nets n2, n3, g3 and s3 are labelled on metal in the top cell. The script also writes the outline of each n-well with its net beside the GDS (build/gds/tia_wells.txt), because the extraction leaves their junctions out.
 
-The sizes with R3 give a cell of 1415.2 um2, against 318.8 um2 without it, because M3's 112 fingers make a row 62.5 um long. That row also brings 160.0 fF of wiring, against the 49.7 fF of the first layout with R3 that the search took. Most of it lies between M3's drain and source straps, 71.7 fF from ``out`` to s3 against 6.8 fF on the first layout, and 21.5 fF from g3 to s3. The search holds the wiring fixed while it moves the sizes, so it did not see this growth (doc/optimise.rst, Wiring).
+The adopted sizes give a cell of 1112.0 um2 with 115.5 fF of wiring, and M3's 70 fingers make a row 42.9 um long. Attempt 2's sizes gave 1415.2 um2, against 318.8 um2 without R3, because M3's 112 fingers made a row 62.5 um long. That row also brought 160.0 fF of wiring, against the 49.7 fF of the first layout with R3 that the search took. Most of it lies between M3's drain and source straps, 71.7 fF from ``out`` to s3 against 6.8 fF on the first layout, and 21.5 fF from g3 to s3. That search held the wiring fixed while it moved the sizes, so it did not see this growth. The search of attempt 3 scales the wiring with the finger counts (doc/optimise.rst, Wiring).
 
 Because the optimiser picks the sizes, the script must draw any sizes clean. tests/cases/sizes_layout_*.txt holds ten sizings (the first cut, every width doubled, narrow and wide devices, odd finger counts, long dummies, long M2 devices, and two devices whose generated cells Magic would give one name). Each passes drc, lvs and pex under ``signoff run signoff/tia.toml --only drc,lvs,pex``, and 377 of 380 random sizings (finger widths of 0.3 to 19 um, up to 40 fingers, L up to 10 um) passed the same way. The script refuses the other three with a message, because the n-taps run only above the PMOS row and a PMOS finger longer than about 19.4 um would break the latch-up rule LU.a. Each generated device cell is renamed after its instance, because Magic names the cells by a hash of their parameters and two devices can share one. layout-3 and layout-4 draw the topology with R3 at L = 0.50 and 8.00 um, and both passed drc and lvs under signoff when they were written. layout-4a checks that the tool's model of a well's outline (doc/optimise.rst) is the one the script draws.
 

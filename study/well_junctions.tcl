@@ -33,6 +33,10 @@ foreach well $wells {
     }
     set width [expr {[dict get $well right_um] - [dict get $well left_um]}]
     set height [expr {[dict get $well top_um] - [dict get $well bottom_um]}]
+    if {!($width > 0 && $height > 0)} {
+        puts stderr "$wellsFile: the well on $net is [format %.3f $width] by [format %.3f $height] um"
+        exit 1
+    }
     lappend diodes [format "Xwell_%s %s vss ddnwpsub w=%.3fu l=%.3fu" $net $node $width $height]
 }
 if {![regexp -nocase -lineanchor {^\.ends} $text]} {

@@ -53,7 +53,7 @@ foreach {number figure under over constraint} {
     7  bw_ghz     5.29  5.31  bw
     8  noise_pa   35.01 34.99 noise
     9  idd_ma     2.401 2.399 idd
-    10 peaking_db 1.71  1.69  peaking
+    10 peaking_db 1.31  1.29  peaking
     11 zin_ohm    120.1 119.9 zin
     12 headroom_m2 0.049 0.051 headroom_m2
     13 headroom_m7 0.049 0.051 headroom_m7
@@ -100,7 +100,7 @@ test optimise-19a {the margins tighten bw, peaking and idd, and the rows keep th
         lappend found [dict get $row name]=[dict get $row limit]/[::diopter::optimise::marginal $row]
     }
     set found
-} {zt=46/46 bw=5/5.3 noise=35/35 idd=2.5/2.4 peaking=2/1.7 zin=120/120 startup=10/10}
+} {zt=46/46 bw=5/5.3 noise=35/35 idd=2.5/2.4 peaking=2/1.3 zin=120/120 startup=10/10}
 
 test optimise-19b {a row tighter than its margin keeps its own limit, on either bound} {
     list [::diopter::optimise::marginal {name bw figure ac.bw_ghz bound min limit 6}] \
@@ -208,7 +208,7 @@ test optimise-35 {the committed starts read, as the candidate that their columns
     list [dict keys $starts] [dict get $starts first_cut r_m4_ohm] $::diopter::optimise::candidate
 } -cleanup {
     ::diopter::optimise::useCandidate base
-} -result {{degenerated_run base_run first_cut budget} 464.3 degenerated}
+} -result {{degenerated_run base_run first_cut budget attempt3_first} 464.3 degenerated}
 
 test optimise-36 {a start cut short fails} {
     codeOf {::diopter::optimise::readStarts [caseFile starts_garbled.txt]}

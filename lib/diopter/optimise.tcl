@@ -46,7 +46,7 @@ namespace eval ::diopter::optimise {
     # Search limits tighter than the rows, so that extraction error and
     # mismatch fit inside them. The rows themselves are not changed.
     variable margins {
-        ac.bw_ghz 5.3 ac.peaking_db 1.7 op.idd_ma 2.4
+        ac.bw_ghz 5.3 ac.peaking_db 1.3 op.idd_ma 2.4
     }
     variable spread 1.5
     variable home tt
