@@ -185,6 +185,14 @@ test predict-25 {a figure just past 30 % misses, above and below} {
         [::diopter::prediction::misses [dict replace $predicted bw_ghz 7.79] $simulated]
 } {{{bw_ghz 7.81 6}} {{bw_ghz 4.19 6}} {}}
 
+test predict-25a {a peaking just past 0.6 dB misses, above and below, and a flat response is judged too} {
+    list [::diopter::prediction::misses [dict replace $predicted peaking_db 2.41] $simulated] \
+        [::diopter::prediction::misses [dict replace $predicted peaking_db 1.19] $simulated] \
+        [::diopter::prediction::misses [dict replace $predicted peaking_db 2.39] $simulated] \
+        [::diopter::prediction::misses [dict replace $predicted peaking_db 0.59] [dict replace $simulated peaking_db 0]] \
+        [::diopter::prediction::misses [dict replace $predicted peaking_db 0.61] [dict replace $simulated peaking_db 0]]
+} {{{peaking_db 2.41 1.8}} {{peaking_db 1.19 1.8}} {} {} {{peaking_db 0.61 0}}}
+
 test predict-26 {a relation is judged against the simulated figure it stands for} {
     ::diopter::prediction::misses [dict replace $predicted f3db_ghz 9.0] $simulated
 } {{f3db_ghz 9.0 6}}

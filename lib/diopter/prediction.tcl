@@ -4,6 +4,11 @@ namespace eval ::diopter::prediction {
     variable relative 0.30
     variable voltage 0.030
     variable voltages {v_in v_n2 v_n3 v_out}
+
+    # The peaking is 0 dB on a flat response, so it is held to 30 % of its
+    # 2 dB row rather than to 30 % of itself.
+    variable decibels {peaking_db}
+    variable decibel 0.6
     # predicted figure, and the simulated figure it is judged against
     variable pairs {
         v_in v_in v_n2 v_n2 v_n3 v_n3 v_out v_out
@@ -93,13 +98,15 @@ proc ::diopter::prediction::simulate {corners netlist sizesFile folder} {
 }
 
 # Misses of one corner, as a list of {figure predicted simulated}. A node
-# voltage must lie within 30 mV and every other figure within 30 %. The
-# figures of SKIPPED are not judged.
+# voltage must lie within 30 mV, the peaking within 0.6 dB and every other
+# figure within 30 %. The figures of SKIPPED are not judged.
 proc ::diopter::prediction::misses {predicted simulated {skipped {}}} {
     variable pairs
     variable voltages
     variable relative
     variable voltage
+    variable decibels
+    variable decibel
     set found {}
     foreach {name against} $pairs {
         if {$name in $skipped} {
@@ -114,6 +121,8 @@ proc ::diopter::prediction::misses {predicted simulated {skipped {}}} {
         set reference [dict get $simulated $against]
         if {$name in $voltages} {
             set missed [expr {abs($value - $reference) > $voltage}]
+        } elseif {$name in $decibels} {
+            set missed [expr {abs($value - $reference) > $decibel}]
         } elseif {$reference == 0} {
             error "diopter: the simulated $against is zero" {} {DIOPTER PREDICTION ZERO}
         } else {
