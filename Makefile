@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit clean
+.PHONY: all netlist layout lef signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit clean
 
 all: netlist layout signoff
 
@@ -25,7 +25,16 @@ build/gds/tia.gds: layout/tia.tcl design/tia/sizes.txt
 	cd build/magic && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tia.tcl < /dev/null
 	test -f $@
 
-signoff: netlist layout
+# The LEF abstract, read back from the GDS. lef/tia.lef is a copy of it.
+lef: build/lef/tia.lef
+
+build/lef/tia.lef: layout/tia_lef.tcl build/gds/tia.gds
+	mkdir -p build/lef build/magic
+	rm -f $@
+	cd build/magic && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/tia_lef.tcl < /dev/null
+	test -f $@
+
+signoff: netlist layout lef
 	signoff run signoff/tia.toml
 
 unit: tools
@@ -155,7 +164,7 @@ chart: $(TABLES)
 	$(TCLSH) study/gmid_chart.tcl build/tables build/chart
 	gnuplot -e "folder='build/chart'" study/gmid_chart.gp
 
-test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout
+test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout lef
 	signoff run signoff/tia.toml
 
 clean:

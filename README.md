@@ -29,7 +29,8 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and pat
 | lib/diopter | the Tcl package |
 | design/tia | the optimiser's point and starts, the wiring of two layouts with their sizes and the fit to them, and the sizes and point file of the TIA |
 | cells | schematic netlists, generated from the sizes |
-| layout | Magic Tcl layout scripts |
+| layout | Magic Tcl layout scripts, the layout's own and the one that writes its LEF abstract |
+| lef | the TIA's LEF abstract, a copy of what `make lef` writes to build/lef/tia.lef |
 | benches | ngspice testbenches that signoff runs, the eye bench's PRBS7 source with its generator and its post script (doc/benches.rst) |
 | signoff | signoff configuration, the locked limits and the pending list |
 | study | runs outside CI |
@@ -63,6 +64,7 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and pat
 
 | target | does |
 |---|---|
+| `make lef` | the LEF abstract of the TIA in build/lef/tia.lef, read back from build/gds/tia.gds by Magic. Copy it to lef/tia.lef after a change of layout, because signoff compares the two |
 | `make tables` | builds the 18 device tables in build/tables |
 | `make check-tables` | the table acceptance check, with the fixed seed |
 | `make check-symbolic` | the symbolic check of the relations |
