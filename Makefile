@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit clean
+.PHONY: all netlist layout signoff klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit clean
 
 all: netlist layout signoff
 
@@ -27,6 +27,10 @@ build/gds/tia.gds: layout/tia.tcl design/tia/sizes.txt
 
 signoff: netlist layout
 	signoff run signoff/tia.toml
+
+# The layout against the schematic with the kit's KLayout deck, beside signoff's LVS (doc/klvs.rst)
+klvs: netlist layout
+	$(TCLSH) bin/diopter klvs build/gds/tia.gds cells/tia.spice build/klvs
 
 unit: tools
 	$(TCLSH) tests/all.tcl
@@ -155,7 +159,7 @@ chart: $(TABLES)
 	$(TCLSH) study/gmid_chart.tcl build/tables build/chart
 	gnuplot -e "folder='build/chart'" study/gmid_chart.gp
 
-test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout
+test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout klvs
 	signoff run signoff/tia.toml
 
 clean:

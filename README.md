@@ -17,7 +17,7 @@ Two commands do everything on a fresh machine of this project's kind:
 
 ## Tools
 
-The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and patch (Debian's packages, which `make test` installs where they are missing) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, and `make eye-long` also need gnuplot (Debian's gnuplot-nox).
+The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and patch (Debian's packages, which `make test` installs where they are missing) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, and `make eye-long` also need gnuplot (Debian's gnuplot-nox). `make klvs` also needs a Python with the klayout module, named by `$PYTHON_EXE` (python3 when it is unset).
 
 `signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
 
@@ -56,6 +56,7 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and pat
 | `bin/diopter size OPTIMUM LIMITS TABLES POINT SIZES` | turns the optimiser's point into a point file and a sizes file |
 | `bin/diopter wiring EXTRACTED OUT [NOTE]` | sums the wiring capacitance of each net pair of an extracted netlist |
 | `bin/diopter wiring-fit WIRING_A SIZES_A WIRING_B SIZES_B OUT` | fits each net pair's wiring to a fixed part and a part per finger from two layouts |
+| `bin/diopter klvs GDS NETLIST FOLDER` | runs the kit's KLayout LVS deck on GDS against NETLIST in FOLDER and judges its report (doc/klvs.rst) |
 | `bin/diopter help` | prints the usage |
 | `bin/diopter check-predict LIMITS POINT NETLIST SIZES TABLES FOLDER PENDING` | holds the predictions against ngspice on the schematic at every corner |
 
@@ -78,6 +79,7 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and pat
 | `make check-predict` | the prediction check at the nine corners |
 | `make bias` | the schematic's operating point at the nine corners |
 | `make check-benches` | the bench cross-check |
+| `make klvs` | the layout against the schematic with the kit's KLayout LVS deck, beside signoff's LVS (doc/klvs.rst) |
 | `make chart` | redraws doc/gmid_chart.png from the tables |
 | `make study-startup` | the DC states and supply ramps of 0.1 to 1000 ns of the last sign-off run's extraction at the nine corners (outside CI) |
 | `make eye-long` | the eye bench over four periods of the pattern on the last sign-off run's extraction, with the eye plot in build/eye_long/eye.png (outside CI, needs gnuplot) |
