@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout lef signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit clean
+.PHONY: all netlist layout lef signoff klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit clean
 
 all: netlist layout signoff
 
@@ -36,6 +36,10 @@ build/lef/tia.lef: layout/tia_lef.tcl build/gds/tia.gds
 
 signoff: netlist layout lef
 	signoff run signoff/tia.toml
+
+# The layout against the schematic with the kit's KLayout deck, beside signoff's LVS (doc/klvs.rst)
+klvs: netlist layout
+	$(TCLSH) bin/diopter klvs build/gds/tia.gds cells/tia.spice build/klvs
 
 unit: tools
 	$(TCLSH) tests/all.tcl
@@ -164,7 +168,7 @@ chart: $(TABLES)
 	$(TCLSH) study/gmid_chart.tcl build/tables build/chart
 	gnuplot -e "folder='build/chart'" study/gmid_chart.gp
 
-test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout lef
+test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout lef klvs
 	signoff run signoff/tia.toml
 
 clean:
