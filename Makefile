@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit clean
+.PHONY: all netlist layout signoff test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit model fit-model clean
 
 all: netlist layout signoff
 
@@ -85,6 +85,19 @@ wiring:
 	$(TCLSH) bin/diopter wiring build/signoff/tia/netlists/tia.spice build/wiring/wiring.txt \
 		"Measured by \`signoff run signoff/tia.toml\` on the layout at commit $$(git rev-parse --short HEAD)."
 
+# The Verilog-A hand-over model, compiled for ngspice
+model: build/osdi/tia.osdi
+
+build/osdi/tia.osdi: models/tia.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+# The model's parameters fitted to the last sign-off run's extraction at tt,
+# outside CI; the fitted file is committed
+fit-model:
+	$(TCLSH) bin/diopter fit-model signoff/tia.limits.toml build/signoff/tia/netlists/tia.spice models/tia_params.spice \
+		"The extraction is of \`signoff run signoff/tia.toml --only drc,lvs,pex\` on the layout at commit $$(git rev-parse --short HEAD)."
+
 # Wiring per net pair as a fixed part and a part per finger, fitted to the two
 # layouts whose extractions are committed
 wiring-fit:
@@ -155,7 +168,7 @@ chart: $(TABLES)
 	$(TCLSH) study/gmid_chart.tcl build/tables build/chart
 	gnuplot -e "folder='build/chart'" study/gmid_chart.gp
 
-test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout
+test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout model
 	signoff run signoff/tia.toml
 
 clean:
