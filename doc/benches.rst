@@ -34,6 +34,10 @@ Every bench in benches/ is a plain ngspice deck with a title line. It loads the 
      - benches/tia_startup.sp
      - err_mv, states, err_ramps_mv
      - startup
+   * - model
+     - benches/tia_model.sp, with the compiled model (doc/model.rst)
+     - zt_err_pct, bw_err_pct
+     - model_zt, model_bw (tt only)
 
 Step response
 -------------
