@@ -281,7 +281,7 @@ Each fault of signoff/tia.toml is a patch in tests/faults that signoff applies t
      - spec:zin
      - yes (14.2 kohm at tt in a trial run)
    * - m5_half_width
-     - design/tia/sizes.txt gives M5 half its width, in four fingers rather than nine
+     - design/tia/sizes.txt gives M5 half its width, in four fingers of 5.44 um rather than nine
      - spec:bw
      - no, because bw fails without it (tia:faults:m5_half_width)
 
