@@ -26,5 +26,11 @@ echo "bw_ghz = $&bw_ghz"
 echo "peaking_db = $&peaking_db"
 echo "peak_ghz = $&peak_ghz"
 echo "zin_ohm = $&zin_ohm"
+
+* Curves for the datasheet plots, written after the figures
+set wr_singlescale
+set wr_vecnames
+let zin_mag = mag(v(in))
+wrdata ac_curves.dat zt zin_mag
 .endc
 .end

@@ -20,5 +20,10 @@ let step = (frequency[last] - frequency[0]) / last
 let area = (mean(density) * length(density) - (density[0] + density[last]) / 2) * step
 let irn_avg_pa = sqrt(area / 4.9e9) * 1e12
 echo "irn_avg_pa = $&irn_avg_pa"
+
+* Curve for the datasheet plots, written after the figure
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.dat inoise_spectrum
 .endc
 .end

@@ -27,5 +27,11 @@ let swing_mv = swing * 1e3
 echo "rise_ps = $&rise_ps"
 echo "overshoot_pct = $&overshoot_pct"
 echo "swing_mv = $&swing_mv"
+
+* Curve for the datasheet plots, written after the figures
+set wr_singlescale
+set wr_vecnames
+let out_mv = v(out) * 1e3
+wrdata step_curve.dat out_mv
 .endc
 .end
