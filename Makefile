@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout lef signoff klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit model fit-model clean
+.PHONY: all netlist layout lef signoff klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit model fit-model datasheet datasheet-plots clean
 
 all: netlist layout signoff
 
@@ -160,6 +160,22 @@ EYE_PERIODS ?= 4
 eye-long:
 	$(TCLSH) study/eye_long.tcl build/signoff/tia/netlists/tia.spice build/eye_long $(EYE_CORNER) $(EYE_PERIODS)
 	gnuplot -e "folder='build/eye_long'" study/eye_long.gp
+
+# The datasheet of a sign-off run. SPEC is the run's spec folder and RUN_COMMIT
+# the commit that the run's tree was at; the defaults are this tree's last run.
+SPEC ?= build/signoff/tia/spec
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+RUN_COMMAND := signoff run signoff/tia.toml
+
+datasheet:
+	$(TCLSH) bin/diopter datasheet signoff/tia.toml signoff/tia.limits.toml signoff/pending \
+		$(SPEC) $(SPEC)/../report.json doc/datasheet.rst $(RUN_COMMIT) "$(RUN_COMMAND)"
+
+# The datasheet's plots from the curves of the same run and from make eye-long,
+# outside CI; the PNGs are committed
+datasheet-plots:
+	$(TCLSH) bin/diopter datasheet-plots signoff/tia.limits.toml $(SPEC) build/eye_long doc/plots \
+		"$(RUN_COMMAND) at $(RUN_COMMIT)"
 
 # The committed point and sizes must be the ones that the optimiser's point gives.
 check-sizes: tools $(TABLES)
