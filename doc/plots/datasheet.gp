@@ -5,6 +5,10 @@ set terminal pngcairo size 640,400 font "DejaVu Sans,9"
 set grid
 set key outside right top
 set style data lines
+colours = "#1f77b4 #6baed6 #08306b #d62728 #fc9272 #67000d #2ca02c #a1d99b #00441b"
+do for [index = 1:9] {
+    set linetype index linecolor rgb word(colours, index) linewidth 1.2
+}
 file(bench, corner, name) = sprintf("%s/%s/%s/%s", spec, bench, corner, name)
 
 # transimpedance
@@ -20,24 +24,24 @@ plot for [corner in corners] file("ac", corner, "ac_curves.dat") using 1:2 skip 
 
 # input impedance
 set output folder."/zin.png"
-set title "|Z_in|, ".run noenhanced
-set ylabel "|Z_in| (ohm)"
+set title "|Z_{in}|, ".run noenhanced
+set ylabel "|Z_{in}| (ohm)"
 set yrange [*:*]
 plot for [corner in corners] file("ac", corner, "ac_curves.dat") using 1:3 skip 1 title corner noenhanced
 
 # noise density
 set output folder."/noise.png"
 set title "Input-referred noise, ".run noenhanced
-set logscale x
-set xrange [1e8:5e9]
+unset logscale x
+set format x "%g"
+set xlabel "frequency (GHz)"
+set xrange [0:5]
 set ylabel "noise current density (pA/rtHz)"
-plot for [corner in corners] file("noise", corner, "noise_curve.dat") using 1:($2 * 1e12) skip 1 title corner noenhanced
+plot for [corner in corners] file("noise", corner, "noise_curve.dat") using ($1 / 1e9):($2 * 1e12) skip 1 title corner noenhanced
 
 # step response
 set output folder."/step.png"
 set title "50 uA input step, ".run noenhanced
-unset logscale x
-set format x "%g"
 set xlabel "time (ns)"
 set ylabel "v(out) (mV)"
 set xrange [0.8:3]
