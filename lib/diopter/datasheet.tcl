@@ -226,13 +226,13 @@ proc ::diopter::datasheet::pending {file} {
     return $rows
 }
 
-# Ports of the one [[cell]] of a sign-off configuration
+# Name and ports of the one [[cell]] of a sign-off configuration
 proc ::diopter::datasheet::ports {file} {
     set cells [::diopter::corners::tables [::diopter::datafile::text $file] $file cell]
-    if {[llength $cells] != 1 || ![dict exists [lindex $cells 0] ports]} {
-        fail COLUMN "$file: needs exactly one \[\[cell\]\] with its ports"
+    if {[llength $cells] != 1 || ![dict exists [lindex $cells 0] ports] || ![dict exists [lindex $cells 0] name]} {
+        fail COLUMN "$file: needs exactly one \[\[cell\]\] with its name and ports"
     }
-    return [dict get [lindex $cells 0] ports]
+    return [list [dict get [lindex $cells 0] name] [dict get [lindex $cells 0] ports]]
 }
 
 # The photodiode and load capacitances that the benches of a configuration
@@ -361,10 +361,9 @@ proc ::diopter::datasheet::text {config limits pendingFile spec reportFile commi
     }
     set rows [collect [rows $limits] $corners [values [file join $spec values.csv]] \
         [table [file join $spec table.md]] $typical]
-    set portNames [ports $config]
+    lassign [ports $config] cell portNames
     set loads [loads $config]
     set pendingRows [pending $pendingFile]
-    set cell [file rootname [file tail $config]]
     set area ""
     set wiring ""
     foreach row $rows {
