@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout lef signoff klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup wiring-fit model fit-model clean
+.PHONY: all netlist layout lef signoff klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup study-crossing wiring-fit model fit-model clean
 
 all: netlist layout signoff
 
@@ -152,6 +152,12 @@ wells:
 # ramps of 0.1 to 1000 ns at the nine corners, outside CI
 study-startup:
 	$(TCLSH) study/startup_latch.tcl build/study/startup_latch build/signoff/tia/netlists/tia.spice
+
+# The extracted TIA at the crossed corners of study/crossing.toml through
+# signoff's op, ac, noise and startup benches, outside CI
+CORES ?= 4
+study-crossing: netlist layout model
+	$(TCLSH) study/crossing.tcl study/crossing.toml signoff/tia.limits.toml build/crossing $(CORES)
 
 # Long form of the eye bench on the last sign-off run's extraction: four
 # periods of the pattern and the eye plot, outside CI

@@ -1,0 +1,179 @@
+# Figures of a signoff sim run over crossed corners, read back and tabulated
+
+namespace eval ::diopter::crossing {
+    variable header {row where value unit netlist}
+}
+
+# The run's spec/values.csv as a dict of row to a dict of its unit and its
+# values by case
+proc ::diopter::crossing::values {file} {
+    return [parseValues [::diopter::datafile::text $file] $file]
+}
+
+proc ::diopter::crossing::parseValues {text source} {
+    variable header
+    set values {}
+    set lineNumber 0
+    set seenHeader 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [split $line ,]
+        if {!$seenHeader} {
+            if {$fields ne $header} {
+                error "diopter: $source:$lineNumber: the header is not [join $header ,]: $line" {} {DIOPTER DATA COLUMN}
+            }
+            set seenHeader 1
+            continue
+        }
+        if {[llength $fields] != [llength $header]} {
+            error "diopter: $source:$lineNumber: [llength $fields] fields where the header has [llength $header]" {} {DIOPTER DATA GARBLED}
+        }
+        lassign $fields row case value unit netlist
+        if {![regexp {^\w+$} $row] || $case eq ""} {
+            error "diopter: $source:$lineNumber: cannot read the row or case: $line" {} {DIOPTER DATA GARBLED}
+        }
+        if {![::diopter::datafile::isNumber $value]} {
+            error "diopter: $source:$lineNumber: $row at $case is not a number: $value" {} {DIOPTER DATA GARBLED}
+        }
+
+        # A schematic run would put the study's figures on the wrong netlist.
+        if {$netlist ne "layout"} {
+            error "diopter: $source:$lineNumber: $row at $case is on the $netlist netlist, not the extracted layout" {} {DIOPTER DATA GARBLED}
+        }
+        if {[dict exists $values $row cases $case]} {
+            error "diopter: $source:$lineNumber: $row at $case is given twice" {} {DIOPTER DATA GARBLED}
+        }
+        if {[dict exists $values $row unit] && [dict get $values $row unit] ne $unit} {
+            error "diopter: $source:$lineNumber: $row changes its unit to $unit" {} {DIOPTER DATA GARBLED}
+        }
+        dict set values $row unit $unit
+        dict set values $row cases $case $value
+    }
+    if {!$seenHeader} {
+        error "diopter: $source: no header" {} {DIOPTER DATA COLUMN}
+    }
+    if {$values eq {}} {
+        error "diopter: $source: no values" {} {DIOPTER DATA EMPTY}
+    }
+    return $values
+}
+
+# Each binding row's worst value over CASES, the least for a min row and the
+# greatest for a max row, as a dict of name, bound, limit, unit, worst, where
+# and outside (the cases past the limit, in the order of CASES). A tie keeps
+# the first case.
+proc ::diopter::crossing::worst {rows values cases} {
+    set results {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set bound [dict get $row bound]
+        set limit [dict get $row limit]
+        if {![dict exists $values $name]} {
+            error "diopter: the run has no values of row $name" {} {DIOPTER DATA ROW}
+        }
+        set byCase [dict get $values $name cases]
+        foreach case [dict keys $byCase] {
+            if {$case ni $cases} {
+                error "diopter: row $name has a value at $case, which the study did not ask for" {} {DIOPTER DATA GARBLED}
+            }
+        }
+
+        set worst {}
+        set where {}
+        set outside {}
+        foreach case $cases {
+            if {![dict exists $byCase $case]} {
+                error "diopter: row $name has no value at $case" {} {DIOPTER DATA ROW}
+            }
+            set value [dict get $byCase $case]
+            if {$bound eq "min"} {
+                set worse [expr {$worst eq {} || $value < $worst}]
+                set past [expr {$value < $limit}]
+            } else {
+                set worse [expr {$worst eq {} || $value > $worst}]
+                set past [expr {$value > $limit}]
+            }
+            if {$worse} {
+                set worst $value
+                set where $case
+            }
+            if {$past} {
+                lappend outside $case
+            }
+        }
+        lappend results [dict create name $name bound $bound limit $limit \
+            unit [dict get $values $name unit] worst $worst where $where outside $outside]
+    }
+    return $results
+}
+
+# signoff's printed verdict of each row, from lines such as
+# "row bw, missed: 4.19525 GHz (at least 5) at ss_hot", as a dict of row to
+# a dict of status, value and where
+proc ::diopter::crossing::verdicts {text source} {
+    set verdicts {}
+    set lineNumber 0
+    foreach line [split $text \n] {
+        incr lineNumber
+        if {![string match "row *" $line]} {
+            continue
+        }
+        if {![regexp {^row (\w+), (met|missed): (\S+) .* at (\S+)$} $line -> row status value where]
+                || ![::diopter::datafile::isNumber $value]} {
+            error "diopter: $source:$lineNumber: cannot read signoff's verdict: $line" {} {DIOPTER DATA GARBLED}
+        }
+        dict set verdicts $row [dict create status $status value $value where $where]
+    }
+    return $verdicts
+}
+
+# Each tabulated row against signoff's own printed verdict. The worst values
+# must be the same figure, and a row that signoff finds met must have no case
+# outside its limit, and one that it finds missed at least one.
+proc ::diopter::crossing::agree {results verdicts} {
+    foreach result $results {
+        set name [dict get $result name]
+        if {![dict exists $verdicts $name]} {
+            error "diopter: signoff printed no verdict for row $name" {} {DIOPTER DATA ROW}
+        }
+        set verdict [dict get $verdicts $name]
+        set ours [dict get $result worst]
+        set theirs [dict get $verdict value]
+        if {abs($ours - $theirs) > 1e-6 * max(abs($ours), abs($theirs))} {
+            error "diopter: row $name: worst $ours at [dict get $result where], where signoff printed $theirs at [dict get $verdict where]" {} {DIOPTER CROSSING DISAGREE}
+        }
+        set missed [expr {[dict get $verdict status] eq "missed"}]
+        if {$missed != ([llength [dict get $result outside]] > 0)} {
+            error "diopter: row $name: [llength [dict get $result outside]] cases outside the limit, where signoff printed [dict get $verdict status]" {} {DIOPTER CROSSING DISAGREE}
+        }
+    }
+    return
+}
+
+# The table as lines of text
+proc ::diopter::crossing::table {results cases} {
+    set lines {}
+    lappend lines [format "%-8s %-10s %10s %-8s %-18s %s" row limit worst unit where "cases outside"]
+    foreach result $results {
+        set limit "[expr {[dict get $result bound] eq "min" ? "min" : "max"}] [dict get $result limit]"
+        lappend lines [format "%-8s %-10s %10s %-8s %-18s %d of %d" [dict get $result name] $limit \
+            [dict get $result worst] [dict get $result unit] [dict get $result where] \
+            [llength [dict get $result outside]] [llength $cases]]
+    }
+    lappend lines ""
+    set any 0
+    foreach result $results {
+        if {[dict get $result outside] ne {}} {
+            lappend lines "Outside the specification on [dict get $result name]: [join [dict get $result outside] {, }]"
+            set any 1
+        }
+    }
+    if {!$any} {
+        lappend lines "Every crossed case holds every binding row."
+    }
+    return $lines
+}
