@@ -99,4 +99,23 @@ test crossing-19 {the table lists the cases outside by row} {
     lrange [::diopter::crossing::table [crossed values_past.csv] {a b}] end-1 end
 } {{Outside the specification on zt: a} {Outside the specification on idd: b}}
 
+test crossing-20 {a count of values that does not parse fails} {
+    codeOf {::diopter::crossing::verdicts [readText [case signoff_suffix.txt]] suffix}
+} {DIOPTER DATA GARBLED}
+
+test crossing-21 {another number of cases outside than signoff's fails} {
+    codeOf {::diopter::crossing::agree [crossed values_past.csv] \
+        [::diopter::crossing::verdicts [readText [case signoff_count.txt]] count]}
+} {DIOPTER CROSSING DISAGREE}
+
+test crossing-22 {a run of one case prints no count, and a miss there is one case outside} {
+    set verdicts [::diopter::crossing::verdicts [readText [case signoff_one.txt]] one]
+    list [dict get $verdicts zt count] [dict get $verdicts zt past] [dict get $verdicts idd past]
+} {1 0 1}
+
+test crossing-23 {two cases against signoff's count of one fails} {
+    codeOf {::diopter::crossing::agree [crossed values_first.csv] \
+        [::diopter::crossing::verdicts [readText [case signoff_one_met.txt]] one_met]}
+} {DIOPTER CROSSING DISAGREE}
+
 cleanupTests

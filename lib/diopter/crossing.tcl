@@ -65,7 +65,7 @@ proc ::diopter::crossing::parseValues {text source} {
 # Each binding row's worst value over CASES, the least for a min row and the
 # greatest for a max row, as a dict of name, bound, limit, unit, worst, where
 # and outside (the cases past the limit, in the order of CASES). A tie keeps
-# the first case.
+# the first case. count is the number of cases.
 proc ::diopter::crossing::worst {rows values cases} {
     set results {}
     foreach row $rows {
@@ -106,14 +106,17 @@ proc ::diopter::crossing::worst {rows values cases} {
             }
         }
         lappend results [dict create name $name bound $bound limit $limit \
-            unit [dict get $values $name unit] worst $worst where $where outside $outside]
+            unit [dict get $values $name unit] worst $worst where $where outside $outside \
+            count [llength $cases]]
     }
     return $results
 }
 
 # signoff's printed verdict of each row, from lines such as
-# "row bw, missed: 4.19525 GHz (at least 5) at ss_hot", as a dict of row to
-# a dict of status, value and where
+# "row bw, missed: 3.78 GHz (at least 5) at ss_wcs_1v14_m40; 40 values from
+# 3.78 to 7.91, 11 outside", as a dict of row to a dict of status, value,
+# where, count and past. A run of one case prints no count, and a row that
+# holds no number outside.
 proc ::diopter::crossing::verdicts {text source} {
     set verdicts {}
     set lineNumber 0
@@ -122,18 +125,25 @@ proc ::diopter::crossing::verdicts {text source} {
         if {![string match "row *" $line]} {
             continue
         }
-        if {![regexp {^row (\w+), (met|missed): (\S+) .* at (\S+)$} $line -> row status value where]
+        set pattern {^row (\w+), (met|missed): (\S+) \S+ \(at (?:least|most) \S+\) at ([^;\s]+)(?:; (\d+) values from \S+ to \S+?(?:, (\d+) outside)?)?$}
+        if {![regexp $pattern $line -> row status value where count past]
                 || ![::diopter::datafile::isNumber $value]} {
             error "diopter: $source:$lineNumber: cannot read signoff's verdict: $line" {} {DIOPTER DATA GARBLED}
         }
-        dict set verdicts $row [dict create status $status value $value where $where]
+        if {$count eq ""} {
+            set count 1
+        }
+        if {$past eq ""} {
+            set past [expr {$status eq "missed" && $count == 1}]
+        }
+        dict set verdicts $row [dict create status $status value $value where $where count $count past $past]
     }
     return $verdicts
 }
 
 # Each tabulated row against signoff's own printed verdict. The worst values
-# must be the same figure, and a row that signoff finds met must have no case
-# outside its limit, and one that it finds missed at least one.
+# must be the same figure, and so must the number of cases and of those
+# outside the limit.
 proc ::diopter::crossing::agree {results verdicts} {
     foreach result $results {
         set name [dict get $result name]
@@ -146,9 +156,13 @@ proc ::diopter::crossing::agree {results verdicts} {
         if {abs($ours - $theirs) > 1e-6 * max(abs($ours), abs($theirs))} {
             error "diopter: row $name: worst $ours at [dict get $result where], where signoff printed $theirs at [dict get $verdict where]" {} {DIOPTER CROSSING DISAGREE}
         }
+        set outside [llength [dict get $result outside]]
         set missed [expr {[dict get $verdict status] eq "missed"}]
-        if {$missed != ([llength [dict get $result outside]] > 0)} {
-            error "diopter: row $name: [llength [dict get $result outside]] cases outside the limit, where signoff printed [dict get $verdict status]" {} {DIOPTER CROSSING DISAGREE}
+        if {$missed != ($outside > 0) || $outside != [dict get $verdict past]} {
+            error "diopter: row $name: $outside cases outside the limit, where signoff printed [dict get $verdict status] with [dict get $verdict past] outside" {} {DIOPTER CROSSING DISAGREE}
+        }
+        if {[dict get $verdict count] != [dict get $result count]} {
+            error "diopter: row $name: [dict get $result count] cases, where signoff printed [dict get $verdict count] values" {} {DIOPTER CROSSING DISAGREE}
         }
     }
     return
