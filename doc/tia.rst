@@ -893,7 +893,7 @@ The branch current is 372 uA at tt on the schematic, A1's 497 uA and A2's 993 uA
 
 Every binding row but bw holds at the nine corners and over the 30 samples. bw misses at ss, ss_cold and ss_hot in both views, with 4.71 GHz at ss_hot the least in signoff's view and 4.41 GHz with the junctions. The supply current at ff_cold is 2.259 mA after extraction and 2.389 mA on the schematic, and the greatest after extraction is 2.260 mA at ff_hot. The startup bench finds one DC state at every corner, with its error at most 4.4e-08 mV after the 10 ns ramp and 0.033 mV after the other ramps. Of the stretch rows, step_overshoot now holds (13.2 to 22.4 %) and eye10 holds (1.81 mV at ss_cold least), while bw_tt misses with 5.91 GHz. Against attempt 2's sizes, signoff's view gives up 0.12 GHz at ss_hot for 1.63 dB less peaking, and the two views of the peaking lie within 1.1 dB of each other, where they differed by up to 2 dB.
 
-Outside the specification's corners, which leave the resistors typical, the kit's resistor corners move the adopted sizes as R3 and the wiring's resistance suggest (``make wells RES=bcs`` and ``make wells RES=wcs`` in the trial's work tree). With res_bcs Z_T falls to 45.82 dBohm at ff_cold and the peaking rises to 1.92 dB at ss_cold without the junctions, and with res_wcs the bandwidth falls to 4.65 GHz at ss_hot without the junctions and 4.33 GHz with them. The corner-crossing study (``diopter:study:crossing``) will list such cases as outside the specification.
+Outside the specification's corners, which leave the resistors typical, the kit's resistor corners move the adopted sizes as R3 and the wiring's resistance suggest (``make wells RES=bcs`` and ``make wells RES=wcs`` in the trial's work tree). With res_bcs Z_T falls to 45.82 dBohm at ff_cold and the peaking rises to 1.92 dB at ss_cold without the junctions, and with res_wcs the bandwidth falls to 4.65 GHz at ss_hot without the junctions and 4.33 GHz with them. The corner-crossing study lists such cases as outside the specification (Outside the specification's corners, below).
 
 The tool's own figures for the point (``tclsh study/levers.tcl design/tia/optimum.txt design/tia/wiring_fit.txt build/tables``) lie under signoff's as before. It gives 4.55 / 4.29 GHz at ss_hot against 4.71 / 4.41 GHz, a peaking of 1.43 / 0.98 dB at ss_cold against 1.85 / 1.38 dB, and 45.64 dBohm at ff_cold against 46.29 dBohm. At tt its peaking is 1.48 dB against 1.42 dB.
 
@@ -960,6 +960,77 @@ bw has had three attempts, each with its sizes, its sign-off run and its least b
 
 The first attempt lacked spread, the second and third lack product at the ss corners. Z_T x BW at ss_hot is 1.23 THzohm in signoff's view of the adopted sizes (262 ohm times 4.71 GHz), and 5 GHz at that Z_T would need 1.31 THzohm. The levers and the frontier above show that the sizes cannot buy it without giving up Z_T at ff_cold, because every corner's R_in moves together. diopter-sizer architecture (Budgets and design risks) names the two ways out, a reference for the branch current so that the ss corners get the ff corners' gm, or a smaller input capacitance. The first is the bias trim of a later release (``diopter:release:bias-trim``). The second is the photodiode's.
 
+
+Outside the specification's corners
+-----------------------------------
+
+The specification holds the TIA at its nine corners, all at 1.2 V with the resistors typical. ``make study-crossing`` runs the extracted cell further out, at every MOS corner that the kit offers for the sg13_lv devices (tt, ss, ff, sf and fs) with rppd at res_bcs and at res_wcs, at 1.14 and 1.26 V and at -40 and 125 C. That is 40 cases, and the full cross is run. study/crossing.toml includes signoff/tia.toml and adds a [[corner]] for each case, named after its process, resistor corner, supply and temperature (ss_wcs_1v14_m40 is ss with res_wcs at 1.14 V and -40 C). study/crossing.tcl runs signoff's own op, ac, noise and startup benches over the 40 cases in one ``signoff sim study/crossing.toml op ac noise startup --corner ... --samples 0 -j 4``, reads the run's spec/values.csv and writes each binding row's worst value to build/crossing/table.txt. The study compares each value with its row's limit only to list the cases outside, and it stops unless its worst value, its number of cases and its number of cases outside agree with the line that signoff prints for the row. The mismatch twins are left out by ``--samples 0``. The step and eye benches are not run, so the stretch rows step_overshoot and eye10 are not crossed, and neither are the model rows, whose bench is fitted at tt.
+
+The figures below are from ``make study-crossing`` at commit 2dd6b57, which took 348 s on four cores (``taskset -c 0-3``, 347 s of it in signoff).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Cases outside
+   * - zt
+     - at least 46 dBohm
+     - 44.94 dBohm
+     - fs_bcs_1v26_m40
+     - 5 of 40
+   * - bw
+     - at least 5 GHz
+     - 3.782 GHz
+     - ss_wcs_1v14_m40
+     - 11 of 40
+   * - peaking
+     - at most 2 dB
+     - 3.187 dB
+     - fs_bcs_1v14_m40
+     - 10 of 40
+   * - zin
+     - at most 120 ohm
+     - 101.7 ohm
+     - ss_wcs_1v14_m40
+     - 0 of 40
+   * - noise
+     - at most 35 pA/rtHz
+     - 25.71 pA/rtHz
+     - fs_bcs_1v26_p125
+     - 0 of 40
+   * - idd
+     - at most 2.5 mA
+     - 2.627 mA
+     - ff_bcs_1v26_m40
+     - 4 of 40
+   * - startup
+     - at most 10 mV
+     - 4.6e-08 mV
+     - ss_wcs_1v26_m40
+     - 0 of 40
+
+The cases that fall past a limit are outside the specification, and none of them is a miss of its row, because the rows hold only at the nine corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Cases past its limit
+   * - zt
+     - tt_bcs_1v26_m40, ff_bcs_1v26_m40, fs_bcs_1v14_m40, fs_bcs_1v26_m40, fs_wcs_1v26_m40
+   * - bw
+     - tt_wcs_1v14_p125, ss_bcs_1v14_m40, ss_bcs_1v14_p125, ss_wcs_1v14_m40, ss_wcs_1v14_p125, ss_wcs_1v26_p125, sf_bcs_1v14_m40, sf_bcs_1v14_p125, sf_wcs_1v14_m40, sf_wcs_1v14_p125, sf_wcs_1v26_p125
+   * - peaking
+     - ss_bcs_1v14_m40, ss_bcs_1v26_m40, ss_wcs_1v14_m40, fs_bcs_1v14_m40, fs_bcs_1v14_p125, fs_bcs_1v26_m40, fs_bcs_1v26_p125, fs_wcs_1v14_m40, fs_wcs_1v14_p125, fs_wcs_1v26_m40
+   * - idd
+     - ff_bcs_1v26_m40, ff_bcs_1v26_p125, ff_wcs_1v26_m40, ff_wcs_1v26_p125
+
+The bandwidth, which already misses at the specification's ss corners (4.71 GHz at ss_hot), drops under 5 GHz at every ss and sf case at 1.14 V, at ss and sf at 1.26 V where res_wcs meets 125 C, and at tt_wcs_1v14_p125. Z_T falls under 46 dBohm at -40 C, mostly with res_bcs, which lowers R3 and with it the output's resistance. fs (fast NMOS, slow PMOS) carries the most peaking, over 2 dB in seven of its eight cases, and we have not yet traced why. The supply current passes 2.5 mA at every ff case at 1.26 V, against a limit that is written for 1.2 V. Noise, zin and the start-up error hold in every case.
+
+The least bandwidth was measured a second time by a run of that case alone, ``signoff sim study/crossing.toml ac --corner ss_wcs_1v14_m40 --samples 0 --out build/crossing/direct``, which gave 3.78175 GHz, exactly the table's figure, from a deck that loads res_wcs at -40 C and 1.14 V. The same MOS corner, supply and temperature with the resistors typical, run through the specification's own configuration (``signoff sim signoff/tia.toml ac --corner ss_cold --at vdd=1.14 --at temp=-40 --samples 0 --out build/crossing/direct_typ``), gives 3.819 GHz, so res_wcs costs about 0.04 GHz there.
 
 Layout
 ------
