@@ -440,9 +440,9 @@ proc ::diopter::datasheet::text {config limits pendingFile spec reportFile commi
     if {$area eq ""} {
         lappend lines "The area is not given, because no report.json of the run was read." ""
     } else {
-        set sentence "The layout covers $area um2"
+        set sentence "The layout covers [format %.1f $area] um2"
         if {$wiring ne ""} {
-            append sentence ", and the extraction gives $wiring fF of wiring capacitance in total"
+            append sentence ", and the extraction gives [format %.1f $wiring] fF of wiring capacitance in total"
         }
         lappend lines "$sentence (figures of the same run)." ""
     }

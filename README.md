@@ -11,13 +11,13 @@ Two commands do everything on a fresh machine of this project's kind:
 | command | does |
 |---|---|
 | `make` | the main job: builds the TIA's netlist and layout from source and runs its sign-off |
-| `make test` | the tests: tcltest suite, the bench cross-check, the symbolic check of the relations, the device tables with their acceptance check, the sizes against the optimiser's point, the optimiser's infeasible path, the prediction check, the views from source and the whole sign-off run |
+| `make test` | the tests: tcltest suite, the bench cross-check, the symbolic check of the relations, the device tables with their acceptance check, the sizes against the optimiser's point, the optimiser's infeasible path, the prediction check, the views from source (netlist, layout, LEF and the compiled model), the KLayout LVS view and the whole sign-off run |
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs, checks the tools, runs `make test` and prints the open items.
 
 ## Tools
 
-The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and patch (Debian's packages, which `make test` installs where they are missing) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, and `make eye-long` also need gnuplot (Debian's gnuplot-nox). `make klvs` also needs a Python with the klayout module, named by `$PYTHON_EXE` (python3 when it is unset).
+The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxima and patch (Debian's packages, which `make test` installs where they are missing) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, and `make eye-long` also need gnuplot (Debian's gnuplot-nox). `make klvs` also needs a Python with the klayout module, named by `$PYTHON_EXE` (python3 when it is unset).
 
 `signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
 
@@ -31,10 +31,11 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and pat
 | cells | schematic netlists, generated from the sizes |
 | layout | Magic Tcl layout scripts, the layout's own and the one that writes its LEF abstract |
 | lef | the TIA's LEF abstract, a copy of what `make lef` writes to build/lef/tia.lef |
+| models | the Verilog-A hand-over model and its fitted parameters (doc/model.rst) |
 | benches | ngspice testbenches that signoff runs, the eye bench's PRBS7 source with its generator and its post script (doc/benches.rst) |
 | signoff | signoff configuration, the locked limits and the pending list |
 | study | runs outside CI |
-| doc | design notes (the TIA, its benches, the device tables, the relations, the prediction, the optimiser) and the design review table |
+| doc | design notes (the TIA, its benches, the device tables, the relations, the prediction, the optimiser, the model, the KLayout LVS), the datasheet with its plots in doc/plots, and the design review table |
 | derive | the Maxima rederivation of the relations |
 | tests | tcltest files, with our own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -57,6 +58,9 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and pat
 | `bin/diopter size OPTIMUM LIMITS TABLES POINT SIZES` | turns the optimiser's point into a point file and a sizes file |
 | `bin/diopter wiring EXTRACTED OUT [NOTE]` | sums the wiring capacitance of each net pair of an extracted netlist |
 | `bin/diopter wiring-fit WIRING_A SIZES_A WIRING_B SIZES_B OUT` | fits each net pair's wiring to a fixed part and a part per finger from two layouts |
+| `bin/diopter fit-model LIMITS EXTRACTED OUT [NOTE]` | fits the Verilog-A model's parameters to an extracted netlist at tt and writes them to OUT (doc/model.rst) |
+| `bin/diopter datasheet CONFIG LIMITS PENDING SPEC REPORT OUT COMMIT COMMAND` | writes the datasheet from a sign-off run's spec folder and report |
+| `bin/diopter datasheet-plots LIMITS SPEC EYE FOLDER RUN` | draws the datasheet's plots from the curves of a sign-off run and the long eye |
 | `bin/diopter klvs GDS NETLIST FOLDER` | runs the kit's KLayout LVS deck on GDS against NETLIST in FOLDER and judges its report (doc/klvs.rst) |
 | `bin/diopter help` | prints the usage |
 | `bin/diopter check-predict LIMITS POINT NETLIST SIZES TABLES FOLDER PENDING` | holds the predictions against ngspice on the schematic at every corner |
@@ -81,6 +85,11 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, maxima and pat
 | `make check-predict` | the prediction check at the nine corners |
 | `make bias` | the schematic's operating point at the nine corners |
 | `make check-benches` | the bench cross-check |
+| `make model` | compiles models/tia.va with OpenVAF into build/osdi/tia.osdi, which every bench loads |
+| `make fit-model` | models/tia_params.spice from the last sign-off run's extraction (outside CI) |
+| `make datasheet` | doc/datasheet.rst from the last sign-off run (`SPEC` and `RUN_COMMIT` name another run) |
+| `make datasheet-plots` | doc/plots from the curves of the last sign-off run and from `make eye-long` (outside CI, needs gnuplot) |
+| `make study-crossing` | the extracted TIA at 40 cases outside the specification's corners through signoff's benches, in build/crossing (outside CI) |
 | `make klvs` | the layout against the schematic with the kit's KLayout LVS deck, beside signoff's LVS (doc/klvs.rst) |
 | `make chart` | redraws doc/gmid_chart.png from the tables |
 | `make study-startup` | the DC states and supply ramps of 0.1 to 1000 ns of the last sign-off run's extraction at the nine corners (outside CI) |
