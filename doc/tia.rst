@@ -740,7 +740,7 @@ The first search's trial showed the tool's peaking 0.43 dB under signoff's at ss
      - 46.29
      - 22.4
 
-The tighter margin cost the tool's least bandwidth at most 0.05 GHz, and signoff's view of the 1.3 dB point lost none against the first search. From the first search's point the 1.3 dB search moved mostly M4's resistance (148.7 to 132.3 ohm), M3's gate length (0.25 to 0.22 um) and gm/ID (17.2 to 18.1 /V) and R3 (234 to 243 ohm), moves that the levers above show to cost little bandwidth. The 1.3 dB point meets the peaking in both views with 0.15 dB to spare, so it was adopted, and the search's peaking margin is now 1.3 dB. ``make optimise SEARCH_STARTS=1 EVALUATIONS=600 ROUNDS=2`` runs the same search on the committed files.
+The tighter margin cost the tool's least bandwidth at most 0.05 GHz, and signoff's view of the 1.3 dB point lost none against the first search. From the first search's point the 1.3 dB search moved mostly M4's resistance (148.7 to 132.3 ohm), M3's gate length (0.25 to 0.22 um) and gm/ID (17.2 to 18.1 /V) and R3 (234 to 243 ohm), moves that the levers above show to cost little bandwidth. The 1.3 dB point meets the peaking in both views with 0.15 dB to spare, so it was adopted, and the search's peaking margin is now 1.3 dB. The same search, run again on the committed files with the command that ``make optimise SEARCH_STARTS=1 EVALUATIONS=600 ROUNDS=2`` gives (on four cores, 2410 s), wrote exactly the same point and the same search logs, and design/tia/optimum.txt is that run's file.
 
 The adopted sizes
 ~~~~~~~~~~~~~~~~~
