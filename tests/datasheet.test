@@ -44,7 +44,7 @@ test datasheet-missing-row {a values.csv without a row of the limits at one corn
 
 test datasheet-garbled-number {a garbled number fails} -body {
     codeOf {datasheet [specFolder garbled datasheet_garbled.csv]}
-} -result {DIOPTER DATASHEET GARBLED}
+} -result {DIOPTER DATA GARBLED}
 
 test datasheet-unknown-row {a row that the limits do not know fails} -body {
     codeOf {datasheet [specFolder unknown datasheet_unknown.csv]}

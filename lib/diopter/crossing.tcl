@@ -1,63 +1,25 @@
 # Figures of a signoff sim run over crossed corners, read back and tabulated
 
-namespace eval ::diopter::crossing {
-    variable header {row where value unit netlist}
-}
+namespace eval ::diopter::crossing {}
 
 # The run's spec/values.csv as a dict of row to a dict of its unit and its
 # values by case
 proc ::diopter::crossing::values {file} {
-    return [parseValues [::diopter::datafile::text $file] $file]
-}
-
-proc ::diopter::crossing::parseValues {text source} {
-    variable header
     set values {}
-    set lineNumber 0
-    set seenHeader 0
-    foreach line [split $text \n] {
-        incr lineNumber
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        set fields [split $line ,]
-        if {!$seenHeader} {
-            if {$fields ne $header} {
-                error "diopter: $source:$lineNumber: the header is not [join $header ,]: $line" {} {DIOPTER DATA COLUMN}
-            }
-            set seenHeader 1
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            error "diopter: $source:$lineNumber: [llength $fields] fields where the header has [llength $header]" {} {DIOPTER DATA GARBLED}
-        }
-        lassign $fields row case value unit netlist
-        if {![regexp {^\w+$} $row] || $case eq ""} {
-            error "diopter: $source:$lineNumber: cannot read the row or case: $line" {} {DIOPTER DATA GARBLED}
-        }
-        if {![::diopter::datafile::isNumber $value]} {
-            error "diopter: $source:$lineNumber: $row at $case is not a number: $value" {} {DIOPTER DATA GARBLED}
-        }
+    dict for {row cases} [::diopter::datafile::signoffValues $file] {
+        dict for {case entry} $cases {
+            set unit [dict get $entry unit]
 
-        # A schematic run would put the study's figures on the wrong netlist.
-        if {$netlist ne "layout"} {
-            error "diopter: $source:$lineNumber: $row at $case is on the $netlist netlist, not the extracted layout" {} {DIOPTER DATA GARBLED}
+            # A schematic run would put the study's figures on the wrong netlist.
+            if {[dict get $entry netlist] ne "layout"} {
+                error "diopter: $file: $row at $case is on the [dict get $entry netlist] netlist, not the extracted layout" {} {DIOPTER DATA GARBLED}
+            }
+            if {[dict exists $values $row unit] && [dict get $values $row unit] ne $unit} {
+                error "diopter: $file: $row changes its unit to $unit" {} {DIOPTER DATA GARBLED}
+            }
+            dict set values $row unit $unit
+            dict set values $row cases $case [dict get $entry value]
         }
-        if {[dict exists $values $row cases $case]} {
-            error "diopter: $source:$lineNumber: $row at $case is given twice" {} {DIOPTER DATA GARBLED}
-        }
-        if {[dict exists $values $row unit] && [dict get $values $row unit] ne $unit} {
-            error "diopter: $source:$lineNumber: $row changes its unit to $unit" {} {DIOPTER DATA GARBLED}
-        }
-        dict set values $row unit $unit
-        dict set values $row cases $case $value
-    }
-    if {!$seenHeader} {
-        error "diopter: $source: no header" {} {DIOPTER DATA COLUMN}
-    }
-    if {$values eq {}} {
-        error "diopter: $source: no values" {} {DIOPTER DATA EMPTY}
     }
     return $values
 }

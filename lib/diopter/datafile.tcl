@@ -81,3 +81,41 @@ proc ::diopter::datafile::parse {text source required numeric} {
     }
     return [dict create header $header columns $columns rows $rows]
 }
+
+# A sign-off run's spec/values.csv as a dict of row, then where, then a dict of
+# value, unit and netlist. The datasheet and the crossing study both read it.
+proc ::diopter::datafile::signoffValues {file} {
+    package require csv
+    set header {row where value unit netlist}
+    set lines [split [string trimright [text $file] \n] \n]
+    if {[::csv::split [lindex $lines 0]] ne $header} {
+        error "diopter: $file: the header is not [join $header ,]" {} {DIOPTER DATA COLUMN}
+    }
+    set values {}
+    set lineNumber 1
+    foreach line [lrange $lines 1 end] {
+        incr lineNumber
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [::csv::split [string trim $line]]
+        if {[llength $fields] != [llength $header]} {
+            error "diopter: $file:$lineNumber: [llength $fields] fields where the header has [llength $header]" {} {DIOPTER DATA GARBLED}
+        }
+        lassign $fields row where value unit netlist
+        if {![regexp {^\w+$} $row] || $where eq ""} {
+            error "diopter: $file:$lineNumber: cannot read the row or where: $line" {} {DIOPTER DATA GARBLED}
+        }
+        if {![isNumber $value]} {
+            error "diopter: $file:$lineNumber: $row at $where is not a number: $value" {} {DIOPTER DATA GARBLED}
+        }
+        if {[dict exists $values $row $where]} {
+            error "diopter: $file:$lineNumber: $row at $where is given twice" {} {DIOPTER DATA GARBLED}
+        }
+        dict set values $row $where [dict create value $value unit $unit netlist $netlist]
+    }
+    if {$values eq {}} {
+        error "diopter: $file: no values" {} {DIOPTER DATA EMPTY}
+    }
+    return $values
+}

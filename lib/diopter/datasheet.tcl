@@ -23,39 +23,6 @@ proc ::diopter::datasheet::fail {code message} {
     error "diopter: $message" {} [list DIOPTER DATASHEET $code]
 }
 
-# values.csv as a dict of row, then where, then a dict of value, unit and netlist
-proc ::diopter::datasheet::values {file} {
-    set text [::diopter::datafile::text $file]
-    set lines [split [string trimright $text \n] \n]
-    if {[::csv::split [lindex $lines 0]] ne {row where value unit netlist}} {
-        fail GARBLED "$file: the header is not row,where,value,unit,netlist"
-    }
-    set values {}
-    set lineNumber 1
-    foreach line [lrange $lines 1 end] {
-        incr lineNumber
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [::csv::split $line]
-        if {[llength $fields] != 5} {
-            fail GARBLED "$file:$lineNumber: [llength $fields] fields where the header has 5"
-        }
-        lassign $fields row where value unit netlist
-        if {![::diopter::datafile::isNumber $value]} {
-            fail GARBLED "$file:$lineNumber: $row at $where is not a number: $value"
-        }
-        if {[dict exists $values $row $where]} {
-            fail GARBLED "$file:$lineNumber: $row at $where is given twice"
-        }
-        dict set values $row $where [dict create value $value unit $unit netlist $netlist]
-    }
-    if {$values eq {}} {
-        fail EMPTY "$file: no values"
-    }
-    return $values
-}
-
 # The rows of table.md, each a dict of its eight columns
 proc ::diopter::datasheet::table {file} {
     set header {Row Limit Worst Unit Where Least Greatest Status}
@@ -359,7 +326,7 @@ proc ::diopter::datasheet::text {config limits pendingFile spec reportFile commi
     if {$typical ni [lmap corner $corners {dict get $corner name}]} {
         fail COLUMN "$limits: no corner named $typical"
     }
-    set rows [collect [rows $limits] $corners [values [file join $spec values.csv]] \
+    set rows [collect [rows $limits] $corners [::diopter::datafile::signoffValues [file join $spec values.csv]] \
         [table [file join $spec table.md]] $typical]
     lassign [ports $config] cell portNames
     set loads [loads $config]

@@ -17,9 +17,7 @@ proc ::diopter::klvs::readFile {file what} {
     if {![file isfile $file]} {
         fail MISSING "no $what at $file"
     }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [::diopter::datafile::text $file]
     if {[string trim $text] eq ""} {
         fail EMPTY "the $what $file is empty"
     }
