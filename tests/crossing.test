@@ -56,6 +56,14 @@ test crossing-10 {values of the schematic fail} {
     codeOf {::diopter::crossing::values [case values_schematic.csv]}
 } {DIOPTER DATA GARBLED}
 
+test crossing-10a {a value given twice at one case fails} {
+    codeOf {::diopter::crossing::values [case values_twice.csv]}
+} {DIOPTER DATA GARBLED}
+
+test crossing-10b {a row whose unit changes between cases fails} {
+    codeOf {::diopter::crossing::values [case values_unit.csv]}
+} {DIOPTER DATA GARBLED}
+
 test crossing-11 {a binding row with no values fails} {
     codeOf {crossed values_no_row.csv}
 } {DIOPTER DATA ROW}
