@@ -8,14 +8,17 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout lef signoff klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup study-crossing wiring-fit model fit-model datasheet datasheet-plots clean
+.PHONY: all netlist layout lef signoff signoff-ctle klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup study-crossing wiring-fit model fit-model datasheet datasheet-plots clean
 
-all: netlist layout signoff
+all: netlist layout signoff signoff-ctle
 
-netlist: cells/tia.spice
+netlist: cells/tia.spice cells/ctle.spice
 
 cells/tia.spice: design/tia/sizes.txt bin/diopter lib/diopter/*.tcl
 	$(TCLSH) bin/diopter netlist design/tia/sizes.txt $@
+
+cells/ctle.spice: design/ctle/sizes.txt bin/diopter lib/diopter/*.tcl
+	$(TCLSH) bin/diopter netlist design/ctle/sizes.txt $@ ctle
 
 layout: build/gds/tia.gds
 
@@ -37,6 +40,10 @@ build/lef/tia.lef: layout/tia_lef.tcl build/gds/tia.gds
 signoff: netlist layout lef model
 	signoff run signoff/tia.toml
 
+# The chain: the TIA with its layout and the CTLE on its schematic
+signoff-ctle: netlist layout lef
+	signoff run signoff/ctle.toml
+
 # The layout against the schematic with the kit's KLayout deck, beside signoff's LVS (doc/klvs.rst)
 klvs: netlist layout
 	$(TCLSH) bin/diopter klvs build/gds/tia.gds cells/tia.spice build/klvs
@@ -44,11 +51,13 @@ klvs: netlist layout
 unit: tools
 	$(TCLSH) tests/all.tcl
 
-# The committed netlist must be the one that the sizes give.
+# The committed netlists must be the ones that the sizes give.
 check-netlist:
 	mkdir -p build/check
 	$(TCLSH) bin/diopter netlist design/tia/sizes.txt build/check/tia.spice
 	diff -u cells/tia.spice build/check/tia.spice
+	$(TCLSH) bin/diopter netlist design/ctle/sizes.txt build/check/ctle.spice ctle
+	diff -u cells/ctle.spice build/check/ctle.spice
 
 # Each bench figure measured a second way at tt
 check-benches: netlist
@@ -205,6 +214,7 @@ chart: $(TABLES)
 
 test: unit check-netlist check-benches bias check-symbolic check-tables check-sizes check-optimise check-predict layout lef klvs model
 	signoff run signoff/tia.toml
+	signoff run signoff/ctle.toml
 
 clean:
 	rm -rf build

@@ -23,24 +23,24 @@ foreach patch [lsort [glob -directory [file join $root tests faults] *.patch]] {
 
 # A fault in the sizes must still give a netlist, or its build fails before
 # the fault reaches a bench.
-proc patchedSizes {patch} {
+proc patchedSizes {patch circuit} {
     global root
     set copy [file join [temporaryDirectory] faulted_sizes.txt]
-    file copy -force [file join $root design tia sizes.txt] $copy
+    file copy -force [file join $root design $circuit sizes.txt] $copy
     exec patch --batch --quiet --input $patch $copy
     return $copy
 }
 
 foreach patch [lsort [glob -directory [file join $root tests faults] *.patch]] {
-    if {![regexp -line {^\+\+\+ b/design/tia/sizes\.txt} [tcltest::viewFile $patch]]} {
+    if {![regexp -line {^\+\+\+ b/design/(tia|ctle)/sizes\.txt} [tcltest::viewFile $patch] -> circuit]} {
         continue
     }
     incr number
     test faults-$number "the sizes of [file tail $patch] give a netlist" -body {
-        set sizes [patchedSizes $patch]
+        set sizes [patchedSizes $patch $circuit]
         lappend auto_path [file join $root lib]
         package require diopter
-        ::diopter::netlist::write $sizes [file join [temporaryDirectory] faulted.spice] "diopter netlist faulted"
+        ::diopter::netlist::write $sizes [file join [temporaryDirectory] faulted.spice] "diopter netlist faulted" $circuit
         file exists [file join [temporaryDirectory] faulted.spice]
     } -cleanup {
         file delete [file join [temporaryDirectory] faulted_sizes.txt] [file join [temporaryDirectory] faulted.spice]

@@ -50,4 +50,84 @@ test netlist-6 {the command line exits non-zero on a missing device} {
         [string match {*device M8 is missing*} $message] [file exists $out]
 } {1 1 0}
 
+# The CTLE
+
+proc ctleNetlist {name} {
+    global cases
+    return [::diopter::netlist::ctle [::diopter::ctle::readSizes [file join $cases $name]] test]
+}
+
+proc ctleError {name} {
+    global cases
+    set out [file join [::tcltest::temporaryDirectory] ctle.spice]
+    file delete $out
+    set code [catch {::diopter::netlist::write [file join $cases $name] $out test ctle} message]
+    return [list $code [lrange $::errorCode 0 2] [file exists $out] $message]
+}
+
+test netlist-7 {each CTLE element sits on its terminals, the resistors on the substrate} {
+    set found {}
+    foreach line [split [ctleNetlist ctle_sizes_good.txt] \n] {
+        if {[string match X* $line]} {
+            lappend found [lrange $line 0 4]
+        }
+    }
+    set found
+} {{XM1 out g s vss} {XM2 bias bias sb vss} {XRL vdd out vss rppd} {XRS s vss vss rppd} {XCS s vss cap_cmim w=14.14u} {XCC in g cap_cmim w=25.82u} {XRG1 g gb vss rhigh} {XRG2 gb bias vss rhigh} {XRB sb vss vss rppd} {XRREF vdd bias vss rppd}}
+
+test netlist-8 {the CTLE's sizes are written as given, with no m=} {
+    set text [ctleNetlist ctle_sizes_good.txt]
+    regexp -line {^XM1 .*$} $text transistor
+    regexp -line {^XRG2 .*$} $text resistor
+    regexp -line {^XCC .*$} $text capacitor
+    list [lrange $transistor 5 end] [lrange $resistor 4 end] [lrange $capacitor 3 end] [regexp {\sm\s*=} $text] \
+        [regexp -line {^\.subckt .*$} $text]
+} {{sg13_lv_nmos w=14.00u l=0.13u ng=7} {rhigh w=0.50u l=500.00u b=0} {cap_cmim w=25.82u l=25.82u} 0 1}
+
+test netlist-9 {a CTLE sizes file without its degeneration capacitor gives no netlist} {
+    lassign [ctleError ctle_sizes_missing_capacitor.txt] code errorCode written message
+    list $code $errorCode $written [string match {*device CS is missing*} $message]
+} {1 {DIOPTER SIZES DEVICE} 0 1}
+
+test netlist-10 {a garbled length gives no netlist} {
+    lrange [ctleError ctle_sizes_garbled.txt] 0 2
+} {1 {DIOPTER DATA GARBLED} 0}
+
+test netlist-11 {an unknown device type gives no netlist} {
+    lassign [ctleError ctle_sizes_unknown_type.txt] code errorCode written message
+    list $code $errorCode $written [string match {*RG2 has unknown type rpoly*} $message]
+} {1 {DIOPTER SIZES TYPE} 0 1}
+
+test netlist-12 {a resistor where the CTLE has its coupling capacitor gives no netlist} {
+    lassign [ctleError ctle_sizes_swapped_type.txt] code errorCode written message
+    list $code $errorCode $written [string match {*CC must be cmim, not rppd*} $message]
+} {1 {DIOPTER SIZES TYPE} 0 1}
+
+test netlist-13 {an unknown circuit and a missing sizes file fail on the command line} {
+    set out [file join [::tcltest::temporaryDirectory] ctle.spice]
+    file delete $out
+    set unknown [catch {exec tclsh [file join $root bin diopter] netlist [file join $cases ctle_sizes_good.txt] $out lna} message]
+    set missing [catch {exec tclsh [file join $root bin diopter] netlist [file join $cases no_such_sizes.txt] $out ctle}]
+    list $unknown [string match {*unknown circuit lna*} $message] $missing [file exists $out]
+} {1 1 1 0}
+
+test netlist-14 {ngspice runs the CTLE netlist with the header's models and finds M1 saturated} -setup {
+    set folder [file join [::tcltest::temporaryDirectory] ctle_op]
+    file delete -force $folder
+    set cell [file join $folder ctle.spice]
+    file mkdir $folder
+    ::diopter::netlist::write [file join $cases ctle_sizes_good.txt] $cell test ctle
+    set corner {name tt process tt vdd 1.2 temp 27}
+    ::diopter::spice::writeDeck $folder run.sp [join [list "* CTLE alone at tt" [::diopter::spice::header $corner] \
+        ".include $cell" "vdd vdd 0 {vdd}" "vin in 0 0.67" "xdut in out vdd 0 ctle" ".control" "op" \
+        "let headroom = @n.xdut.xm1.nsg13_lv_nmos\[vds\] - @n.xdut.xm1.nsg13_lv_nmos\[vdss\]" \
+        {echo "headroom = $&headroom"} ".endc" ".end" ""] \n]
+} -body {
+    lassign [dict get [::diopter::pool::run [list [list $folder run.sp]] 1] $folder] status output
+    set figures [::diopter::spice::figures $output headroom]
+    list $status [expr {[dict get $figures headroom] > 0.05}]
+} -cleanup {
+    file delete -force $folder
+} -result {0 1}
+
 cleanupTests

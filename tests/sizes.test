@@ -80,4 +80,36 @@ test sizes-14 {an empty file fails} {
     lindex [errorOf {::diopter::datafile::parse "# only a comment\n" inline {device} {}}] 0
 } {DIOPTER DATA COLUMN}
 
+test sizes-15 {an rhigh of the kit's least 0.96 um passes and 0.95 um fails} {
+    set rows [list [dict create device R1 type rhigh w_um 0.50 l_um 0.96 nf 1]]
+    set first [lindex [errorOf {::diopter::sizes::check $rows inline R1}] 0]
+    set rows [list [dict create device R1 type rhigh w_um 0.50 l_um 0.95 nf 1]]
+    list $first [lindex [errorOf {::diopter::sizes::check $rows inline R1}] 0]
+} {ok {DIOPTER SIZES LENGTH}}
+
+test sizes-16 {a MIM side of 1.14 um passes and 1.13 um fails, in either side} {
+    lmap {w l} {1.14 1.14 1.13 1.14 1.14 1.13} {
+        set rows [list [dict create device C1 type cmim w_um $w l_um $l nf 1]]
+        lindex [errorOf {::diopter::sizes::check $rows inline C1}] 0
+    }
+} {ok {DIOPTER SIZES LENGTH} {DIOPTER SIZES LENGTH}}
+
+test sizes-17 {a MIM just under the kit's 8 pF passes and one just over fails} {
+    lmap {w l} {73.02 73.02 73.04 73.04} {
+        set rows [list [dict create device C1 type cmim w_um $w l_um $l nf 1]]
+        lindex [errorOf {::diopter::sizes::check $rows inline C1}] 0
+    }
+} {ok {DIOPTER SIZES LENGTH}}
+
+test sizes-18 {a capacitor of two fingers fails} {
+    set rows [list [dict create device C1 type cmim w_um 10.00 l_um 10.00 nf 2]]
+    lassign [errorOf {::diopter::sizes::check $rows inline C1}] code message
+    list $code [string match {*C1 is a capacitor and must have nf = 1*} $message]
+} {{DIOPTER SIZES FINGERS} 1}
+
+test sizes-19 {the committed CTLE sizes read with the types of its circuit} {
+    set sizes [::diopter::ctle::readSizes [file join $cases .. .. design ctle sizes.txt]]
+    list [lsort [dict keys $sizes]] [dict get $sizes CC type] [dict get $sizes RG2 type]
+} {{CC CS M1 M2 RB RG1 RG2 RL RREF RS} cmim rhigh}
+
 cleanupTests

@@ -50,11 +50,12 @@ test spice-5 {a kit that is not installed fails} {
     set code
 } {DIOPTER KIT MISSING}
 
-test spice-6 {the header selects the corner's models, typical resistors, temperature and supply} {
+test spice-6 {the header selects the corner's models, typical resistors and MIMs, temperature and supply} {
     set text [::diopter::spice::header {name ss_cold process ss vdd 1.2 temp -25}]
     list [regexp {cornerMOSlv\.lib mos_ss$} [lindex [split $text \n] 0]] \
-        [regexp {cornerRES\.lib res_typ$} [lindex [split $text \n] 1]] [lrange [split $text \n] 2 end]
-} {1 1 {{.temp -25} {.param vdd=1.2}}}
+        [regexp {cornerRES\.lib res_typ$} [lindex [split $text \n] 1]] \
+        [regexp {cornerCAP\.lib cap_typ$} [lindex [split $text \n] 2]] [lrange [split $text \n] 3 end]
+} {1 1 1 {{.temp -25} {.param vdd=1.2}}}
 
 test spice-6a {a corner that names its resistors gets that corner} {
     set text [::diopter::spice::header {name ss_cold process ss vdd 1.2 temp -25 res wcs}]

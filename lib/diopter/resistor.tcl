@@ -15,7 +15,6 @@ namespace eval ::diopter::resistor {
 
     # Every resistor of ours is drawn this wide (um).
     variable width 2.0
-    variable leastLength 0.5
 }
 
 # Body and heads (ohm per um of length, and ohm) of a device W um wide at TEMP (C)

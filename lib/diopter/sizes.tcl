@@ -1,8 +1,16 @@
 # Device sizes of a block
 
 namespace eval ::diopter::sizes {
-    variable types {nmos sg13_lv_nmos pmos sg13_lv_pmos rppd rppd}
+    variable types {nmos sg13_lv_nmos pmos sg13_lv_pmos rppd rppd rhigh rhigh cmim cap_cmim}
     variable minFinger 0.3
+
+    # Least width and length (um) of each passive device, from the kit's
+    # PCell limits. Every passive is one body, so its nf is 1.
+    variable passives {rppd {0.5 0.5} rhigh {0.5 0.96} cmim {1.14 1.14}}
+
+    # The kit's largest MIM (F) and its capacitance per area (F/um2)
+    variable largestMim 8e-12
+    variable mimDensity 1.5e-15
 }
 
 # Returns a dict keyed by device name, each a dict of type, w, l and nf.
@@ -15,6 +23,7 @@ proc ::diopter::sizes::read {file expected} {
 proc ::diopter::sizes::check {rows source expected} {
     variable types
     variable minFinger
+    variable passives
     set sizes {}
     foreach row $rows {
         set name [dict get $row device]
@@ -26,7 +35,7 @@ proc ::diopter::sizes::check {rows source expected} {
             error "diopter: $source: unknown device $name (expected [join $expected {, }])" {} {DIOPTER SIZES DEVICE}
         }
         if {![dict exists $types $type]} {
-            error "diopter: $source: $name has unknown type $type (expected nmos, pmos or rppd)" {} {DIOPTER SIZES TYPE}
+            error "diopter: $source: $name has unknown type $type (expected [join [dict keys $types] {, }])" {} {DIOPTER SIZES TYPE}
         }
         set width [dict get $row w_um]
         set length [dict get $row l_um]
@@ -34,8 +43,8 @@ proc ::diopter::sizes::check {rows source expected} {
         if {![string is integer -strict $fingers] || $fingers < 1} {
             error "diopter: $source: $name has a finger count that is not a positive integer: $fingers" {} {DIOPTER SIZES FINGERS}
         }
-        if {$type eq "rppd"} {
-            dict set sizes $name [resistor $name $width $length $fingers $source]
+        if {[dict exists $passives $type]} {
+            dict set sizes $name [passive $name $type $width $length $fingers $source]
             continue
         }
         if {$length < 0.13 || $length > 10.0} {
@@ -58,19 +67,36 @@ proc ::diopter::sizes::check {rows source expected} {
     return $sizes
 }
 
-# A resistor is one straight body at least the kit's least width and length.
-proc ::diopter::sizes::resistor {name width length fingers source} {
-    set least $::diopter::resistor::leastLength
+# A resistor or capacitor is one body, at least the kit's least width and length.
+proc ::diopter::sizes::passive {name type width length fingers source} {
+    variable passives
+    variable largestMim
+    variable mimDensity
+    lassign [dict get $passives $type] leastWidth leastLength
+    set kind [expr {$type eq "cmim" ? "capacitor" : "resistor"}]
     if {$fingers != 1} {
-        error "diopter: $source: $name is a resistor and must have nf = 1, not $fingers" {} {DIOPTER SIZES FINGERS}
+        error "diopter: $source: $name is a $kind and must have nf = 1, not $fingers" {} {DIOPTER SIZES FINGERS}
     }
-    if {$width < $least || $length < $least} {
-        error "diopter: $source: $name is $width by $length um, under the least $least um" {} {DIOPTER SIZES LENGTH}
+    if {$width < $leastWidth - 1e-9 || $length < $leastLength - 1e-9} {
+        error "diopter: $source: $name is $width by $length um, under the $type's least $leastWidth by $leastLength um" {} {DIOPTER SIZES LENGTH}
     }
     if {![onGrid $width] || ![onGrid $length]} {
         error "diopter: $source: $name has a width or length off the 10 nm grid" {} {DIOPTER SIZES GRID}
     }
-    return [dict create type rppd w $width l $length nf 1]
+    if {$type eq "cmim" && $width * $length * $mimDensity > $largestMim} {
+        error "diopter: $source: $name is $width by $length um, over the kit's largest MIM of [expr {$largestMim * 1e12}] pF" {} {DIOPTER SIZES LENGTH}
+    }
+    return [dict create type $type w $width l $length nf 1]
+}
+
+# The types are part of a circuit, so a sizes file may not swap them.
+proc ::diopter::sizes::checkTypes {sizes types source} {
+    dict for {name size} $sizes {
+        set want [dict get $types $name]
+        if {[dict get $size type] ne $want} {
+            error "diopter: $source: $name must be $want, not [dict get $size type]" {} {DIOPTER SIZES TYPE}
+        }
+    }
 }
 
 proc ::diopter::sizes::onGrid {micrometres} {

@@ -27,9 +27,10 @@ proc ::diopter::spice::modelLibrary {} {
     return [file join [kitRoot] libs.tech ngspice models cornerMOSlv.lib]
 }
 
-# Deck lines that select the corner's MOS and resistor models, temperature
-# and supply. The resistors sit at the kit's typical corner unless the corner
-# names res (bcs or wcs), as the specification's corners do not.
+# Deck lines that select the corner's MOS, resistor and MIM models,
+# temperature and supply. The resistors sit at the kit's typical corner unless
+# the corner names res (bcs or wcs), as the specification's corners do not,
+# and the MIM always does.
 proc ::diopter::spice::header {corner} {
     set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
     if {$res ni {typ bcs wcs}} {
@@ -38,6 +39,7 @@ proc ::diopter::spice::header {corner} {
     return [join [list \
         ".lib [modelLibrary] mos_[dict get $corner process]" \
         ".lib [file join [file dirname [modelLibrary]] cornerRES.lib] res_$res" \
+        ".lib [file join [file dirname [modelLibrary]] cornerCAP.lib] cap_typ" \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd]"] \n]
 }

@@ -189,10 +189,5 @@ proc ::diopter::tia::readSizes {file} {
 # The device types are part of the topology, so a sizes file may not swap them.
 proc ::diopter::tia::checkTypes {sizes source} {
     variable types
-    dict for {name size} $sizes {
-        set want [dict get $types $name]
-        if {[dict get $size type] ne $want} {
-            error "diopter: $source: $name must be $want, not [dict get $size type]" {} {DIOPTER SIZES TYPE}
-        }
-    }
+    ::diopter::sizes::checkTypes $sizes $types $source
 }
