@@ -932,7 +932,9 @@ out to s3 comes to 0.536 fF a finger of M3 at 0.22 um, between the 0.495 fF at 0
 Record of the three attempts
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-bw has had three attempts, each with its sizes, its sign-off run and its least bandwidth over the nine corners. The records below are what the locked specification's out_of_reach entry for the row needs, and signoff/pending carries the row as attempt 3 of 3 until the lock takes them.
+bw has had three attempts, each with its sizes, its sign-off run and its least bandwidth over the nine corners. The records below are what the locked specification's out_of_reach entry for the row needs, and the lock has now taken them: the locked bw row's out_of_reach names the three record files, while signoff/pending still carries the row as attempt 3 of 3.
+
+The three records stand in doc/attempts, one file per attempt (tia-bw-1.rst, tia-bw-2.rst and tia-bw-3.rst), each with its sizes, its run and its figures.
 
 .. list-table::
    :header-rows: 1
