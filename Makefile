@@ -59,9 +59,10 @@ check-netlist:
 	$(TCLSH) bin/diopter netlist design/ctle/sizes.txt build/check/ctle.spice ctle
 	diff -u cells/ctle.spice build/check/ctle.spice
 
-# Each bench figure measured a second way at tt
+# Each bench figure measured a second way at tt, the TIA's and then the CTLE's
 check-benches: netlist
 	$(TCLSH) bin/diopter crosscheck
+	$(TCLSH) bin/diopter crosscheck ctle
 
 # Operating point, branch currents and bias spread of the schematic at every corner
 bias: netlist

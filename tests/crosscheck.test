@@ -188,8 +188,12 @@ test crosscheck-supply-1 {the supply-side devices are those with their source at
 # decks
 test crosscheck-deck-1 {the header names the corner, temperature, supply and cell} {
     set lines [split [::diopter::crosscheck::header /project title] \n]
-    list [lindex $lines 0] [lrange $lines 1 5]
-} {{* title} {{.lib cornerMOSlv.lib mos_tt} {.lib cornerRES.lib res_typ} {.temp 27} {.param vdd=1.2} {.include /project/cells/tia.spice}}}
+    list [lindex $lines 0] [lrange $lines 1 6] [lindex $lines 7]
+} {{* title} {{.lib cornerMOSlv.lib mos_tt} {.lib cornerRES.lib res_typ} {.lib cornerCAP.lib cap_typ} {.temp 27} {.param vdd=1.2} {.include /project/cells/tia.spice}} .control}
+
+test crosscheck-deck-1a {the chain's header includes both cells in order} {
+    lsearch -all -inline [split [::diopter::crosscheck::header /project title {tia ctle}] \n] .include*
+} {{.include /project/cells/tia.spice} {.include /project/cells/ctle.spice}}
 
 test crosscheck-deck-2 {the operating point probes the supply-side currents of the schematic} {
     set deck [::diopter::crosscheck::opDeck /project]

@@ -17,6 +17,8 @@ namespace eval ::diopter::crosscheck {
         rise      {abs 0    rel 0.25}
         overshoot {abs 0    rel 0.35}
         eye       {abs 0    rel 0.20}
+        cin_hand  {abs 0    rel 0.25}
+        boost_hand {abs 1.0 rel 0}
     }
 
     variable inputStep 2e-6
@@ -258,19 +260,23 @@ proc ::diopter::crosscheck::compareZt {ztDbohm slopeOhm} {
 
 # Decks and runs
 
-proc ::diopter::crosscheck::header {root title} {
-    set cell [file join $root cells tia.spice]
-    return [join [list \
+# CELLS are names under cells/ or paths of netlists.
+proc ::diopter::crosscheck::header {root title {cells tia}} {
+    set lines [list \
         "* $title" \
         ".lib cornerMOSlv.lib mos_tt" \
         ".lib cornerRES.lib res_typ" \
+        ".lib cornerCAP.lib cap_typ" \
         ".temp 27" \
-        ".param vdd=1.2" \
-        ".include $cell" \
-        ".control" \
-        "set num_threads=1" \
-        ".endc" \
-        ""] \n]
+        ".param vdd=1.2"]
+    foreach cell $cells {
+        if {[file extension $cell] ne ".spice"} {
+            set cell [file join $root cells $cell.spice]
+        }
+        lappend lines ".include $cell"
+    }
+    lappend lines ".control" "set num_threads=1" ".endc" ""
+    return [join $lines \n]
 }
 
 # The bench deck without its title line
@@ -330,10 +336,12 @@ proc ::diopter::crosscheck::run {dir name deck} {
     return $text
 }
 
-proc ::diopter::crosscheck::runBench {root dir bench required} {
-    set file [file join $root benches tia_$bench.sp]
-    set deck "[header $root "bench $bench at tt, 27 C"][benchBody $file]"
-    set name bench_$bench
+proc ::diopter::crosscheck::runBench {root dir bench required {circuit tia} {cells tia} {name ""}} {
+    set file [file join $root benches ${circuit}_$bench.sp]
+    set deck "[header $root "bench $bench at tt, 27 C" $cells][benchBody $file]"
+    if {$name eq ""} {
+        set name bench_$bench
+    }
     set text [run $dir $name $deck]
     return [::diopter::spice::figures $text $required [file join $dir $name $name.log]]
 }
