@@ -27,7 +27,7 @@ Every bench in benches/ is a plain ngspice deck with a title line. It loads the 
      - rise_ps, overshoot_pct, swing_mv
      - step_overshoot (stretch)
    * - eye
-     - benches/tia_eye.sp, with benches/tia_eye_post.tcl
+     - benches/tia_eye.sp, with benches/eye_post.tcl
      - eye10_mv, eye50_mv, eye100_mv, eye200_mv and width10_ps to width200_ps
      - eye10 (stretch)
    * - startup
@@ -51,7 +51,9 @@ Eye
 
 The eye bench drives four copies of the TIA with a unipolar PRBS7 current at 10 Gb/s, 0 to 10, 50, 100 and 200 uA, with 20 ps edges. The input therefore carries the mean photocurrent as DC, as a photodiode does, and at 200 uA M1 sinks 100 uA more on average. The pattern comes from lib/diopter/prbs.tcl, a seven-stage Fibonacci register for x^7 + x^6 + 1 seeded with ones, which starts 1111111000000100000110000101000111. ``tclsh benches/tia_eye_bits.tcl`` writes it as the PWL voltage source of benches/tia_eye_bits.inc (180 bits, committed beside the deck), and a behavioural current source per copy scales it to that copy's peak-to-peak current. eye.test checks that the committed file is what the generator writes.
 
-After the run, benches/tia_eye_post.tcl reads the four waveforms that the deck wrote with ``wrdata`` and measures each eye over the 127 bits (one whole period of the pattern, so every run of seven bits appears once) from the first bit at or after 5 ns. For each sampling phase on a 1 ps grid over two bit periods it takes the least sample of the ones and the greatest of the zeros. The eye height is their difference at the best phase, and the eye width is the run of phases around it where that difference stays above zero. The script refuses fewer than 100 bits, a waveform that ends before the last sample, and any line that it cannot read, and then prints no figure.
+After the run, benches/eye_post.tcl reads the four waveforms that the deck wrote with ``wrdata`` and measures each eye over the 127 bits (one whole period of the pattern, so every run of seven bits appears once) from the first bit at or after 5 ns. For each sampling phase on a 1 ps grid over two bit periods it takes the least sample of the ones and the greatest of the zeros. The eye height is their difference at the best phase, and the eye width is the run of phases around it where that difference stays above zero. The script refuses fewer than 100 bits, a waveform that ends before the last sample, and any line that it cannot read, and then prints no figure.
+
+The same script serves the CTLE's eye bench, whose common-source stage inverts, so the chain's ones sit low at its output. ``--inverted`` measures the negative of each waveform, so an inverted copy of a waveform gives the same height, phase and width as the waveform itself, and ``--currents`` names the waveforms to read (``--currents 10`` reads ``out10`` only, and the default is ``10 50 100 200``). The CTLE's bench is meant to run ``tclsh benches/eye_post.tcl --inverted --currents 10``. Before printing, the script checks each waveform's sense at the phase where the mean of the ones and the mean of the zeros differ most. If the ones sit below the zeros there, the waveform was read with the wrong polarity, and the script names the polarity and prints no figure, rather than a shut eye. We judge at that phase and not at the best one because a waveform read the wrong way is least shut where its samples follow the neighbouring bits, and there the two means hardly differ. A count of currents that does not match the file's columns fails as a garbled file.
 
 The run takes about 40 s a corner on one core. The deck limits the time step to 5 ps, which moved the eye heights at tt by under 0.3 % from a run at 1 ps (41 s against 209 s on one core).
 

@@ -117,7 +117,7 @@ proc postRun {folder args} {
     set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : {}}]
     set ::env(SIGNOFF_DIR) $folder
     set code 0
-    set failed [catch {exec [info nameofexecutable] [file join $root benches tia_eye_post.tcl] {*}$args 2> $errors} output options]
+    set failed [catch {exec [info nameofexecutable] [file join $root benches eye_post.tcl] {*}$args 2> $errors} output options]
     if {$saved eq {}} {
         unset ::env(SIGNOFF_DIR)
     } else {
@@ -136,18 +136,34 @@ proc postRun {folder args} {
     return $result
 }
 
-# Runs the post script on a case file copied in as eye.txt. Returns the exit
-# code, whether stdout holds any figure and whether stderr says anything.
-proc postCase {name} {
+# Runs the post script with ARGS on a case file copied in as eye.txt. Returns
+# the exit code, whether stdout holds any figure and whether stderr says anything.
+proc postCase {name args} {
     set folder [file join [temporaryDirectory] post_$name]
     file delete -force $folder
     file mkdir $folder
     if {$name ne "missing"} {
         file copy [file join $::here cases eye_$name.txt] [file join $folder eye.txt]
     }
-    lassign [postRun $folder] code output errors
+    lassign [postRun $folder {*}$args] code output errors
     file delete -force $folder
     list $code [regexp {eye|width} $output] [expr {[string trim $errors] ne ""}]
+}
+
+# Writes WAVEFORM as a wrdata file in FOLDER, one column pair for each scale
+proc writeScaled {folder waveform scales} {
+    file delete -force $folder
+    file mkdir $folder
+    lassign $waveform times values
+    set channel [open [file join $folder eye.txt] w]
+    foreach time $times value $values {
+        set row {}
+        foreach scale $scales {
+            append row [format " %.8e  %.8e " $time [expr {$value * $scale}]]
+        }
+        puts $channel $row
+    }
+    close $channel
 }
 
 # PRBS7 sequence
@@ -345,6 +361,93 @@ test eye-measure-5 {the default step is 1 ps} {
     set eye [measureOf [pwlWave $bits 100e-12 25e-12] $bits 100e-12 5e-9 127]
     summary $eye 1e12
 } {1.000000 25.000000 100.000000 1.000000 0.000000}
+
+# polarity
+
+set lag [firstOrder $bits 100e-12 10e-12 1e-12 18000]
+
+# The lag stand-in negated, and mirrored about 0.68 V as a common-source stage's
+# output would be, read as inverted
+test eye-polarity-1 {an inverted copy read as inverted gives the plain one's height, phase and width} {
+    lassign $lag times values
+    set plain [::diopter::eye::measure $times $values $bits 100e-12 5e-9 127]
+    set negated [::diopter::eye::measure $times [lmap value $values {expr {-$value}}] $bits 100e-12 5e-9 127 1e-12 inverted]
+    set mirrored [::diopter::eye::measure $times [lmap value $values {expr {0.68 - $value}}] $bits 100e-12 5e-9 127 1e-12 inverted]
+    set shape {height phase width}
+    list [expr {[lmap name $shape {dict get $negated $name}] eq [lmap name $shape {dict get $plain $name}]}] \
+        [expr {abs([dict get $mirrored height] - [dict get $plain height]) < 1e-12}] \
+        [expr {[dict get $mirrored phase] == [dict get $plain phase]}] [expr {[dict get $mirrored width] == [dict get $plain width]}] \
+        [expr {abs([dict get $plain height] - (1.0 - 2.0 * exp(-10.0))) < 1e-8}] \
+        [format %.3f [expr {[dict get $plain phase] * 1e12}]] [format %.3f [expr {[dict get $plain width] * 1e12}]]
+} {1 1 1 1 1 100.000 100.000}
+
+# eye-measure-4's shut eye, read as inverted. The levels are those of the negative.
+test eye-polarity-2 {the inverted pwl source read as inverted gives the plain source's eye} {
+    lassign [pwlWave $bits 100 25] times values
+    set eye [::diopter::eye::measure $times [lmap value $values {expr {1 - $value}}] $bits 100 5000 127 1 inverted]
+    list {*}[summary $eye] [dict get $eye polarity]
+} {1.000000 25.000000 100.000000 0.000000 -1.000000 inverted}
+
+test eye-polarity-3 {plain is the default and gives the same eye as plain given} {
+    lassign [pwlWave $bits 100 25] times values
+    set default [::diopter::eye::measure $times $values $bits 100 5000 127 1]
+    set given [::diopter::eye::measure $times $values $bits 100 5000 127 1 plain]
+    list [expr {$default eq $given}] [dict get $default polarity] [format %.6f [dict get $default mean_one]] \
+        [format %.6f [dict get $default mean_zero]]
+} {1 plain 1.000000 0.000000}
+
+test eye-polarity-4 {a polarity other than plain or inverted fails} {
+    lmap polarity {Inverted invert negative {} {plain inverted}} {
+        codeOf {measureOf [pwlWave $bits 100 25] $bits 100 5000 127 1 $polarity}
+    }
+} {{DIOPTER EYE POLARITY} {DIOPTER EYE POLARITY} {DIOPTER EYE POLARITY} {DIOPTER EYE POLARITY} {DIOPTER EYE POLARITY}}
+
+# sense
+
+proc senseOf {meanOne meanZero polarity} {
+    codeOf {::diopter::eye::checkSense [dict create mean_one $meanOne mean_zero $meanZero polarity $polarity]}
+}
+
+test eye-sense-1 {ones a hair above the zeros pass and a hair below fail, read either way} {
+    set zero 1.2e-3
+    set hair 1e-15
+    lmap polarity {plain inverted} {
+        list [senseOf [expr {$zero + $hair}] $zero $polarity] [senseOf $zero $zero $polarity] \
+            [senseOf [expr {$zero - $hair}] $zero $polarity] [senseOf [expr {-$zero - $hair}] [expr {-$zero}] $polarity]
+    }
+} {{ok ok {DIOPTER EYE SENSE} {DIOPTER EYE SENSE}} {ok ok {DIOPTER EYE SENSE} {DIOPTER EYE SENSE}}}
+
+test eye-sense-2 {the message names the polarity read and the one the waveform looks to have} {
+    lmap polarity {plain inverted} {
+        catch {::diopter::eye::checkSense [dict create mean_one 0 mean_zero 1 polarity $polarity]} message
+        set message
+    }
+} {{eye: read plain, the ones sit below the zeros on average, so the waveform looks inverted} {eye: read inverted, the ones sit below the zeros on average, so the waveform looks plain}}
+
+# Ones at 0.5 + DELTA and zeros at 0.5, clean at phase 60
+test eye-sense-3 {a waveform whose ones sit a hair above or below its zeros passes or fails} {
+    lmap delta {1e-9 -1e-9} {
+        set levels [lmap bit $bits {expr {$bit ? 0.5 + $delta : 0.5}}]
+        codeOf {::diopter::eye::checkSense [measureOf [triangleWave $levels 100 -40] $bits 100 5000 127 1]}
+    }
+} {ok {DIOPTER EYE SENSE}}
+
+test eye-sense-4 {a plain waveform read as inverted and an inverted one read plain fail, and each read right passes} {
+    lassign $lag times values
+    set inverted [lmap value $values {expr {0.68 - $value}}]
+    lmap {wave polarity} [list $values plain $values inverted $inverted plain $inverted inverted] {
+        codeOf {::diopter::eye::checkSense [::diopter::eye::measure $times $wave $bits 100e-12 5e-9 127 1e-12 $polarity]}
+    }
+} {ok {DIOPTER EYE SENSE} {DIOPTER EYE SENSE} ok}
+
+# The inverted lag read plain is least shut at phase 0, where each sample is the
+# bit before, and its ones and zeros differ most at 100 ps, the plain eye's best.
+test eye-sense-5 {a waveform read the wrong way is judged where its means differ most, not at its best phase} {
+    lassign $lag times values
+    set eye [::diopter::eye::measure $times [lmap value $values {expr {0.68 - $value}}] $bits 100e-12 5e-9 127]
+    list [format %.3f [expr {[dict get $eye phase] * 1e12}]] [format %.3f [expr {[dict get $eye mean_phase] * 1e12}]] \
+        [expr {[dict get $eye mean_one] < [dict get $eye mean_zero] - 0.99}]
+} {0.000 100.000 1}
 
 # limits
 
@@ -592,7 +695,7 @@ test eye-post-2 {the post script fails with a message and no figure on every bad
 test eye-post-3 {the post script fails without SIGNOFF_DIR or a file, and on a file named that is missing} -body {
     set saved [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : {}}]
     unset -nocomplain ::env(SIGNOFF_DIR)
-    set script [file join $root benches tia_eye_post.tcl]
+    set script [file join $root benches eye_post.tcl]
     set unset [catch {exec [info nameofexecutable] $script 2>@1} message]
     set missing [lindex [postRun [temporaryDirectory] [file join $here cases eye_no_such_file.txt]] 0]
     list $unset [string match "*SIGNOFF_DIR*" $message] $missing
@@ -612,5 +715,88 @@ test eye-post-4 {a file named on the command line takes the place of SIGNOFF_DIR
 } -cleanup {
     file delete -force $folder
 } -result {1 1}
+
+test eye-post-5 {the post script reads an inverted copy with --inverted as the plain one without it} -body {
+    set folder [file join [temporaryDirectory] post_inverted]
+    writeScaled $folder $lag {1e-3 5e-3 10e-3 20e-3}
+    set plain [postRun $folder]
+    writeScaled $folder $lag {-1e-3 -5e-3 -10e-3 -20e-3}
+    set inverted [postRun $folder --inverted]
+    list [expr {$inverted eq $plain}] [lindex $inverted 0] [llength [split [lindex $inverted 1] \n]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 0 8}
+
+test eye-post-6 {a plain file read --inverted and an inverted one read plain fail with the polarity named and no figure} -body {
+    set folder [file join [temporaryDirectory] post_sense]
+    set results {}
+    foreach {scales options} {{1e-3 5e-3 10e-3 20e-3} --inverted {-1e-3 -5e-3 -10e-3 -20e-3} {}} {
+        writeScaled $folder $lag $scales
+        lassign [postRun $folder {*}$options] code output errors
+        lappend results [list $code [regexp {eye|width} $output] [regexp {out10: eye: read (plain|inverted),} $errors -> polarity] $polarity]
+    }
+    set results
+} -cleanup {
+    file delete -force $folder
+} -result {{1 0 1 inverted} {1 0 1 plain}}
+
+test eye-post-7 {one waveform of the wrong sense among four fails the whole file} -body {
+    set folder [file join [temporaryDirectory] post_one_wrong]
+    writeScaled $folder $lag {1e-3 5e-3 10e-3 -20e-3}
+    lassign [postRun $folder] code output errors
+    list $code [regexp {eye|width} $output] [string match "eye_post: out200: *read plain*" [string trim $errors]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 0 1}
+
+test eye-post-8 {with --inverted every bad file and a missing one still fail with a message and no figure} {
+    lmap name {garbled short columns times nan missing} {
+        postCase $name --inverted
+    }
+} {{1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1} {1 0 1}}
+
+test eye-post-9 {--currents 10 reads one waveform and prints its height and width only, either polarity} -body {
+    set folder [file join [temporaryDirectory] post_one]
+    writeScaled $folder $lag 2.5e-3
+    set plain [postRun $folder --currents 10]
+    writeScaled $folder $lag -2.5e-3
+    list $plain [postRun $folder --inverted --currents 10] [postRun $folder --currents 10 --inverted [file join $folder eye.txt]]
+} -cleanup {
+    file delete -force $folder
+} -result {{0 {eye10_mv = 2.4998
+width10_ps = 100.0} {}} {0 {eye10_mv = 2.4998
+width10_ps = 100.0} {}} {0 {eye10_mv = 2.4998
+width10_ps = 100.0} {}}}
+
+test eye-post-10 {a --currents list whose count differs from the file's waveforms fails} -body {
+    set folder [file join [temporaryDirectory] post_count]
+    set results {}
+    writeScaled $folder $lag 1e-3
+    foreach options {{} {--currents {10 50}}} {
+        lassign [postRun $folder {*}$options] code output errors
+        lappend results [list $code [regexp {eye|width} $output] [string match "*GARBLED*" $errors] [string match "*expected * columns*" $errors]]
+    }
+    writeScaled $folder $lag {1e-3 5e-3 10e-3 20e-3}
+    foreach options {{--currents 10} {--currents {10 50 100}} {--currents {10 50 100 200 400}}} {
+        lassign [postRun $folder {*}$options] code output errors
+        lappend results [list $code [regexp {eye|width} $output] [string match "*GARBLED*" $errors] [string match "*expected * columns*" $errors]]
+    }
+    set results
+} -cleanup {
+    file delete -force $folder
+} -result {{1 0 0 1} {1 0 0 1} {1 0 0 1} {1 0 0 1} {1 0 0 1}}
+
+test eye-post-11 {an unknown option, a missing, empty, repeated or unwhole --currents and two files fail with the usage} -body {
+    set folder [file join [temporaryDirectory] post_usage]
+    writeScaled $folder $lag 1e-3
+    set file [file join $folder eye.txt]
+    lmap options [list --invert --plain --currents {--currents {}} {--currents {10 10}} {--currents 1.5} \
+            {--currents 010} {--currents ten} [list $file $file]] {
+        lassign [postRun $folder {*}$options] code output errors
+        list $code [regexp {eye|width} $output] [string match "usage: *" $errors]
+    }
+} -cleanup {
+    file delete -force $folder
+} -result {{2 0 1} {2 0 1} {2 0 1} {2 0 1} {2 0 1} {2 0 1} {2 0 1} {2 0 1} {2 0 1}}
 
 cleanupTests

@@ -342,7 +342,7 @@ proc ::diopter::crosscheck::runBench {root dir bench required} {
 proc ::diopter::crosscheck::runEye {root dir} {
     runBench $root $dir eye {}
     set waveforms [file join $dir bench_eye eye.txt]
-    set script [file join $root benches tia_eye_post.tcl]
+    set script [file join $root benches eye_post.tcl]
     if {[catch {exec [info nameofexecutable] $script $waveforms 2>@1} text]} {
         fail POST "the eye post script failed: [lindex [split [string trim $text] \n] end]"
     }

@@ -21,12 +21,18 @@ proc ::diopter::eye::requireNumber {name value} {
 }
 
 # Each bit k from the first at or after SETTLE is sampled at k * PERIOD + phase,
-# over phases 0, STEP, ... below two periods. Returns a dict of height, phase,
-# width, ones, zeros, level_one and level_zero.
-proc ::diopter::eye::measure {times values bits period settle count {step 1e-12}} {
+# over phases 0, STEP, ... below two periods. An inverted POLARITY measures the
+# waveform's negative, and the levels and means returned are then those of the
+# negative. Returns a dict of height, phase, width, ones, zeros, level_one,
+# level_zero, mean_phase, mean_one, mean_zero and polarity, where the means are
+# taken at the phase at which they differ most.
+proc ::diopter::eye::measure {times values bits period settle count {step 1e-12} {polarity plain}} {
     variable leastCount
 
     # arguments
+    if {$polarity ni {plain inverted}} {
+        fail POLARITY "the polarity must be plain or inverted, not $polarity"
+    }
     foreach name {period settle step} {
         requireNumber $name [set $name]
     }
@@ -43,6 +49,9 @@ proc ::diopter::eye::measure {times values bits period settle count {step 1e-12}
         fail COUNT "at least $leastCount bits must be sampled after settling, not $count"
     }
     checkWaveform $times $values
+    if {$polarity eq "inverted"} {
+        set values [lmap value $values {expr {-$value}}]
+    }
     foreach bit $bits {
         if {$bit ne "0" && $bit ne "1"} {
             fail BITS "a bit must be 0 or 1, not $bit"
@@ -79,6 +88,8 @@ proc ::diopter::eye::measure {times values bits period settle count {step 1e-12}
     set phases [expr {int(ceil(2.0 * $period / $step * (1.0 - 1e-9)))}]
     set lows [lrepeat $phases Inf]
     set highs [lrepeat $phases -Inf]
+    set sumOnes [lrepeat $phases 0.0]
+    set sumZeros [lrepeat $phases 0.0]
     set cursor 0
     set last [expr {[llength $times] - 1}]
     for {set k $first} {$k < $first + $count} {incr k} {
@@ -98,11 +109,15 @@ proc ::diopter::eye::measure {times values bits period settle count {step 1e-12}
             set v1 [lindex $values $cursor+1]
             set sample [expr {$v0 + ($v1 - $v0) * double($time - $t0) / ($t1 - $t0)}]
             if {$bit} {
+                lset sumOnes $i [expr {[lindex $sumOnes $i] + $sample}]
                 if {$sample < [lindex $lows $i]} {
                     lset lows $i $sample
                 }
-            } elseif {$sample > [lindex $highs $i]} {
-                lset highs $i $sample
+            } else {
+                lset sumZeros $i [expr {[lindex $sumZeros $i] + $sample}]
+                if {$sample > [lindex $highs $i]} {
+                    lset highs $i $sample
+                }
             }
         }
     }
@@ -133,8 +148,34 @@ proc ::diopter::eye::measure {times values bits period settle count {step 1e-12}
         }
         set width [expr {($right - $left + 1) * $step}]
     }
+
+    # The sense is judged where ones and zeros differ most on average. At the
+    # best phase of a waveform read with the wrong sense, the samples follow the
+    # neighbouring bits and say little about the sense.
+    set strongest 0
+    set contrast -1.0
+    for {set i 0} {$i < $phases} {incr i} {
+        set difference [expr {abs([lindex $sumOnes $i] / $ones - [lindex $sumZeros $i] / $zeros)}]
+        if {$difference > $contrast} {
+            set strongest $i
+            set contrast $difference
+        }
+    }
+
     return [dict create height $height phase [expr {$best * $step}] width $width \
-        ones $ones zeros $zeros level_one [lindex $lows $best] level_zero [lindex $highs $best]]
+        ones $ones zeros $zeros level_one [lindex $lows $best] level_zero [lindex $highs $best] \
+        mean_phase [expr {$strongest * $step}] mean_one [expr {[lindex $sumOnes $strongest] / $ones}] \
+        mean_zero [expr {[lindex $sumZeros $strongest] / $zeros}] polarity $polarity]
+}
+
+# An eye whose ones sit below its zeros on average was read with the wrong
+# polarity. Its height would print as a shut eye, which is a different failure.
+proc ::diopter::eye::checkSense {eye} {
+    set polarity [dict get $eye polarity]
+    if {[dict get $eye mean_one] < [dict get $eye mean_zero]} {
+        set other [expr {$polarity eq "plain" ? "inverted" : "plain"}]
+        fail SENSE "read $polarity, the ones sit below the zeros on average, so the waveform looks $other"
+    }
 }
 
 proc ::diopter::eye::checkWaveform {times values} {
