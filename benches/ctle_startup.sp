@@ -29,5 +29,10 @@ tran 1n $&judge 0 20n
 let last = length(time) - 1
 let err_mv = abs(v(out)[last] - v(out_ref)[last]) * 1e3
 echo "err_mv = $&err_mv"
+
+* CC hides the TIA's DC state from the CTLE's output, so the TIA's own output
+* is printed too. The TIA's start-up row judges its second state.
+let err_tia_mv = abs(v(mid)[last] - v(mid_ref)[last]) * 1e3
+echo "err_tia_mv = $&err_tia_mv"
 .endc
 .end
