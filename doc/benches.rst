@@ -53,7 +53,7 @@ The eye bench drives four copies of the TIA with a unipolar PRBS7 current at 10 
 
 After the run, benches/eye_post.tcl reads the four waveforms that the deck wrote with ``wrdata`` and measures each eye over the 127 bits (one whole period of the pattern, so every run of seven bits appears once) from the first bit at or after 5 ns. For each sampling phase on a 1 ps grid over two bit periods it takes the least sample of the ones and the greatest of the zeros. The eye height is their difference at the best phase, and the eye width is the run of phases around it where that difference stays above zero. The script refuses fewer than 100 bits, a waveform that ends before the last sample, and any line that it cannot read, and then prints no figure.
 
-The same script serves the CTLE's eye bench, whose common-source stage inverts, so the chain's ones sit low at its output. ``--inverted`` measures the negative of each waveform, so an inverted copy of a waveform gives the same height, phase and width as the waveform itself, and ``--currents`` names the waveforms to read (``--currents 10`` reads ``out10`` only, and the default is ``10 50 100 200``). The CTLE's bench is meant to run ``tclsh benches/eye_post.tcl --inverted --currents 10``. Before printing, the script checks each waveform's sense at the phase where the mean of the ones and the mean of the zeros differ most. If the ones sit below the zeros there, the waveform was read with the wrong polarity, and the script names the polarity and prints no figure, rather than a shut eye. We judge at that phase and not at the best one because a waveform read the wrong way is least shut where its samples follow the neighbouring bits, and there the two means hardly differ. A count of currents that does not match the file's columns fails as a garbled file.
+The same script serves the CTLE's eye bench, whose common-source stage inverts, so the chain's ones sit low at its output. ``--inverted`` measures the negative of each waveform, so an inverted copy of a waveform gives the same height, phase and width as the waveform itself, and ``--currents`` names the waveforms to read (``--currents 10`` reads ``out10`` only, and the default is ``10 50 100 200``). The CTLE's bench runs ``tclsh benches/eye_post.tcl --inverted --currents 10``. Before printing, the script checks each waveform's sense at the phase where the mean of the ones and the mean of the zeros differ most. If the ones sit below the zeros there, the waveform was read with the wrong polarity, and the script names the polarity and prints no figure, rather than a shut eye. We judge at that phase and not at the best one because a waveform read the wrong way is least shut where its samples follow the neighbouring bits, and there the two means hardly differ. A count of currents that does not match the file's columns fails as a garbled file.
 
 The run takes about 40 s a corner on one core. The deck limits the time step to 5 ps, which moved the eye heights at tt by under 0.3 % from a run at 1 ps (41 s against 209 s on one core).
 
@@ -258,10 +258,75 @@ tests/cases/startup_latched.spice is the TIA with a latch added. An inverter on 
 
 The schematic also has one state at every corner. In the sign-off run of ``.ci/run`` at commit 268d140 the bench itself gave states = 1 at every corner, err_mv of 3.1e-08 to 5.5e-08 mV and err_ramps_mv of at most 0.022 mV. On the adopted sizes the trial sign-off gave states = 1 at every corner, err_mv of 2.6e-08 to 4.4e-08 mV and err_ramps_mv of at most 0.033 mV. The count sees only a state that shows at ``in``. A cell that latched on a node of its own, with the same V(in) in both states, would be counted as 1, and only its ramp errors would show it (the stand-in startup_ramp_fast.spice is such a cell).
 
+The CTLE's benches
+------------------
+
+The CTLE's decks (benches/ctle_*.sp, run by signoff/ctle.toml) all drive the chain: the photodiode current and 200 fF at the TIA's input, the TIA's output into the CTLE's input as its only load, and 30 fF at the CTLE's output. The TIA and the CTLE each have their own supply source at {vdd} (``vdd_tia`` and ``vdd_ctle``), so idd_ma is the CTLE's own current with its bias. The CTLE has no layout yet, so signoff judges each row's schematic item, and there it runs the TIA's extracted netlist beside the CTLE's schematic (the cells.spice of each run folder holds both).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Figures
+     - Rows
+   * - op
+     - benches/ctle_op.sp
+     - idd_ma, v_in (the TIA's output), v_out, v_g, v_s, v_bias
+     - idd
+   * - ac
+     - benches/ctle_ac.sp
+     - zt_dbohm, bw_ghz, peaking_db, peak_ghz, cin_ff, boost_db
+     - zt, bw, peaking, cin, bw_tt
+   * - noise
+     - benches/ctle_noise.sp
+     - irn_avg_pa
+     - noise
+   * - eye
+     - benches/ctle_eye.sp, with ``benches/eye_post.tcl --inverted --currents 10``
+     - eye10_mv, width10_ps
+     - eye10
+   * - startup
+     - benches/ctle_startup.sp
+     - err_mv, err_tia_mv
+     - startup
+
+The ac bench takes zt, bw and peaking as the TIA's bench does, from a sweep that starts at 1 MHz. cin_ff comes from the current through a 0 V source between the TIA's output and the CTLE's input, as the imaginary part of that current over the input voltage, divided by 2 pi f, at 5 GHz. boost_db is the CTLE's own gain, from its input to its output, at 5 GHz less the same gain at 1 MHz, so a stage that falls before 5 GHz prints a negative boost.
+
+The common-source stage inverts, so the chain's ones are low at its output, and the eye is read with ``--inverted``. The post script refuses a waveform whose ones sit below its zeros in the sense it was given (see Eye above).
+
+The start-up bench ramps both supplies from zero in 10 ns and compares the CTLE's output with that of a second chain on a steady supply. The CTLE's gate is coupled through CC and reaches its bias through RG1 and RG2, so the output settles with the time constant of that network. It is 2.05 us at ss_cold, the slowest corner, read off the error at 2, 5 and 10 us after the ramp, and the bench judges the output 30 us after the start, about fifteen time constants. A chain judged after 200 ns is still 337 mV off at ss_cold. tests/ctle.test runs both cases on the schematics. The bench also prints err_tia_mv, the same difference at the TIA's output, because CC hides the TIA's DC state from the CTLE. No row reads it, and the TIA's own start-up row judges the TIA's second state.
+
+``make check-benches`` also runs ``diopter crosscheck ctle``, which reads cin and the boost by hand at tt on the schematics. cin is Cgs / \|1 + gm Zs\| + Cgd (1 + \|A\|), with Zs the degeneration RS parallel CS, A the gate-to-drain gain at 5 GHz and each capacitance from M1's operating point, in series with CC. The boost is 20 log((1 + gm RS) / (\|1 + gm Zs\| \|1 + j f / fo\|)), with fo the pole of RL against 30 fF and M1's drain capacitance. The boost is compared twice, at the committed sizes and with CS four times its area, because at the committed sizes it is under 0.5 dB and a boost read with the wrong sign would still sit within the 1 dB tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second measurement
+     - Tolerance
+     - Bench
+     - Check
+   * - ac.cin_ff
+     - Cgs / \|1 + gm Zs\| + Cgd (1 + \|A\|) in series with CC
+     - 25 %
+     - 26.91 fF
+     - 26.55 fF
+   * - ac.boost_db
+     - gm, RS parallel CS and the output pole
+     - 1 dB
+     - -0.47 dB
+     - -0.61 dB
+   * - ac.boost_db, CS four times its area
+     - the same
+     - 1 dB
+     - 1.54 dB
+     - 1.36 dB
+
 Planted faults
 --------------
 
-Each fault of signoff/tia.toml is a patch in tests/faults that signoff applies to a copy of the project. It must turn a passing item into a failing one. faults.test checks that each patch still applies to the tree and opens with the words that mark it as a deliberate test bug.
+Each fault of signoff/tia.toml and signoff/ctle.toml is a patch in tests/faults that signoff applies to a copy of the project. It must turn a passing item into a failing one. faults.test checks that each patch still applies to the tree and opens with the words that mark it as a deliberate test bug.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +351,10 @@ Each fault of signoff/tia.toml is a patch in tests/faults that signoff applies t
      - design/tia/sizes.txt gives M5 half its width, in four fingers of 5.44 um rather than nine
      - spec:bw
      - no, because bw fails without it (tia:faults:m5_half_width)
+   * - ctle_big_zero (signoff/ctle.toml)
+     - design/ctle/sizes.txt gives CS four times its area, so the CTLE's zero falls from about 7 GHz to about 1.8 GHz
+     - spec:peaking/schematic
+     - yes, in ``signoff run signoff/ctle.toml`` at 9597d1e
 
 On attempt 2's sizes with M5 halved, a trial run gave 5.22 GHz at tt and 4.17 to 4.21 GHz at the ss corners, so the fault will be caught once bw holds. The same run brought the peaking under 2 dB at the five corners it ran (1.36 to 1.85 dB), which points at A1's gain as a handle on the peaking.
 

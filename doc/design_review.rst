@@ -294,3 +294,97 @@ The sizes with R3 lean on the junction of M3's n-well on s3, which the kit's ext
      - Not built, with finding 1.
 
 The reviewer found these sound. No corner peaks more with the capacitor than without it, in either view and at any cap corner. Z_T, Z_in and the operating point do not change. The 10 ns and 0.1 ns ramps end on the normal operating point with and without the capacitor. The slowest settling, 10.04 ns to within 10 mV at ss_cold with the junctions and 200 fF, is far inside the bench's 200 ns. A square plate is 8.11 um for 100 fF and 11.5 um for 200 fF (1.5 fF/um2 and 40 aF/um). It fits over M3, whose layout uses only Metal1 and Metal2, and its mismatch (1 % over the root of its area in um2) is about 0.1 %.
+
+Review of the CTLE plan
+-----------------------
+
+Before the CTLE was built, one reviewer read the CTLE section of diopter-sizer architecture with its locked specification and pending list, beside the TIA's sign-off figures at b4b9a8e, and worked two numbers with operating points of the TIA's schematic (diopter-sizer design review, section Review of the CTLE plan). The first cut answers its five findings as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 8 22 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Three of the four input candidates fail at ss_cold.
+     - The TIA's output sits at 0.651 V there. A PMOS at M3's density needs over 80 fF of gate, a PMOS follower that shifts up sits above vdd, and an NMOS pair at that common mode needs over 100 um.
+     - high
+     - The input study ranks a candidate only after cin with the Miller factor of its 5 GHz gain and 50 mV of headroom at every corner.
+     - ``make study-ctle-input`` (Source-degenerated CTLE, section Input study), whose ranking rule has its own tests, and the cin row of ``signoff run signoff/ctle.toml`` for the chosen candidate.
+   * - 2
+     - A coupled input cannot pass a start-up row judged 200 ns after the ramp.
+     - A 0.1 MHz corner leaves the gate far from its bias at 200 ns, and a corner that settles in time costs gain at 1 MHz.
+     - high
+     - benches/ctle_startup.sp judges the output 30 us after the ramp, about fifteen of the network's 2.05 us at ss_cold, and doc/benches.rst states the time.
+     - ctle-startup-1 and ctle-startup-2 in tests/ctle.test (0.033 mV at 30 us and 337 mV at 200 ns at ss_cold, on the schematics), ctle-startup-3 for the judging time, and the startup row of the signoff run.
+   * - 3
+     - The eye reads negative for an inverting chain.
+     - A common-source CTLE puts the ones low, and the least one minus the greatest zero is minus the swing.
+     - high
+     - benches/eye_post.tcl takes ``--inverted``, and refuses a waveform read with the wrong sense.
+     - eye-polarity-1 to eye-polarity-4, eye-sense-1 to eye-sense-5 and eye-post-5 to eye-post-11 in tests/eye.test, and the eye10 row of the signoff run (3.15 mV at least).
+   * - 4
+     - A locked row ``ctle:spec`` would keep the schematic items from gating.
+     - The key covers every item of the check, and the layout items always fail.
+     - high
+     - The lock holds one row per layout item and one per schematic item, and the project drops each schematic row once met.
+     - signoff/pending after the signoff run on the tree of 9597d1e: every schematic row but ``ctle:spec:bw/schematic`` was dropped, so those items now gate.
+   * - 5
+     - A fault that removes the degeneration capacitor can escape.
+     - On the schematic the TIA alone is above 5 GHz, so a flat CTLE leaves the chain above it.
+     - high
+     - The planted fault ctle_big_zero gives CS four times its area and must fail ``spec:peaking/schematic``.
+     - The faults check of the signoff run (caught, 3.09 dB at ss_cold), and faults.test, which checks that the patch applies and still gives a netlist.
+
+Review of the chosen CTLE input
+-------------------------------
+
+Before the first cut's sizes were fixed, one fresh reviewer was given the chain's requirements and the chosen candidate (the coupled NMOS input, its bias replica and its first sizes with CC at 1 pF and RG2 at 500 um) and ran 35 short ngspice runs of its own on the TIA's schematic. Its findings, with what the first cut did about each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 30 8 22 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - cin fails once CC's bottom plate counts.
+     - With the kit's RF MIM model (cap_rfcmim) in place of CC, cin is 33.2 to 36.7 fF, at ss_hot and ff_cold. Moving the plates does not help, because at 5 GHz CC is a short.
+     - high
+     - Not fixed in the first cut, whose rows are judged on the schematic model. Doubling CC for finding 2 makes it worse (38.6 to 42.2 fF on the TIA's extraction with the RF model). The layout release must size CC, M1 and the gate's bias element together.
+     - Not covered. ``diopter:ctle:cc-bottom-plate`` in signoff/pending holds the figures.
+   * - 2
+     - RG2's parasitic capacitance lowers the 1 MHz reference by about 0.2 dB.
+     - The kit's rhigh model lumps 23.8 fF at each end of RG2, which RG1 hides only above about 150 MHz. The CTLE's gain at ss_cold rises from 5.03 dB at 1 MHz to 5.22 dB at 1 GHz, and the chain's peaking is 1.83 dB there.
+     - medium
+     - CC doubled to 2 pF and RG2 halved to 250 um, with the same corner. The chain's peaking at ss_cold on the TIA's extraction fell from 1.96 to 1.81 dB.
+     - The peaking row of ``signoff run signoff/ctle.toml``, whose schematic item now gates.
+   * - 3
+     - The CTLE has no boost, and the stretch row bw_tt fails.
+     - The gain at 5 GHz is 0.3 to 0.4 dB under the 1 MHz gain at every corner, and bw at tt is 6.62 GHz on the schematics.
+     - low
+     - None in the first cut. A lower zero adds peaking at ss_cold, which binds.
+     - ``diopter:stretch:ctle_bw_tt``, and the boost printed by the ac bench.
+   * - 4
+     - The start-up row cannot see the TIA's second DC state.
+     - CC blocks the TIA's DC level, so the CTLE's output returns to its operating point whatever state the TIA takes.
+     - low
+     - The start-up bench also prints err_tia_mv, the TIA's own output against the reference chain's.
+     - The TIA's own startup row in ``signoff run signoff/tia.toml``, which judges the second state.
+   * - 5
+     - zt has little margin at the kit's best-case resistor and capacitor corners.
+     - ff_hot with res_bcs and cap_bcs gives 50.49 dBohm.
+     - low
+     - None. The specification's corners set neither.
+     - Not covered by a run of the project.
+
+The reviewer found these sound on the first sizes. M1 keeps at least 0.22 V of VDS - VDSsat at ff_hot, and 0.11 V at the instant a 200 uA PRBS starts from dark, and M2 at least 0.40 V. idd is 1.03 to 1.29 mA. The ratio of M1's current to M2's is 6.71 to 6.81 at the corners and 6.69 with a sigma of 2.9 % over mismatch at tt. The stage has no loop, and the real part of its input admittance stays positive from 1 kHz to 100 GHz. There is one DC state, a 1 ns ramp settles by 7.7 us, and the longest PRBS7 run droops by under 0.1 %. The noise of RG1, RG2 and the bias node adds under 0.01 pA/rtHz.

@@ -1,8 +1,10 @@
 # diopter-sizer
 
-diopter-sizer is a gm/ID sizing tool written in Tcl for broadband amplifiers on IHP SG13G2. We prove it on the front end of a 10 Gb/s optical receiver at 1.2 V: an inductorless regulated-cascode transimpedance amplifier (TIA) after "Designing and Simulating of an Inductorless, Low-Power and Low-Noise Trans-Impedance Amplifier Based on Active Feedback for 10 Gbps Applications Using the Ratio of Trans-Conductance to Drain Current Methodology", followed later by a CTLE.
+diopter-sizer is a gm/ID sizing tool written in Tcl for broadband amplifiers on IHP SG13G2. We prove it on the front end of a 10 Gb/s optical receiver at 1.2 V: an inductorless regulated-cascode transimpedance amplifier (TIA) after "Designing and Simulating of an Inductorless, Low-Power and Low-Noise Trans-Impedance Amplifier Based on Active Feedback for 10 Gbps Applications Using the Ratio of Trans-Conductance to Drain Current Methodology", followed by a source-degenerated CTLE.
 
 The TIA is sized by the tool's optimiser (doc/optimise.rst, with its results in doc/tia.rst). Its active-inductor load has a resistor of the kit's rppd in M3's source, which holds the output conductance over the corners, chosen by a study of candidates that doc/tia.rst gives. Its sizes live in design/tia/sizes.txt, and both the schematic (cells/tia.spice) and the Magic layout (layout/tia.tcl) are generated from that one file.
+
+The CTLE (doc/ctle.rst) is a common-source NMOS stage with an RC-degenerated source, AC-coupled from the TIA's output and biased from a replica of its input device. Its first cut is hand-sized in design/ctle/sizes.txt, from which cells/ctle.spice is generated, and it has no layout yet. signoff/ctle.toml signs off the chain, the TIA with its layout and the CTLE on its schematic, against the CTLE's own specification.
 
 ## Set-up
 
@@ -10,8 +12,8 @@ Two commands do everything on a fresh machine of this project's kind:
 
 | command | does |
 |---|---|
-| `make` | the main job: builds the TIA's netlist and layout from source and runs its sign-off |
-| `make test` | the tests: tcltest suite, the bench cross-check, the symbolic check of the relations, the device tables with their acceptance check, the sizes against the optimiser's point, the optimiser's infeasible path, the prediction check, the views from source (netlist, layout, LEF and the compiled model), the KLayout LVS view and the whole sign-off run |
+| `make` | the main job: builds the netlists and the TIA's layout from source and runs the TIA's sign-off and then the chain's |
+| `make test` | the tests: tcltest suite, the bench cross-checks of the TIA and the CTLE, the symbolic check of the relations, the device tables with their acceptance check, the sizes against the optimiser's point, the optimiser's infeasible path, the prediction check, the views from source (netlists, layout, LEF and the compiled model), the KLayout LVS view and the whole sign-off runs of the TIA and of the chain |
 
 `bash .ci/run` is what CI runs. It installs the Debian packages it needs, checks the tools, runs `make test` and prints the open items.
 
@@ -19,7 +21,7 @@ Two commands do everything on a fresh machine of this project's kind:
 
 The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxima and patch (Debian's packages, which `make test` installs where they are missing) and `signoff`, with the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). Every make target exports PDK=ihp-sg13g2. `make chart`, which redraws the gm/ID chart of doc/tables.rst, and `make eye-long` also need gnuplot (Debian's gnuplot-nox). `make klvs` also needs a Python with the klayout module, named by `$PYTHON_EXE` (python3 when it is unset).
 
-`signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
+`signoff` is the project's sign-off. It runs the kit's DRC deck, LVS, extraction and our benches on the extracted netlist at every corner of the locked specification. signoff/tia.toml signs off the TIA and signoff/ctle.toml the chain of TIA and CTLE, whose rows are judged with the CTLE's schematic until the CTLE has a layout. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list (signoff/pending), which holds every figure not yet met and every part not yet built.
 
 ## Layout of the repository
 
@@ -28,14 +30,15 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | bin/diopter | command-line entry of the tool |
 | lib/diopter | the Tcl package |
 | design/tia | the optimiser's point and starts, the wiring of two layouts with their sizes and the fit to them, and the sizes and point file of the TIA |
+| design/ctle | the sizes of the CTLE |
 | cells | schematic netlists, generated from the sizes |
 | layout | Magic Tcl layout scripts, the layout's own and the one that writes its LEF abstract |
 | lef | the TIA's LEF abstract, a copy of what `make lef` writes to build/lef/tia.lef |
 | models | the Verilog-A hand-over model and its fitted parameters (doc/model.rst) |
-| benches | ngspice testbenches that signoff runs, the eye bench's PRBS7 source with its generator and its post script (doc/benches.rst) |
-| signoff | signoff configuration, the locked limits and the pending list |
+| benches | ngspice testbenches that signoff runs, the TIA's (tia_*.sp) and the chain's (ctle_*.sp), the eye benches' PRBS7 source with its generator and their post script (doc/benches.rst) |
+| signoff | the signoff configurations of the TIA and the chain, their locked limits and the pending list |
 | study | runs outside CI |
-| doc | design notes (the TIA, its benches, the device tables, the relations, the prediction, the optimiser, the model, the KLayout LVS), the datasheet with its plots in doc/plots, and the design review table |
+| doc | design notes (the TIA, the CTLE, their benches, the device tables, the relations, the prediction, the optimiser, the model, the KLayout LVS), the records of the attempts on the TIA's bandwidth in doc/attempts, the datasheet with its plots in doc/plots, and the design review table |
 | derive | the Maxima rederivation of the relations |
 | tests | tcltest files, with our own inputs in tests/cases and the planted faults in tests/faults |
 
@@ -43,9 +46,9 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 
 | command | does |
 |---|---|
-| `bin/diopter netlist SIZES OUT` | writes the TIA schematic from a sizes file |
+| `bin/diopter netlist SIZES OUT [tia\|ctle]` | writes the TIA's schematic, or the CTLE's, from a sizes file |
 | `bin/diopter bias LIMITS NETLIST SIZES FOLDER` | runs the schematic's operating point at every corner of LIMITS and reports node voltages, branch currents, the spread of M2's and M3's current and every saturated device with less than 50 mV of headroom |
-| `bin/diopter crosscheck` | measures each bench figure a second way at tt and compares |
+| `bin/diopter crosscheck [tia\|ctle]` | measures each bench figure of the TIA, or the CTLE's cin and boost, a second way at tt and compares |
 | `bin/diopter tables LIMITS FOLDER` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of LIMITS and writes one device table per device and corner (doc/tables.rst) |
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L vgs=V vds=V vbs=V` | interpolates every quantity of a table at a point |
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L gm_id=G vds=V vbs=V` | finds VGS and ID/W for a gm/ID, and every other quantity there |
@@ -84,7 +87,8 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | `make point` | the schematic's own operating point at tt as a point file, in build/point |
 | `make check-predict` | the prediction check at the nine corners |
 | `make bias` | the schematic's operating point at the nine corners |
-| `make check-benches` | the bench cross-check |
+| `make check-benches` | the bench cross-checks of the TIA and of the CTLE |
+| `make signoff-ctle` | the chain's sign-off, `signoff run signoff/ctle.toml` |
 | `make model` | compiles models/tia.va with OpenVAF into build/osdi/tia.osdi, which every bench loads |
 | `make fit-model` | models/tia_params.spice from the last sign-off run's extraction (outside CI) |
 | `make datasheet` | doc/datasheet.rst from the last sign-off run (`SPEC` and `RUN_COMMIT` name another run) |
