@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout lef signoff signoff-ctle klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup study-crossing wiring-fit model fit-model datasheet datasheet-plots clean
+.PHONY: all netlist layout lef signoff signoff-ctle klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup study-crossing study-ctle-input wiring-fit model fit-model datasheet datasheet-plots clean
 
 all: netlist layout signoff signoff-ctle
 
@@ -167,6 +167,14 @@ study-startup:
 CORES ?= 4
 study-crossing: netlist layout model
 	$(TCLSH) study/crossing.tcl study/crossing.toml signoff/tia.limits.toml build/crossing $(CORES)
+
+# The CTLE's four input candidates in the chain, on the TIA's schematic at the
+# nine corners and on its extraction at three, outside CI (doc/ctle_input.rst)
+study-ctle-input: netlist build/extracted/tia.spice
+	$(TCLSH) study/ctle_input.tcl build/study/ctle_input build/extracted/tia.spice
+
+build/extracted/tia.spice: build/gds/tia.gds
+	signoff extract signoff/tia.toml
 
 # Long form of the eye bench on the last sign-off run's extraction: four
 # periods of the pattern and the eye plot, outside CI
