@@ -31,13 +31,13 @@ set candidates {
         gain M1 pin M1 gate ctle_in drain out saturated {M1}
         sizes {
             {M1 pmos 125.00 0.13 25 {out in vdd vdd}
-                "VSG is M3's plus R3's drop (0.527 V at tt), so gm/ID is 11.4 at 8.0 uA/um; 1.0 mA gives 11.4 mS"}
+                "VSG is M3's plus R3's drop (0.527 V at tt), which gives gm/ID 11.4 at 8.0 uA/um, and 1.0 mA gives 11.4 mS"}
             {RL rppd 4.00 2.37 1 {out vss}
-                "171 ohm, so that gm (RL || ro) is 1.78 (5 dB) at gm/gds 20.7; the pole is 10.6 GHz with 30 fF and 66 fF of drain"}
+                "171 ohm makes gm (RL || ro) 1.78 (5 dB) at gm/gds 20.7, with the pole at 10.6 GHz on 30 fF and 66 fF of drain"}
         }
         notes {
-            "L is 0.13 um, not M3's 0.22 um, because at 0.22 um the drain's own capacitance keeps the pole under 7 GHz at any width."
-            "No degeneration: its drop comes off a VSG that the TIA sets, so it lowers ID/W and widens M1."
+            "L is 0.13 um rather than M3's 0.22 um, because at 0.22 um the drain's own capacitance holds the pole under 7 GHz at any width."
+            "There is no degeneration, because its drop comes off a VSG that the TIA sets, which lowers ID/W and widens M1."
         }
     }
     B {
@@ -45,17 +45,17 @@ set candidates {
         gain M1 pin M2 gate ctle_in drain {} saturated {M1 M2 M3 M4}
         sizes {
             {M2 pmos 112.70 0.13 23 {vss in ls ls}
-                "follower at gm/ID 24, the least VSG (0.371 V) at a usable ID/W, so ls is 1.044 V at tt; 60 uA, 1.44 mS"}
+                "follower at gm/ID 24, the least VSG (0.371 V) at a usable ID/W, which puts ls at 1.044 V at tt, with 60 uA and 1.44 mS"}
             {M3 pmos 52.80 0.13 12 {ls pb vdd vdd}
-                "follower's source at gm/ID 20 for the least VDSsat (0.14 V) against its 0.156 V of VDS at tt"}
+                "the follower's current source at gm/ID 20 for the least VDSsat (0.14 V), against the 0.156 V it has at tt"}
             {M4 pmos 13.20 0.13 3 {pb pb vdd vdd}
                 "a quarter of M3 as its reference, 15 uA"}
             {RR rhigh 0.50 15.75 1 {pb vss}
                 "51 kohm, (1.2 V - 0.43 V) / 15 uA"}
             {M1 nmos 5.00 0.13 2 {out ls vss vss}
-                "gate at 1.04 V leaves no room for degeneration: gm/ID 2.9 at 269 uA/um, 1.34 mA, 3.9 mS"}
+                "its gate at 1.04 V leaves no room for degeneration, so it runs at gm/ID 2.9 and 269 uA/um, with 1.34 mA and 3.9 mS"}
             {RL rppd 2.00 3.89 1 {vdd out}
-                "537 ohm, the most that leaves M1 50 mV over its VDSsat of 0.43 V; at gm/gds 9.2 and a follower gain near 0.9 that is 3.8 dB"}
+                "537 ohm, the most that leaves M1 50 mV over its VDSsat of 0.43 V, gives 3.8 dB with gm/gds 9.2 and a follower gain near 0.9"}
         }
     }
     C {
@@ -67,23 +67,23 @@ set candidates {
         gain M1 pin M1 gate ctle_in drain out saturated {M1 M2 M3 M4}
         sizes {
             {M1 nmos 130.00 0.13 26 {out in t vss}
-                "gm/ID 18 (VGS 0.457 V at VBS -0.2 V) leaves the tail 0.22 V at tt; 0.45 mA, 8.1 mS"}
+                "gm/ID 18 (VGS 0.457 V at VBS -0.2 V) leaves the tail 0.22 V at tt, with 0.45 mA and 8.1 mS"}
             {M2 nmos 130.00 0.13 26 {d2 ref t vss}
                 "matches M1"}
             {RL1 rppd 2.00 3.93 1 {vdd out}
-                "543 ohm, so that gm (RL || ro) / 2 is 1.78 (5 dB) at gm/gds 18.8; the pole is 3.1 GHz, and gm/ID 18 caps it at 4.2 GHz at any width"}
+                "543 ohm makes gm (RL || ro) / 2 1.78 (5 dB) at gm/gds 18.8, with the pole at 3.1 GHz, and gm/ID 18 holds it under 4.2 GHz at any width"}
             {RL2 rppd 2.00 3.93 1 {vdd d2}
                 "matches RL1"}
             {M3 nmos 550.00 0.26 110 {t nb vss vss}
-                "tail at gm/ID 20 for the least VDSsat (0.13 V); at 0.22 V of VDS it carries 13 % less per width than M4, so 9.2 times M4 gives 0.9 mA"}
+                "tail at gm/ID 20 for the least VDSsat (0.13 V), 9.2 times M4 for 0.9 mA, because at its 0.22 V of VDS it carries 13 % less per width than M4"}
             {M4 nmos 60.00 0.26 12 {nb nb vss vss}
-                "an eighth of M3 as its reference, 110 uA"}
+                "the tail's reference, 110 uA at gm/ID 19"}
             {RREF rppd 2.00 59.30 1 {vdd nb}
                 "7.7 kohm, (1.2 V - 0.35 V) / 110 uA"}
             {RD1 rhigh 0.50 13.46 1 {vdd ref}
                 "44 kohm over 56 kohm puts ref at 0.673 V, the TIA's output at tt"}
             {RD2 rhigh 0.50 17.23 1 {ref vss}
-                "the divider's lower leg, 12 uA through both"}
+                "the divider's lower leg, with 12 uA through both"}
             {CREF cmim 25.82 25.82 1 {ref vss}
                 "1 pF holds ref still against M2's gate"}
         }
