@@ -170,7 +170,7 @@ study-crossing: netlist layout model
 	$(TCLSH) study/crossing.tcl study/crossing.toml signoff/tia.limits.toml build/crossing $(CORES)
 
 # The CTLE's four input candidates in the chain, on the TIA's schematic at the
-# nine corners and on its extraction at three, outside CI (doc/ctle_input.rst)
+# nine corners and on its extraction at three, outside CI (doc/ctle.rst, section Input study)
 study-ctle-input: netlist build/extracted/tia.spice
 	$(TCLSH) study/ctle_input.tcl build/study/ctle_input build/extracted/tia.spice
 

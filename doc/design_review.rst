@@ -194,6 +194,7 @@ The optimiser's sizes still missed bw, peaking and zin after extraction, because
    * - 2
      - The Z_T spread needs R3 above about 200 ohm while the old sizes' headroom needs it below 185 ohm, and the kit's resistor corners widen the spread, which the specification's corners never run.
      - The spread is 1.46 at 100 ohm and 1.37 at 250 ohm at res_typ, and 1.50, 1.46 and 1.46 at 300 ohm crossed with res_bcs and res_wcs. bw at ss_hot with res_wcs is 4.15 GHz at 100 ohm and 3.62 GHz at 250 ohm.
+     - not recorded
      - R3 is settled by the optimiser together with the headroom. Every MOS corner is also run with res_bcs and res_wcs, and both resistor corners join the crossing study's list.
      - The crossed runs of ``tclsh study/bias_reference.tcl`` (doc/tia.rst, The source resistor), and the pending row ``diopter:study:crossing``.
    * - 3

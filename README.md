@@ -97,5 +97,5 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | `make klvs` | the layout against the schematic with the kit's KLayout LVS deck, beside signoff's LVS (doc/klvs.rst) |
 | `make chart` | redraws doc/gmid_chart.png from the tables |
 | `make study-startup` | the DC states and supply ramps of 0.1 to 1000 ns of the last sign-off run's extraction at the nine corners (outside CI) |
-| `make study-ctle-input` | the CTLE's four input candidates in the chain, at the nine corners on the TIA's schematic and at ss_cold, tt and ff_hot on its extraction, with a table per candidate and the ranking in build/study/ctle_input (outside CI, doc/ctle_input.rst) |
+| `make study-ctle-input` | the CTLE's four input candidates in the chain, at the nine corners on the TIA's schematic and at ss_cold, tt and ff_hot on its extraction, with a table per candidate and the ranking in build/study/ctle_input (outside CI, doc/ctle.rst) |
 | `make eye-long` | the eye bench over four periods of the pattern on the last sign-off run's extraction, with the eye plot in build/eye_long/eye.png (outside CI, needs gnuplot) |
