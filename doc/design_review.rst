@@ -316,7 +316,7 @@ Before the CTLE was built, one reviewer read the CTLE section of diopter-sizer a
      - The TIA's output sits at 0.651 V there. A PMOS at M3's density needs over 80 fF of gate, a PMOS follower that shifts up sits above vdd, and an NMOS pair at that common mode needs over 100 um.
      - high
      - The input study ranks a candidate only after cin with the Miller factor of its 5 GHz gain and 50 mV of headroom at every corner.
-     - ``make study-ctle-input`` (Source-degenerated CTLE, section Input study), whose ranking rule has its own tests, and the cin row of ``signoff run signoff/ctle.toml`` for the chosen candidate.
+     - ``make study-ctle-input`` at a3e9c4b (Source-degenerated CTLE, section Input study), whose ranking rule has its own tests in tests/ctle_input.test. Only the coupled input is ranked. A, B and D fail first on cin at tt (197.2, 66.2 and 137.9 fF), and B and D also lose headroom at ss_cold. The cin row of ``signoff run signoff/ctle.toml`` judges the chosen candidate.
    * - 2
      - A coupled input cannot pass a start-up row judged 200 ns after the ramp.
      - A 0.1 MHz corner leaves the gate far from its bias at 200 ns, and a corner that settles in time costs gain at 1 MHz.
