@@ -35,7 +35,7 @@ A candidate is judged in five steps:
 1. The widths come from the tables at tt, as in ``diopter predict`` (doc/predict.rst), with V(in), V(n2), V(n3) and V(out) iterated until they settle.
 2. At each of the nine corners the DC loop is solved again by Newton's method with the widths held. A corner whose loop does not settle counts as 10 units of violation.
 3. The small-signal network of in, n2, n3, out and g3 gives Z_T, Z_in, the bandwidth and the peaking. Each net pair also carries its wiring capacitance from design/tia/wiring_fit.txt at the candidate's finger counts, so the figures are those of the laid-out cell rather than the schematic. The network is solved twice, with the n-wells' junctions and without them, and the lower bandwidth and the higher peaking of the two are judged, because signoff's extraction leaves the junctions out and the silicon has them.
-4. The input noise comes from the same network. During the search each device's drain noise is PSP's own ``sid`` over 4kT gm (4kT gds for the triode devices), a factor taken once per corner at the start point, because an ngspice run per candidate would cost more than the rest of the evaluation.
+4. The input noise comes from the same network. During the search each device's drain noise is PSP's own ``sid`` over 4kT gm (4kT gds for the triode devices), a factor taken once per corner at the start point, because an ngspice run per candidate would cost more than the rest of the evaluation. Each device's correction to its own fingers (doc/predict.rst, Geometry) is taken in the same runs and held through the search in the same way.
 5. The headroom of each saturated device (M1, M2, M3, M5 and M7, and M9 in the cascode) is VDS minus the table's VDSsat, and gm2 and the output conductance give their spread over the corners.
 
 The search holds margins inside three rows, so that extraction error and mismatch fit between the prediction and the specification: a bandwidth of at least 5.3 GHz, a peaking of at most 1.3 dB and a supply current of at most 2.4 mA. The limits file itself is left as it is. The peaking's margin started at 1.7 dB and came down to 1.3 dB, because the tool's peaking lay up to 0.43 dB under signoff's after extraction (doc/tia.rst, Attempt 3 on bandwidth and peaking). Each violation is weighted so that a unit is worth about 1 dB: the figures in dB per dB, every other figure per 12 % of its limit, the headroom per 50 mV and the spreads per 12 % of 1.5. The objective is the supply current at tt in mA plus 100 times the weighted violation, so the current only counts once every constraint is met. The rows of the specification are read from the limits file. The startup row has no predicted figure and is named in the report as not judged, and the mismatch twins are not judged either, because the tables hold no mismatch.
@@ -43,6 +43,51 @@ The search holds margins inside three rows, so that extraction error and mismatc
 The search runs tcllib's Nelder-Mead (``math::optimize::nelderMead``) in the unit cube of the variables, with an initial simplex of 0.1 on every side. When it settles it starts again from its best point with half the simplex, until its count of evaluations is spent. Each start runs in its own process through the tool's pool, so the starts share the cores. The starts are the rows of design/tia/starts.txt and as many more as asked for, drawn with a fixed seed within 0.15 of the first row on every side of the cube. After the first round the better half of the results start again for each further round.
 
 The best point then has its lengths put on the 10 nm grid, is sized, and is predicted again at every corner with ``diopter predict``, which takes the drain noise from PSP at that very point. design/tia/optimum.txt is written as feasible only when that prediction meets every constraint. Otherwise it is written as infeasible, and the report gives each violated constraint with its corner, figure and limit, the Z_T x BW product at every corner and the spread of Z_T.
+
+Geometry during the search
+--------------------------
+
+``diopter predict`` carries every device to its own fingers with an ngspice run per corner at the predicted bias, repeated until the loop settles. The search cannot afford that for every candidate. Two runs at each of the nine corners cost about as much as the rest of an evaluation again, so the search takes the corrections once per corner at the start point of each search, with the thermal factors, and holds them per device while the widths move. The later rounds start from the best points of the earlier ones, so their corrections are taken near the end point. The final check of the best point runs ``diopter predict`` and so uses corrections taken at the point itself.
+
+``tclsh study/geometry_sizing.tcl build/tables build/study/geometry_sizing`` gives the cost of holding them on the committed optimum. The bandwidth and peaking are the worse of the views with and without the wells' junctions, with the wiring of design/tia/wiring_fit.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bandwidth (GHz), own / held / none
+     - Peaking (dB), own / held / none
+   * - tt
+     - 5.53 / 5.60 / 5.39
+     - 1.63 / 1.64 / 1.48
+   * - tt_cold
+     - 5.56 / 5.63 / 5.40
+     - 1.55 / 1.57 / 1.34
+   * - tt_hot
+     - 5.20 / 5.25 / 5.08
+     - 1.17 / 1.17 / 1.04
+   * - ss
+     - 4.53 / 4.59 / 4.40
+     - 1.67 / 1.71 / 1.40
+   * - ss_cold
+     - 4.47 / 4.53 / 4.31
+     - 1.86 / 1.99 / 1.43
+   * - ss_hot
+     - 4.40 / 4.45 / 4.29
+     - 1.34 / 1.38 / 1.15
+   * - ff
+     - 6.31 / 6.35 / 6.16
+     - 0.91 / 0.90 / 0.75
+   * - ff_cold
+     - 6.50 / 6.56 / 6.36
+     - 0.92 / 0.93 / 0.74
+   * - ff_hot
+     - 5.66 / 5.68 / 5.53
+     - 0.38 / 0.37 / 0.23
+
+Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.19 GHz low and up to 0.43 dB low with none. Z_T moves by less than 0.1 dB in every view.
+
+The committed sizes were made without the correction, and they stay as they are, so ``make check-sizes`` compares them with the sizing they were made with. The same script sizes the committed point again with each device's correction, at tt, until no width moves by 0.1 % (three passes). M7 (one finger of 3.6 um) would grow by 2.8 %, M6 by 0.8 %, M8 by 0.6 %, M1 by 0.5 %, M5 by 0.2 %, and M2, M3 and M4 by less than 0.05 %, because the gm/ID-sized devices and the loads keep their current per width within 3 % of the reference device's at these fingers.
 
 Candidates
 ----------

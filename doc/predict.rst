@@ -34,7 +34,14 @@ How the prediction works
 
 At the point's own corner the gm/ID-sized devices fix the nodes: V(in) is VGS5, V(n2) is V(in) plus VGS2, V(n3) is VGS1 and V(out) is vdd minus VSG3, each found by inverting its table at its own VDS and VBS. These are iterated until the nodes settle, because every VDS depends on them. M6, M7 and M8 then take their widths from their currents at those nodes, and M4 from its resistance at VDS = 0. The resistances of M6 and M8 follow from those nodes, so the point file's own values are only reported beside the ones the nodes imply (455 against 452 ohm for M6 and 1606 against 1706 ohm for M8 at tt, where V(n3) is 17 mV off). At every other corner the widths stay fixed and the DC loop is solved again by Newton's method on the four node equations (at out, in, n2 and n3), as a real die would move.
 
-At the solved point each device gets its gm, gds, gmb and its 3 x 3 capacitance matrix from the tables, scaled by its width. gmb is taken along the VBS axis, and only M2 needs it. The tool then solves the small-signal network of in, n2, n3, out and g3 with the 200 fF photodiode and the 30 fF load of the benches, from 1 MHz to 200 GHz, for the transimpedance, the input impedance, the bandwidth and the peaking. The input noise is found on the same network. Each device's drain noise comes from PSP's own ``sid`` in one ngspice run of the single devices at their predicted bias, and is carried to out and divided by the transimpedance before it is averaged over 0.1 to 5 GHz. The relations (R_in3, Z_T, f-3dB, the noise and L1) are evaluated at the same point. Their gamma is PSP's drain noise over 4kT gm, weighted by gm over the gm/ID-sized devices.
+At the solved point each device gets its gm, gds, gmb and its 3 x 3 capacitance matrix from the tables, scaled by its width. gmb is taken along the VBS axis, and only M2 needs it. The tables describe the reference device, 10 um in two fingers of 5 um, so each device is then carried to its own fingers by a correction from one ngspice run per corner (Geometry below). The tool then solves the small-signal network of in, n2, n3, out and g3 with the 200 fF photodiode and the 30 fF load of the benches, from 1 MHz to 200 GHz, for the transimpedance, the input impedance, the bandwidth and the peaking. The input noise is found on the same network. Each device's drain noise comes from PSP's own ``sid`` in the same run, and is carried to out and divided by the transimpedance before it is averaged over 0.1 to 5 GHz. The relations (R_in3, Z_T, f-3dB, the noise and L1) are evaluated at the same point. Their gamma is PSP's drain noise over 4kT gm, weighted by gm over the gm/ID-sized devices.
+
+Geometry
+--------
+
+The run places every device at its own W, L and finger count beside a reference device of the same L, both on the same nodes, which voltage sources hold at the predicted bias. From the two operating points the tool forms, per device, the ratio of own to reference per width of ID, gm, gds and gmb, and the difference per width of VDSsat and of each entry of the capacitance matrix, overlaps and junctions included. The capacitances pass through zero, so they are shifted rather than scaled. The tables' values are then multiplied by the ratios and shifted by the differences, so the DC currents, the conductances and the capacitances are those of the device as drawn, while the interpolation in bias stays the tables'. Where no current flows (M4 at VDS = 0) the current and gm take the ratio of gds.
+
+The correction depends on the bias, so the DC loop is solved first with the reference device, the run is made at that point, and the loop is solved again with the corrections. This repeats until no node moves by 1 mV, which takes two runs on the adopted sizes at every corner, and the prediction fails if four runs do not settle it. One run of 16 devices takes about 0.1 s of ngspice. ``diopter predict`` prints each device's current ratio (``id_ratio_m1`` and so on) and the number of runs (``device_runs``). At tt on the adopted sizes the current ratios lie between 0.97 (M7, one finger of 3.6 um) and 1.001, so most of the correction lies in the capacitances, where the finger count sets the source and drain areas.
 
 ::
 
@@ -128,7 +135,75 @@ On the optimiser's sizes every figure of the network solve lies within its toler
 
 Z_T comes out 0.3 to 0.4 dB low and Z_in 3 to 4 % low at every corner, the bandwidth within 0.7 %, and every node within 19.4 mV. The peaking at ff_hot reads 0.43 dB against 0.32 dB, which is 33 % of a figure far under its limit. L1 misses at tt_cold (0.44 against 0.23 nH) and at ss_hot (1.20 against 0.60 nH), because at these sizes L1 is the difference of rds4 and 1/gm3, which nearly cancel. L1 is negative at tt, tt_hot and the three ff corners, where rds4 falls under 1/gm3 and M3 with M4 no longer behaves as an inductor, and it reaches 10 nH only at ss_cold. The three misses stand in signoff/pending. The single-pole f-3dB of eq. 31 and the noise relation, which missed on the first cut, now lie within 30 %.
 
-On the adopted sizes of attempt 3 (doc/tia.rst, The adopted sizes), which carry R3, Z_T comes out within 0.1 dB, Z_in within 1 %, the noise within 1.7 % and every node within 16.1 mV at every corner, and the bandwidth 2.8 to 4.2 % low. The peaking comes out 0.3 to 0.5 dB low at every corner where ngspice gives any (0.63 against 1.01 dB at tt, 1.23 against 1.73 dB at ss_cold), about what the trial sign-off showed after extraction. It is judged within 0.6 dB, because ff_hot is flat (0 dB on both sides) and 30 % of 0 dB allows nothing. L1 misses at seven corners, from -2.13 against -1.02 nH at tt to 0.96 against 2.96 nH at ss, because rds4 and 1/gm3 nearly cancel here too. Those seven stand in signoff/pending.
+On the adopted sizes of attempt 3 (doc/tia.rst, The adopted sizes), which carry R3, the prediction with the reference device alone gave Z_T within 0.1 dB, Z_in within 1 %, the noise within 1.7 % and every node within 16.1 mV at every corner, the bandwidth 2.8 to 4.2 % low and the peaking 0.3 to 0.5 dB low. With each device at its own fingers the bandwidth lies within 0.2 %, every node within 1.4 mV and the peaking within 0.06 dB at every corner. The table gives the peaking of both runs of ``make check-predict`` against ngspice on cells/tia.spice, before at commit f61a345 and after on the tree that adds the correction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ngspice (dB)
+     - Reference device (dB)
+     - Own fingers (dB)
+     - Bandwidth error, before / after
+     - Worst node, before / after
+   * - tt
+     - 1.01
+     - 0.63 (-0.38)
+     - 0.95 (-0.06)
+     - -3.0 / -0.0 %
+     - 13.7 / 0.8 mV
+   * - tt_cold
+     - 0.90
+     - 0.45 (-0.46)
+     - 0.85 (-0.06)
+     - -3.4 / -0.1 %
+     - 14.3 / 1.0 mV
+   * - tt_hot
+     - 0.70
+     - 0.39 (-0.31)
+     - 0.65 (-0.05)
+     - -2.8 / +0.0 %
+     - 12.3 / 1.3 mV
+   * - ss
+     - 1.25
+     - 0.79 (-0.46)
+     - 1.21 (-0.04)
+     - -3.5 / -0.1 %
+     - 14.5 / 1.0 mV
+   * - ss_cold
+     - 1.73
+     - 1.23 (-0.50)
+     - 1.67 (-0.05)
+     - -4.2 / -0.2 %
+     - 16.1 / 1.3 mV
+   * - ss_hot
+     - 0.97
+     - 0.61 (-0.36)
+     - 0.93 (-0.04)
+     - -3.2 / -0.1 %
+     - 13.0 / 1.0 mV
+   * - ff
+     - 0.35
+     - 0.00 (-0.35)
+     - 0.30 (-0.06)
+     - -2.9 / +0.1 %
+     - 12.2 / 1.0 mV
+   * - ff_cold
+     - 0.35
+     - 0.08 (-0.27)
+     - 0.29 (-0.06)
+     - -2.9 / -0.0 %
+     - 13.4 / 1.4 mV
+   * - ff_hot
+     - 0.00
+     - 0.00 (0.00)
+     - 0.00 (0.00)
+     - -3.1 / +0.0 %
+     - 11.1 / 1.1 mV
+
+Z_T now lies within 0.15 % and the noise within 2.5 % at every corner. The peaking is still judged within 0.6 dB, because ff_hot is flat (0 dB on both sides) and 30 % of 0 dB allows nothing. L1 missed at seven corners with the reference device and now misses at two, -0.14 against 0.03 nH at ss_hot and -0.29 against -0.21 nH at ff_cold, because rds4 and 1/gm3 nearly cancel at these sizes. Those two stand in signoff/pending.
+
+After extraction the comparison is with signoff's own run. ``bin/diopter predict`` with the wiring of design/tia/wiring_fit.txt gives the network without the wells' junctions as ``bw_bare_ghz`` and ``peaking_bare_db``, which is the view that signoff's extraction has (doc/tia.rst, Well junctions). Against ``signoff run signoff/tia.toml`` in a clean clone of commit f61a345, at tt the bandwidth is 5.91 GHz in signoff's run, 5.74 GHz (-3.0 %) with the reference device and 5.91 GHz (-0.0 %) with each device at its own fingers. The peaking is 1.42 dB in signoff's run, 1.48 dB (+0.06 dB) before and 1.63 dB (+0.21 dB) after. At the other eight corners the corrected bandwidth lies within 0.7 % of signoff's and the peaking within 0.21 dB (+0.20 dB at tt_cold, -0.21 dB at ff_hot, 0.01 dB at ss_cold), where the reference device put the bandwidth 3.0 to 3.4 % low and the peaking from 0.41 dB low (ss_cold) to 0.06 dB high. So the correction removes the bandwidth error after extraction as well. The peaking error that is left, about 0.2 dB at tt, tt_cold and ff_hot, has not been traced. The extracted devices take their junction areas from the drawn diffusions, while the correction takes them from the kit's formula for the finger count, and that difference has not been measured.
 
 On the hand-sized first cut the same check gave its bandwidth 5 to 7 % low at every corner and V(n3) up to 20.1 mV off, which fits the finger widths of that cut (M1's 1.4 um fingers and M7's 0.64 um finger against the tables' 5 um, ``diopter:tables:geometry``). The optimiser's sizes put most devices in fingers near 5 um, and the bandwidth error has gone. On that cut the single-pole f-3dB read 39 to 58 % high at tt_hot, ff and ff_hot, and the noise relation 46 % high at ss_cold.
 

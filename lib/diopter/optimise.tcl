@@ -219,16 +219,19 @@ proc ::diopter::optimise::conductance {values device} {
     return [expr {$device in $::diopter::tia::triode ? [dict get $values $device gds] : [dict get $values $device gm]}]
 }
 
-# Thermal factors of every device at CORNER, from PSP's sid in one run
-proc ::diopter::optimise::calibrate {sizes volts corner tables folder} {
-    set values [::diopter::predict::smallSignal $sizes $volts $corner $tables]
-    set sid [::diopter::predict::drainNoise $sizes $volts $corner $folder]
+# Thermal factors and geometry corrections of every device at CORNER, from
+# PSP's sid and the devices' own fingers in the runs that settle the loop
+proc ::diopter::optimise::calibrate {sizes start corner tables folder} {
+    set dc [::diopter::predict::settle $sizes $corner $tables $start $folder]
+    set geometry [dict get $dc geometry]
+    set values [::diopter::predict::smallSignal $sizes [dict get $dc volts] $corner $tables $geometry]
+    set sid [::diopter::predict::noiseOf [dict get $dc run] $sizes $corner]
     set fourKT [expr {4 * $::diopter::predict::boltzmann * ([dict get $corner temp] + 273.15)}]
     set gammas {}
     foreach device [::diopter::tia::devices] {
         dict set gammas $device [expr {[dict get $sid $device] / ($fourKT * [conductance $values $device])}]
     }
-    return $gammas
+    return [dict create gammas $gammas geometry $geometry]
 }
 
 # Figures of the sized design at CORNER: the spec's figures, gm2, gm3 and the
@@ -236,12 +239,12 @@ proc ::diopter::optimise::calibrate {sizes volts corner tables folder} {
 # small-signal values and returns the drain noise densities. The bandwidth is
 # the lower and the peaking the higher of two views, with the wells' junctions
 # and without them, because sign-off's extraction leaves them out and the
-# silicon has them.
-proc ::diopter::optimise::atCorner {sizes corner tables start wiring noise} {
-    set dc [::diopter::predict::solve $sizes $corner $tables $start]
+# silicon has them. GEOMETRY holds the corrections to each device's fingers.
+proc ::diopter::optimise::atCorner {sizes corner tables start wiring noise {geometry {}}} {
+    set dc [::diopter::predict::solve $sizes $corner $tables $start $geometry]
     set volts [dict get $dc volts]
     set currents [dict get $dc currents]
-    set values [::diopter::predict::smallSignal $sizes $volts $corner $tables]
+    set values [::diopter::predict::smallSignal $sizes $volts $corner $tables $geometry]
     set response [::diopter::predict::response $values $wiring]
     set bare [::diopter::predict::response [::diopter::predict::withoutWells $values] $wiring]
     set figures [dict create \
@@ -285,9 +288,9 @@ proc ::diopter::optimise::trimmed {sizes step code} {
 
 # Transimpedance at 1 MHz in dBohm, as a tester measures it on the die with
 # a small current into in
-proc ::diopter::optimise::lowTransimpedance {sizes corner tables start wiring} {
-    set dc [::diopter::predict::solve $sizes $corner $tables $start]
-    set values [::diopter::predict::smallSignal $sizes [dict get $dc volts] $corner $tables]
+proc ::diopter::optimise::lowTransimpedance {sizes corner tables start wiring {geometry {}}} {
+    set dc [::diopter::predict::solve $sizes $corner $tables $start $geometry]
+    set values [::diopter::predict::smallSignal $sizes [dict get $dc volts] $corner $tables $geometry]
     set solution [::diopter::predict::solveNetwork [::diopter::predict::matrices $values $wiring] \
         $::diopter::predict::lowFrequency {in 1.0}]
     set out [lindex $solution [lsearch -exact [::diopter::tia::nodes] out]]
@@ -319,11 +322,11 @@ proc ::diopter::optimise::pickCode {measured target} {
 
 # The code a die at CORNER takes: each code is measured and the nearest to
 # TARGET wins. A code whose loop does not settle measures nothing.
-proc ::diopter::optimise::trimCode {sizes step corner tables start wiring target} {
+proc ::diopter::optimise::trimCode {sizes step corner tables start wiring target {geometry {}}} {
     variable codes
     set measured {}
     foreach code $codes {
-        if {![catch {lowTransimpedance [trimmed $sizes $step $code] $corner $tables $start $wiring} value]} {
+        if {![catch {lowTransimpedance [trimmed $sizes $step $code] $corner $tables $start $wiring $geometry} value]} {
             dict set measured $code $value
         }
     }
@@ -468,9 +471,11 @@ proc ::diopter::optimise::figuresAt {context values sizes start} {
     set tables [dict get $context tables]
     set wiring [::diopter::wiring::at [dict get $context wiring] $sizes]
     set corners [dict get $context corners]
+    set geometry [dict get $context geometry]
     if {$candidate eq "trimmed"} {
         set step [dict get $values trim_step]
-        if {[catch {lowTransimpedance $sizes [::diopter::corners::find $corners $home] $tables $start $wiring} target]} {
+        if {[catch {lowTransimpedance $sizes [::diopter::corners::find $corners $home] $tables $start $wiring \
+                [dict get $geometry $home]} target]} {
             return [dict create {*}[concat {*}[lmap corner $corners {list [dict get $corner name] {}}]]]
         }
     }
@@ -481,10 +486,10 @@ proc ::diopter::optimise::figuresAt {context values sizes start} {
         if {[catch {
             set built $sizes
             if {$candidate eq "trimmed"} {
-                set code [trimCode $sizes $step $corner $tables $start $wiring $target]
+                set code [trimCode $sizes $step $corner $tables $start $wiring $target [dict get $geometry $name]]
                 set built [trimmed $sizes $step $code]
             }
-            set result [atCorner $built $corner $tables $start $wiring $noise]
+            set result [atCorner $built $corner $tables $start $wiring $noise [dict get $geometry $name]]
             if {$candidate eq "trimmed"} {
                 dict set result trim_code $code
             }
@@ -504,34 +509,36 @@ proc ::diopter::optimise::noiseAt {context name values} {
 }
 
 # Context of a search: the corners, the binding rows, the wiring and the
-# tables, with thermal factors taken at START
+# tables, with thermal factors and geometry corrections taken at START and held
+# through the search. A corner whose loop does not settle at START takes the
+# home corner's.
 proc ::diopter::optimise::context {limitsFile tables wiringFile start folder} {
     variable home
     set corners [::diopter::corners::read $limitsFile]
     set context [dict create corners $corners rows [::diopter::corners::binding $limitsFile] tables $tables \
-        wiring [::diopter::wiring::load $wiringFile] gammas {}]
+        wiring [::diopter::wiring::load $wiringFile] gammas {} geometry {}]
     set sized [design $start $corners $tables]
     set startVolts [lmap node [::diopter::tia::unknowns] {dict get $sized volts $node}]
-    set gammas {}
+    set calibrated {}
     foreach corner $corners {
         set name [dict get $corner name]
         if {[catch {
-            set dc [::diopter::predict::solve [dict get $sized sizes] $corner $tables $startVolts]
-            dict set gammas $name [calibrate [dict get $sized sizes] [dict get $dc volts] $corner $tables \
+            dict set calibrated $name [calibrate [dict get $sized sizes] $startVolts $corner $tables \
                 [file join $folder noise $name]]
         }]} {
-            dict set gammas $name {}
+            dict set calibrated $name {}
         }
     }
-    if {[dict get $gammas $home] eq {}} {
+    if {[dict get $calibrated $home] eq {}} {
         error "diopter: the start point's loop does not settle at $home" {} {DIOPTER OPTIMISE START}
     }
-    dict for {name value} $gammas {
+    dict for {name value} $calibrated {
         if {$value eq {}} {
-            dict set gammas $name [dict get $gammas $home]
+            set value [dict get $calibrated $home]
         }
+        dict set context gammas $name [dict get $value gammas]
+        dict set context geometry $name [dict get $value geometry]
     }
-    dict set context gammas $gammas
     return $context
 }
 

@@ -152,8 +152,10 @@ proc ::diopter::predict::current {table width length point} {
 # resistor from vdd drops the current of the branch it feeds. M6, M7 and M8
 # take their widths from the currents at those nodes, M4 from its resistance
 # and a resistor its length from its own. The loop is iterated because each
-# VDS depends on the nodes.
-proc ::diopter::predict::widths {devices corner tables} {
+# VDS depends on the nodes. GEOMETRY, where given, sizes each device as its own
+# fingers behave rather than as the reference device does, which the committed
+# sizes never had.
+proc ::diopter::predict::widths {devices corner tables {geometry {}}} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     lassign [tablesFor $tables $corner] nmos pmos
@@ -180,7 +182,9 @@ proc ::diopter::predict::widths {devices corner tables} {
             set table [pick $type $nmos $pmos]
             set biased [bias $device $type $volts]
             set drain [expr {min(1.2, max(0.0, [dict get $biased vds]))}]
-            set solved [::diopter::tables::invert $table [dict get $entry gm_id] [dict get $entry l] $drain [dict get $biased vbs]]
+            set correction [expr {[dict exists $geometry $device] ? [dict get $geometry $device] : [::diopter::geometry::none]}]
+            set target [expr {[dict get $entry gm_id] * [dict get $correction id] / [dict get $correction gm]}]
+            set solved [::diopter::tables::invert $table $target [dict get $entry l] $drain [dict get $biased vbs]]
             lassign [dict get [::diopter::tia::connections] $device] - gate source
             if {$gate eq $node} {
                 set value [expr {[dict get $volts $source] + $sign * [dict get $solved vgs]}]
@@ -194,7 +198,7 @@ proc ::diopter::predict::widths {devices corner tables} {
             if {$node eq "g3"} {
                 dict set volts out $value
             }
-            set widths($device) [expr {[dict get $entry id] / ([dict get $solved id_w] * 1e-6)}]
+            set widths($device) [expr {[dict get $entry id] / ([dict get $solved id_w] * [dict get $correction id] * 1e-6)}]
         }
         if {$moved < 1e-7} {
             break
@@ -210,12 +214,14 @@ proc ::diopter::predict::widths {devices corner tables} {
         set entry [dict get $devices $device]
         set table [pick [dict get $entry type] $nmos $pmos]
         set perWidth [current $table 1.0 [dict get $entry l] [bias $device [dict get $entry type] $volts]]
-        set widths($device) [expr {[dict get $currents $device] / $perWidth}]
+        set ratio [expr {[dict exists $geometry $device] ? [dict get $geometry $device id] : 1.0}]
+        set widths($device) [expr {[dict get $currents $device] / ($perWidth * $ratio)}]
     }
     set entry [dict get $devices M4]
     set biasM4 [clampPoint $pmos [dict merge [bias M4 pmos $volts] [dict create l_um [dict get $entry l]]]]
     set conductance [dict get [::diopter::tables::lookup $pmos $biasM4 gds_w] gds_w]
-    set widths(M4) [expr {1.0 / ([dict get $entry r] * $conductance * 1e-6)}]
+    set ratio [expr {[dict exists $geometry M4] ? [dict get $geometry M4 gds] : 1.0}]
+    set widths(M4) [expr {1.0 / ([dict get $entry r] * $conductance * $ratio * 1e-6)}]
     set lengths {}
     foreach resistor [dict keys [::diopter::tia::resistors]] {
         set widths($resistor) $::diopter::resistor::width
@@ -226,8 +232,9 @@ proc ::diopter::predict::widths {devices corner tables} {
 
 # DC loop
 
-# Branch currents of every device and resistor at VOLTS and TEMP, as a dict
-proc ::diopter::predict::currents {sizes volts temp nmos pmos} {
+# Branch currents of every device and resistor at VOLTS and TEMP, as a dict,
+# with each device's current scaled by its GEOMETRY correction where one is given
+proc ::diopter::predict::currents {sizes volts temp nmos pmos {geometry {}}} {
     set result {}
     foreach device [::diopter::tia::devices] {
         set size [dict get $sizes $device]
@@ -241,7 +248,8 @@ proc ::diopter::predict::currents {sizes volts temp nmos pmos} {
             set sign -1.0
             dict set point vds [expr {-[dict get $point vds]}]
         }
-        dict set result $device [expr {$sign * [current $table [dict get $size w] [dict get $size l] $point]}]
+        set ratio [expr {[dict exists $geometry $device] ? [dict get $geometry $device id] : 1.0}]
+        dict set result $device [expr {$sign * $ratio * [current $table [dict get $size w] [dict get $size l] $point]}]
     }
     dict for {resistor terminals} [::diopter::tia::resistors] {
         lassign $terminals plus minus
@@ -264,8 +272,8 @@ proc ::diopter::predict::nodeVolts {unknowns vdd} {
 
 # Residuals of the node equations of the DC unknowns, each taken relative to
 # the branch's own current
-proc ::diopter::predict::residuals {sizes unknowns vdd temp nmos pmos} {
-    set i [currents $sizes [nodeVolts $unknowns $vdd] $temp $nmos $pmos]
+proc ::diopter::predict::residuals {sizes unknowns vdd temp nmos pmos {geometry {}}} {
+    set i [currents $sizes [nodeVolts $unknowns $vdd] $temp $nmos $pmos $geometry]
     set result {}
     foreach {node pair} [::diopter::tia::equations] {
         lassign $pair supplier drawer
@@ -278,8 +286,9 @@ proc ::diopter::predict::residuals {sizes unknowns vdd temp nmos pmos} {
 
 # Solves the DC loop at CORNER with the widths fixed, by Newton's method with
 # a finite-difference Jacobian and a step held to 50 mV. START gives the
-# unknowns in the topology's order.
-proc ::diopter::predict::solve {sizes corner tables start} {
+# unknowns in the topology's order, and GEOMETRY the corrections of each device
+# to its own fingers, if any.
+proc ::diopter::predict::solve {sizes corner tables start {geometry {}}} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     lassign [tablesFor $tables $corner] nmos pmos
@@ -287,16 +296,16 @@ proc ::diopter::predict::solve {sizes corner tables start} {
     set count [llength $unknowns]
     set step 1e-4
     for {set iteration 0} {$iteration < 60} {incr iteration} {
-        set residual [residuals $sizes $unknowns $vdd $temp $nmos $pmos]
+        set residual [residuals $sizes $unknowns $vdd $temp $nmos $pmos $geometry]
         set size [tcl::mathfunc::max {*}[lmap value $residual {expr {abs($value)}}]]
         if {$size < 1e-6} {
             set volts [nodeVolts $unknowns $vdd]
-            return [dict create volts $volts currents [currents $sizes $volts $temp $nmos $pmos] passes $iteration]
+            return [dict create volts $volts currents [currents $sizes $volts $temp $nmos $pmos $geometry] passes $iteration]
         }
         set jacobian {}
         for {set column 0} {$column < $count} {incr column} {
             set moved [lreplace $unknowns $column $column [expr {[lindex $unknowns $column] + $step}]]
-            set shifted [residuals $sizes $moved $vdd $temp $nmos $pmos]
+            set shifted [residuals $sizes $moved $vdd $temp $nmos $pmos $geometry]
             lappend jacobian [lmap a $shifted b $residual {expr {($a - $b) / $step}}]
         }
         set rows {}
@@ -350,8 +359,9 @@ proc ::diopter::predict::linearSolve {matrix vector} {
 # gm, gds, gmb and the capacitance matrix (F) of every device at VOLTS, the
 # junction cwell (F) of a PMOS in a well of its own off the supply, and the
 # conductance g of every resistor. gmb is taken along the VBS axis, because the
-# tables hold no column of their own for it.
-proc ::diopter::predict::smallSignal {sizes volts corner tables} {
+# tables hold no column of their own for it. GEOMETRY, where given, carries
+# each device from the reference device to its own fingers.
+proc ::diopter::predict::smallSignal {sizes volts corner tables {geometry {}}} {
     lassign [tablesFor $tables $corner] nmos pmos
     set result {}
     foreach device [::diopter::tia::devices] {
@@ -366,6 +376,8 @@ proc ::diopter::predict::smallSignal {sizes volts corner tables} {
         }
         set point [clampPoint $table [dict merge $point [dict create l_um [dict get $size l]]]]
         set values [::diopter::tables::lookup $table $point]
+        set correction [expr {[dict exists $geometry $device] ? [dict get $geometry $device] : [::diopter::geometry::none]}]
+        set values [::diopter::geometry::apply $values $correction $reversed]
         set drain [expr {[dict get $values id_w] * 1e-6 * $width}]
         set entry [dict create id $drain gm [expr {[dict get $values gm_id] * $drain}] \
             gds [expr {[dict get $values gds_w] * 1e-6 * $width}] gmb 0.0 \
@@ -375,7 +387,7 @@ proc ::diopter::predict::smallSignal {sizes volts corner tables} {
         }
         lassign [dict get [::diopter::tia::connections] $device] - - source bulk
         if {$source ne $bulk} {
-            dict set entry gmb [bodyTransconductance $table $point $width]
+            dict set entry gmb [expr {[dict get $correction gmb] * [bodyTransconductance $table $point $width]}]
         }
 
         # A well of its own off the supply loads its net through its junction.
@@ -682,42 +694,83 @@ proc ::diopter::predict::shape {frequencies magnitudes} {
 
 # Input-referred noise
 
-# Drain noise density (A^2/Hz) of each device at its predicted bias, from
-# PSP's own sid in one single-device run, with the widths of SIZES, and the
-# thermal noise 4kT/R of each resistor
-proc ::diopter::predict::drainNoise {sizes volts corner folder} {
-    variable boltzmann
-    set lines [list "* drain noise of each device at its predicted bias" [::diopter::spice::header $corner]]
+# One run at the predicted bias VOLTS with each device at its own size beside
+# the reference device of the tables. Returns a dict of device to its own
+# drain noise density sid (A^2/Hz) and its geometry correction.
+proc ::diopter::predict::deviceRun {sizes volts corner folder} {
+    set lines [list "* each device at its predicted bias beside the reference device" [::diopter::spice::header $corner]]
     foreach node [concat [::diopter::tia::nodes] vdd] {
         lappend lines "v$node $node 0 [dict get $volts $node]"
     }
-    foreach device [::diopter::tia::devices] {
-        set size [dict get $sizes $device]
-        set nodes [lmap node [dict get [::diopter::tia::connections] $device] {expr {$node eq "vss" ? 0 : $node}}]
-        lappend lines "x[string tolower $device] [join $nodes] [dict get $::diopter::sizes::types [dict get $size type]] w=[format %.4f [dict get $size w]]u l=[dict get $size l]u ng=[dict get $size nf]"
-    }
-    lappend lines ".control" "set num_threads=1" "op"
+    set probes {}
     set names {}
     foreach device [::diopter::tia::devices] {
-        set name [string tolower $device]
-        set model [dict get $::diopter::sizes::types [dict get $sizes $device type]]
-        lappend lines "let sid_$name = @n.x$name.n$model\[sid\]" "echo \"sid_$name = \$&sid_$name\""
-        lappend names sid_$name
+        set size [dict get $sizes $device]
+        ::diopter::geometry::check $device $size $::diopter::sweep::lengths
+        set nodes [lmap node [dict get [::diopter::tia::connections] $device] {expr {$node eq "vss" ? 0 : $node}}]
+        lappend lines {*}[::diopter::geometry::instances $device $size $nodes]
+        lappend probes {*}[::diopter::geometry::probeLines $device [dict get $size type]]
+        lappend names {*}[::diopter::geometry::probeNames $device]
     }
-    lappend lines ".endc" ".end"
-    ::diopter::spice::writeDeck $folder noise.sp "[join $lines \n]\n"
-    lassign [dict get [::diopter::pool::run [list [list $folder noise.sp]] 1] $folder] status output
+    lappend lines ".control" "set num_threads=1" "op" {*}$probes ".endc" ".end"
+    ::diopter::spice::writeDeck $folder devices.sp "[join $lines \n]\n"
+    lassign [dict get [::diopter::pool::run [list [list $folder devices.sp]] 1] $folder] status output
     if {$status} {
-        error "diopter: the drain noise run at [dict get $corner name] failed:\n$output" {} {DIOPTER PREDICT RUN}
+        error "diopter: the device run at [dict get $corner name] failed:\n$output" {} {DIOPTER PREDICT RUN}
     }
     set figures [::diopter::spice::figures $output $names]
-    set noise [dict create {*}[concat {*}[lmap device [::diopter::tia::devices] {list $device [dict get $figures sid_[string tolower $device]]}]]]
+    set result {}
+    foreach device [::diopter::tia::devices] {
+        set probed [::diopter::geometry::probed $device $figures]
+        dict set result $device [dict create sid [dict get $probed own sid] \
+            correction [::diopter::geometry::correction [dict get $probed own] [dict get $probed reference] [dict get $sizes $device w]]]
+    }
+    return $result
+}
+
+# The geometry corrections of a device run, as a dict of device to correction
+proc ::diopter::predict::corrections {run} {
+    return [dict map {device entry} $run {dict get $entry correction}]
+}
+
+# Drain noise density (A^2/Hz) of each device from the device run RUN, and
+# the thermal noise 4kT/R of each resistor
+proc ::diopter::predict::noiseOf {run sizes corner} {
+    variable boltzmann
+    set noise [dict map {device entry} $run {dict get $entry sid}]
     set fourKT [expr {4 * $boltzmann * ([dict get $corner temp] + 273.15)}]
     foreach resistor [dict keys [::diopter::tia::resistors]] {
         set size [dict get $sizes $resistor]
         dict set noise $resistor [expr {$fourKT / [::diopter::resistor::value [dict get $size w] [dict get $size l] [dict get $corner temp]]}]
     }
     return $noise
+}
+
+# Drain noise density of each device at its predicted bias, from PSP's own sid
+# in one run with the widths of SIZES
+proc ::diopter::predict::drainNoise {sizes volts corner folder} {
+    return [noiseOf [deviceRun $sizes $volts $corner $folder] $sizes $corner]
+}
+
+# The DC loop at CORNER with each device at its own fingers. The corrections
+# are taken at the loop's bias and the loop solved again with them, until the
+# nodes move by less than 1 mV, in at most four runs. Returns the loop's
+# solution with the last run and its corrections.
+proc ::diopter::predict::settle {sizes corner tables start folder} {
+    set dc [solve $sizes $corner $tables $start]
+    for {set pass 1} {$pass <= 4} {incr pass} {
+        set volts [dict get $dc volts]
+        set run [deviceRun $sizes $volts $corner $folder]
+        set geometry [corrections $run]
+        set dc [solve $sizes $corner $tables [lmap node [::diopter::tia::unknowns] {dict get $volts $node}] $geometry]
+        set moved [tcl::mathfunc::max {*}[lmap node [::diopter::tia::unknowns] {
+            expr {abs([dict get $dc volts $node] - [dict get $volts $node])}
+        }]]
+        if {$moved < 1e-3} {
+            return [dict merge $dc [dict create run $run geometry $geometry runs $pass]]
+        }
+    }
+    error "diopter: the DC loop at [dict get $corner name] still moved [format %.1f [expr {$moved * 1e3}]] mV after four device runs" {} {DIOPTER PREDICT CONVERGE}
 }
 
 # Root mean square over the band of the input-referred noise density, in
@@ -830,13 +883,14 @@ proc ::diopter::predict::at {point corners name tables folder {wiring {}}} {
     set resistances [dict create \
         M6 [list [dict get $devices M6 r] [expr {($vdd - [dict get $sized volts n2]) / [dict get $devices M5 id]}]] \
         M8 [list [dict get $devices M8 r] [expr {($vdd - [dict get $sized volts n3]) / [dict get $devices M7 id]}]]]
-    set dc [solve $sizes $corner $tables $start]
+    set dc [settle $sizes $corner $tables $start [file join $folder $name]]
     set volts [dict get $dc volts]
     set currents [dict get $dc currents]
-    set values [smallSignal $sizes $volts $corner $tables]
+    set geometry [dict get $dc geometry]
+    set values [smallSignal $sizes $volts $corner $tables $geometry]
     set response [response $values $wiring]
     set bare [response [withoutWells $values] $wiring]
-    set drainNoise [drainNoise $sizes $volts $corner [file join $folder $name]]
+    set drainNoise [noiseOf [dict get $dc run] $sizes $corner]
     set noise [inputNoise $values $drainNoise $wiring]
     set symbols [symbols $values $drainNoise $corner]
 
@@ -852,6 +906,8 @@ proc ::diopter::predict::at {point corners name tables folder {wiring {}}} {
     dict set figures zin_ohm [dict get $response zin_ohm]
     dict set figures bw_ghz [expr {[worstView $response $bare bw_hz] * 1e-9}]
     dict set figures peaking_db [worstView $response $bare peaking_db]
+    dict set figures bw_bare_ghz [expr {[dict get $bare bw_hz] * 1e-9}]
+    dict set figures peaking_bare_db [dict get $bare peaking_db]
     dict set figures noise_pa $noise
     dict set figures zt_dbohm [expr {20 * log10(abs([dict get $response zt_ohm]))}]
     foreach device {M2 M3} {
@@ -869,7 +925,12 @@ proc ::diopter::predict::at {point corners name tables folder {wiring {}}} {
     dict set figures noise_rel_pa [expr {sqrt([::diopter::relations::evaluate noise $symbols]) * 1e12}]
     dict set figures l1_nh [expr {[::diopter::relations::evaluate l1 $symbols] * 1e9}]
     dict set figures gamma [dict get $symbols gamma]
-    return [dict create figures $figures sizes $sizes values $values volts $volts symbols $symbols resistances $resistances]
+    foreach device [::diopter::tia::devices] {
+        dict set figures id_ratio_[string tolower $device] [dict get $geometry $device id]
+    }
+    dict set figures device_runs [dict get $dc runs]
+    return [dict create figures $figures sizes $sizes values $values volts $volts symbols $symbols resistances $resistances \
+        geometry $geometry]
 }
 
 # Symbols of the relations from the small-signal values. cin3 is every
