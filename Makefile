@@ -8,7 +8,7 @@ TCLSH ?= tclsh
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout lef signoff signoff-ctle klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup study-crossing study-ctle-input wiring-fit model fit-model datasheet datasheet-plots clean
+.PHONY: all netlist layout lef signoff signoff-ctle klvs test unit check-netlist check-benches bias tables check-tables check-symbolic tools point check-predict optimise size check-sizes check-optimise wiring chart study-bias wells eye-long study-startup study-crossing study-ctle-input study-geometry wiring-fit model fit-model datasheet datasheet-plots clean
 
 all: netlist layout signoff signoff-ctle
 
@@ -151,6 +151,13 @@ size: tools $(TABLES)
 # remove build/study/bias_reference to search again.
 study-bias: tools $(TABLES)
 	$(TCLSH) study/bias_reference.tcl build/study/bias_reference
+
+# A finger-width axis weighed against the correction from each device's own
+# run, then the committed widths sized again with the corrections and the
+# optimiser's held corrections on the committed optimum, outside CI
+study-geometry: $(TABLES)
+	$(TCLSH) study/geometry_axis.tcl build/study/geometry_axis
+	$(TCLSH) study/geometry_sizing.tcl build/tables build/study/geometry_sizing
 
 # The last sign-off run's extracted netlist with and without the junctions of
 # its n-wells, which the kit's extraction leaves out; RES sets the resistor corner

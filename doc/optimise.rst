@@ -35,7 +35,7 @@ A candidate is judged in five steps:
 1. The widths come from the tables at tt, as in ``diopter predict`` (doc/predict.rst), with V(in), V(n2), V(n3) and V(out) iterated until they settle.
 2. At each of the nine corners the DC loop is solved again by Newton's method with the widths held. A corner whose loop does not settle counts as 10 units of violation.
 3. The small-signal network of in, n2, n3, out and g3 gives Z_T, Z_in, the bandwidth and the peaking. Each net pair also carries its wiring capacitance from design/tia/wiring_fit.txt at the candidate's finger counts, so the figures are those of the laid-out cell rather than the schematic. The network is solved twice, with the n-wells' junctions and without them, and the lower bandwidth and the higher peaking of the two are judged, because signoff's extraction leaves the junctions out and the silicon has them.
-4. The input noise comes from the same network. During the search each device's drain noise is PSP's own ``sid`` over 4kT gm (4kT gds for the triode devices), a factor taken once per corner at the start point, because an ngspice run per candidate would cost more than the rest of the evaluation. Each device's correction to its own fingers (doc/predict.rst, Geometry) is taken in the same runs and held through the search in the same way.
+4. The input noise comes from the same network. During the search each device's drain noise is PSP's own ``sid`` over 4kT gm (4kT gds for the triode devices), a factor taken once per corner at the start point, because an ngspice run per candidate would cost more than the rest of the evaluation. Each device's correction to its own fingers (Prediction, section Geometry) is taken in the same runs and held through the search in the same way.
 5. The headroom of each saturated device (M1, M2, M3, M5 and M7, and M9 in the cascode) is VDS minus the table's VDSsat, and gm2 and the output conductance give their spread over the corners.
 
 The search holds margins inside three rows, so that extraction error and mismatch fit between the prediction and the specification: a bandwidth of at least 5.3 GHz, a peaking of at most 1.3 dB and a supply current of at most 2.4 mA. The limits file itself is left as it is. The peaking's margin started at 1.7 dB and came down to 1.3 dB, because the tool's peaking lay up to 0.43 dB under signoff's after extraction (doc/tia.rst, Attempt 3 on bandwidth and peaking). Each violation is weighted so that a unit is worth about 1 dB: the figures in dB per dB, every other figure per 12 % of its limit, the headroom per 50 mV and the spreads per 12 % of 1.5. The objective is the supply current at tt in mA plus 100 times the weighted violation, so the current only counts once every constraint is met. The rows of the specification are read from the limits file. The startup row has no predicted figure and is named in the report as not judged, and the mismatch twins are not judged either, because the tables hold no mismatch.
@@ -49,7 +49,7 @@ Geometry during the search
 
 ``diopter predict`` carries every device to its own fingers with an ngspice run per corner at the predicted bias, repeated until the loop settles. The search cannot afford that for every candidate. Two runs at each of the nine corners cost about as much as the rest of an evaluation again, so the search takes the corrections once per corner at the start point of each search, with the thermal factors, and holds them per device while the widths move. The later rounds start from the best points of the earlier ones, so their corrections are taken near the end point. The final check of the best point runs ``diopter predict`` and so uses corrections taken at the point itself.
 
-``tclsh study/geometry_sizing.tcl build/tables build/study/geometry_sizing`` gives the cost of holding them on the committed optimum. The bandwidth and peaking are the worse of the views with and without the wells' junctions, with the wiring of design/tia/wiring_fit.txt.
+``make study-geometry`` (study/geometry_sizing.tcl) gives the cost of holding them on the committed optimum. The bandwidth and peaking are the worse of the views with and without the wells' junctions, with the wiring of design/tia/wiring_fit.txt.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ Geometry during the search
 
 Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.19 GHz low and up to 0.43 dB low with none. Z_T moves by less than 0.1 dB in every view.
 
-The committed sizes were made without the correction, and they stay as they are, so ``make check-sizes`` compares them with the sizing they were made with. The same script sizes the committed point again with each device's correction, at tt, until no width moves by 0.1 % (three passes). M7 (one finger of 3.6 um) would grow by 2.8 %, M6 by 0.8 %, M8 by 0.6 %, M1 by 0.5 %, M5 by 0.2 %, and M2, M3 and M4 by less than 0.05 %, because the gm/ID-sized devices and the loads keep their current per width within 3 % of the reference device's at these fingers.
+The committed sizes were made without the correction, and they stay as they are, so ``make check-sizes`` compares them with the sizing they were made with. The same script sizes the committed point again with each device's correction, at tt, until no width moves by 0.1 % (three passes). M7 (one finger of 3.6 um) would grow by 2.8 %, M6 by 0.8 %, M8 by 0.6 %, M1 by 0.5 %, M5 by 0.2 %, and M2, M3 and M4 by less than 0.05 %, because the gm/ID-sized devices and the loads keep their current per width within 3 % of the reference device's at these fingers. The peaking's margin of 1.3 dB was set while the tool read the peaking up to 0.43 dB under signoff's after extraction. With the correction it reads within 0.21 dB of signoff's at every corner (Prediction, section The prediction check), so the margin can be looked at again when the optimiser next runs; it is left as it is, because the committed sizes stay.
 
 Candidates
 ----------

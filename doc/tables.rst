@@ -172,55 +172,9 @@ In the second simulation the nmos drain row is off its AC currents by up to 4.3 
 Geometry
 --------
 
-The tables describe 5 um fingers at two per device, and a per-width scaling carries the edge effects of other fingers wrongly. ``tclsh study/finger_width.tcl`` holds each TIA device beside the reference device at tt with VGS = VDS = 0.6 V:
+The tables describe 5 um fingers at two per device, and a per-width scaling carries the edge effects of other fingers wrongly. Narrow fingers change the current, and the finger count changes the overlaps and the source and drain junctions per width, because the kit computes the diffusion areas from the number of fingers. ``make study-geometry`` (study/geometry_axis.tcl) runs single devices at tt with VGS = VDS = 0.6 V. Against a 5 um finger, one nmos finger of 0.5 um at L = 0.13 um carries 36.7 % less ID/W, and one pmos finger of 0.5 um at L = 0.5 um 16.2 % more. At a fixed 5 um finger the finger count leaves ID/W alone but moves Cdd/W by +35.5 % (one finger) to -9.6 % (six) and Css/W by +8.6 % to -20.3 % (nine) against two fingers.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - Finger (um), nf
-     - ID/W
-     - gm/ID
-     - Cgg/W
-     - Cdd/W
-     - Css/W
-   * - M1
-     - 1.40, 2
-     - -12.5 %
-     - +4.7 %
-     - +0.1 %
-     - +1.4 %
-     - +0.5 %
-   * - M2
-     - 5.00, 6
-     - 0.0 %
-     - 0.0 %
-     - -9.4 %
-     - -9.6 %
-     - -15.9 %
-   * - M5
-     - 5.00, 9
-     - 0.0 %
-     - 0.0 %
-     - -11.0 %
-     - -8.9 %
-     - -20.3 %
-   * - M7
-     - 0.64, 1
-     - -34.3 %
-     - +9.3 %
-     - +13.1 %
-     - +39.1 %
-     - +10.0 %
-   * - M8
-     - 1.76, 3
-     - +5.8 %
-     - -0.2 %
-     - -1.3 %
-     - +5.3 %
-     - -4.6 %
-
-Narrow fingers change the current (M7, M1), and the finger count changes the overlaps and the source junctions per width, because the kit computes the source and drain areas from the number of fingers. The tool does not correct for either yet, which stands as ``diopter:tables:geometry`` in signoff/pending.
+Two remedies were weighed. A finger-width axis at 0.3, 0.5, 1, 2, 5 and 10 um, interpolated in ln W, lies within 1.73 % of the devices' own runs in ID/W (a 0.4 um finger) and within 0.3 % in gm/ID and the capacitances at the widths between (same study). It would still need a second axis for the finger count, whose effect on the junctions is not smooth (odd and even counts share their diffusions differently), so the tables would grow by about 6 x 6 = 36 times, which puts the build at over two hours on CI's two cores (36 times 3 min 44 s) against its 60 minutes, and one corner's nmos table at about 3 GB in memory even as binary doubles. A correction from one ngspice run per corner costs 0.17 s a run (study/geometry_sizing.tcl), holds every device at exactly its own W, L and finger count, and leaves the tables' interpolation in bias as its only error. The tool takes the correction, as Prediction, section Geometry, describes. Its cost in the optimiser is given in Optimiser, section Geometry during the search.
 
 Design chart
 ------------
