@@ -87,7 +87,7 @@ Geometry during the search
 
 Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.19 GHz low and up to 0.43 dB low with none. Z_T moves by less than 0.1 dB in every view.
 
-The committed sizes were made without the correction, and they stay as they are, so ``make check-sizes`` compares them with the sizing they were made with. The same script sizes the committed point again with each device's correction, at tt, until no width moves by 0.1 % (three passes). M7 (one finger of 3.6 um) would grow by 2.8 %, M6 by 0.8 %, M8 by 0.6 %, M1 by 0.5 %, M5 by 0.2 %, and M2, M3 and M4 by less than 0.05 %, because the gm/ID-sized devices and the loads keep their current per width within 3 % of the reference device's at these fingers. The peaking's margin of 1.3 dB was set while the tool read the peaking up to 0.43 dB under signoff's after extraction. With the correction it reads within 0.21 dB of signoff's at every corner (Prediction, section The prediction check), so the margin can be looked at again when the optimiser next runs; it is left as it is, because the committed sizes stay.
+The committed sizes were made without the correction, and they stay as they are, so ``make check-sizes`` compares them with the sizing they were made with. The same script sizes the committed point again with each device's correction, at tt, until no width moves by 0.1 % (three passes). M7 (one finger of 3.6 um) would grow by 2.8 %, M6 by 0.8 %, M8 by 0.6 %, M1 by 0.5 %, M5 by 0.2 %, and M2, M3 and M4 by less than 0.05 %, because the gm/ID-sized devices and the loads keep their current per width within 3 % of the reference device's at these fingers. The peaking's margin of 1.3 dB was set while the tool read the peaking up to 0.43 dB under signoff's after extraction. With the correction it reads within 0.21 dB of signoff's at every corner (Prediction, section The prediction check), so the margin can be looked at again when the optimiser next runs. It is left as it is for now, because the committed sizes stay.
 
 Candidates
 ----------
