@@ -55,7 +55,7 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | `bin/diopter check-tables LIMITS TABLES FOLDER PENDING [SEED]` | compares the tables with direct operating points at 20 random and 4 fixed points; `make check-tables SEED=N` runs it as a score |
 | `bin/diopter check-symbolic FOLDER` | checks each relation against its rederivation in Maxima, symbolically and at one point (doc/derivation.rst) |
 | `bin/diopter point LIMITS CORNER NETLIST SIZES OUT` | writes the point file of a schematic from its own operating point at CORNER |
-| `bin/diopter predict LIMITS POINT CORNER TABLES [WIRING]` | predicts the operating point, the network's figures and the relations at CORNER from a point file (doc/predict.rst), with the wiring capacitance of WIRING if it is given |
+| `bin/diopter predict LIMITS POINT CORNER TABLES [WIRING]` | predicts the operating point, the network's figures and the relations at CORNER from a point file (doc/predict.rst), with each device at its own fingers and the wiring capacitance of WIRING if it is given |
 | `bin/diopter optimise LIMITS TABLES WIRING STARTS OUT FOLDER [SEED COUNT EVALUATIONS ROUNDS]` | searches the TIA's independent set over every corner and writes the best point to OUT, as feasible or infeasible (doc/optimise.rst) |
 | `bin/diopter search LIMITS TABLES WIRING START OUT EVALUATIONS` | one search from one start, as the optimiser runs it in its pool |
 | `bin/diopter size OPTIMUM LIMITS TABLES POINT SIZES` | turns the optimiser's point into a point file and a sizes file |
@@ -98,4 +98,5 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | `make chart` | redraws doc/gmid_chart.png from the tables |
 | `make study-startup` | the DC states and supply ramps of 0.1 to 1000 ns of the last sign-off run's extraction at the nine corners (outside CI) |
 | `make study-ctle-input` | the CTLE's four input candidates in the chain, at the nine corners on the TIA's schematic and at ss_cold, tt and ff_hot on its extraction, with a table per candidate and the ranking in build/study/ctle_input (outside CI, doc/ctle.rst) |
+| `make study-geometry` | a finger-width axis in the tables weighed against the correction from each device's own run, the committed widths sized again with the corrections, and the optimiser's held corrections on the committed optimum (outside CI, doc/tables.rst and doc/optimise.rst) |
 | `make eye-long` | the eye bench over four periods of the pattern on the last sign-off run's extraction, with the eye plot in build/eye_long/eye.png (outside CI, needs gnuplot) |
