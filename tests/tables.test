@@ -207,9 +207,18 @@ test tables-40 {an operating point without a quantity fails} {
     codeOf {::diopter::tables::derive [dict remove $probed cjs] 10}
 } {DIOPTER TABLE MISSING}
 
-test tables-41 {the reader leaves each row a plain string, which holds a full table in about 150 MB} {
-    set fresh [::diopter::tables::parse $text $trimmed nmos tt]
-    lsort -unique [lmap row [dict get $fresh grid] {lindex [tcl::unsupported::representation $row] 3}]
-} {pure}
+test tables-41 {the grid is one byte array of 19 doubles a point, which holds a full nmos table in 74 MB} {
+    set grid [dict get [::diopter::tables::parse $text $trimmed nmos tt] grid]
+    set representation [tcl::unsupported::representation $grid]
+    list [lindex $representation 3] [string length $grid] [expr {[string length $grid] / 24}] \
+        [string match "*no string representation*" $representation]
+} {bytearray 3648 152 1}
+
+test tables-42 {a lookup of a few quantities gives the values that a lookup of all gives} {
+    set all [at 0.14 0.58 0.61 -0.05]
+    set few [at 0.14 0.58 0.61 -0.05 {css_w id_w}]
+    list [expr {[dict get $few css_w] == [dict get $all css_w]}] [expr {[dict get $few id_w] == [dict get $all id_w]}] \
+        [expr {[dict get $all css_w] != [dict get $all id_w]}]
+} {1 1 1}
 
 cleanupTests
