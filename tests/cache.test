@@ -235,6 +235,44 @@ test cache-20 {a garbled text table writes no cache} {
     list [codeOf {writeCache $folder}] [file exists [cacheFile $folder]]
 } {{DIOPTER DATA GARBLED} 0}
 
+# the command
+proc diopterRun {args} {
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root bin diopter] {*}$args 2>@1} output options]} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set code [lindex $status 2]
+    }
+    return [list $code $output]
+}
+
+test cache-21 {bin/diopter cache rewrites the cache of every table in a folder} {
+    set folder [tableFolder command]
+    set other [tableFolder command/ss nmos ss {"# corner tt" "# corner ss"}]
+    file rename [tableFile $other nmos ss] [tableFile $folder nmos ss]
+    writeBytes [cacheFile $folder] {}
+    lassign [diopterRun cache $folder] code output
+    ::diopter::tables::forget
+    list $code [llength [split [string trim $output] \n]] \
+        [expr {[lookups [::diopter::tables::readCache [tableFile $folder] nmos tt]] eq [lookups $textTable]}] \
+        [codeOf {::diopter::tables::readCache [tableFile $folder nmos ss] nmos ss}]
+} {0 2 1 ok}
+
+test cache-22 {bin/diopter cache on a folder without tables fails} {
+    set folder [file join [temporaryDirectory] cache none]
+    file delete -force $folder
+    file mkdir $folder
+    lindex [diopterRun cache $folder] 0
+} 1
+
+test cache-23 {bin/diopter cache fails on a table that does not read} {
+    set folder [tableFolder commandGarbled nmos tt {" 25.733 " " 25.7x3 "}]
+    lassign [diopterRun cache $folder] code output
+    list $code [string match "*not a number*" $output] [file exists [cacheFile $folder]]
+} {1 1 0}
+
 ::diopter::tables::forget
 file delete -force [file join [temporaryDirectory] cache]
 cleanupTests

@@ -290,7 +290,7 @@ proc ::diopter::sweep::build {corners folder command {workers 0}} {
 }
 
 # Writes the table of TYPE at CORNER from the sweeps in the current folder to
-# PATH, then deletes the sweeps' output.
+# PATH, deletes the sweeps' output and writes the table's cache from the file.
 proc ::diopter::sweep::writeTable {type corner path command} {
     variable planes
     set lines {}
@@ -306,6 +306,34 @@ proc ::diopter::sweep::writeTable {type corner path command} {
     set channel [open $path.part w]
     puts $channel [join $lines \n]
     close $channel
+    unset lines
+
+    # An old cache beside the new text would be refused, so it goes first.
+    file delete [::diopter::tables::cachePath $path]
     file rename -force $path.part $path
     file delete {*}[glob -nocomplain plane*.txt]
+    ::diopter::tables::rewriteCache $path $type [dict get $corner name]
+}
+
+# Rewrites the cache of every table in FOLDER from its text, one tclsh per
+# table in the pool, and returns the caches' paths. Each job runs in the
+# table's own run folder of the sweep.
+proc ::diopter::sweep::writeCaches {folder {workers 0}} {
+    set jobs {}
+    set written {}
+    dict for {type model} $::diopter::tables::models {
+        foreach path [lsort [glob -nocomplain -types f -directory $folder ${model}_*.txt]] {
+            set path [file normalize $path]
+            set corner [string range [file rootname [file tail $path]] [string length ${model}_] end]
+            set runFolder [file join $folder runs ${corner}_$type]
+            file mkdir $runFolder
+            lappend jobs [list $runFolder {} [list [info nameofexecutable] $::diopter::sweep::program cache-file $type $corner $path]]
+            lappend written [::diopter::tables::cachePath $path]
+        }
+    }
+    if {$jobs eq {}} {
+        error "diopter: $folder holds no device tables" {} {DIOPTER DATA MISSING}
+    }
+    runAll $jobs $workers "the caches could not be written"
+    return $written
 }

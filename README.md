@@ -49,7 +49,8 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | `bin/diopter netlist SIZES OUT [tia\|ctle]` | writes the TIA's schematic, or the CTLE's, from a sizes file |
 | `bin/diopter bias LIMITS NETLIST SIZES FOLDER` | runs the schematic's operating point at every corner of LIMITS and reports node voltages, branch currents, the spread of M2's and M3's current and every saturated device with less than 50 mV of headroom |
 | `bin/diopter crosscheck [tia\|ctle]` | measures each bench figure of the TIA, or the CTLE's cin and boost, a second way at tt and compares |
-| `bin/diopter tables LIMITS FOLDER` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of LIMITS and writes one device table per device and corner (doc/tables.rst) |
+| `bin/diopter tables LIMITS FOLDER` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of LIMITS and writes one device table per device and corner, each with its binary cache (doc/tables.rst) |
+| `bin/diopter cache FOLDER` | rewrites the cache of every device table in FOLDER from its text |
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L vgs=V vds=V vbs=V` | interpolates every quantity of a table at a point |
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L gm_id=G vds=V vbs=V` | finds VGS and ID/W for a gm/ID, and every other quantity there |
 | `bin/diopter check-tables LIMITS TABLES FOLDER PENDING [SEED]` | compares the tables with direct operating points at 20 random and 4 fixed points; `make check-tables SEED=N` runs it as a score |
@@ -73,7 +74,7 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | target | does |
 |---|---|
 | `make lef` | the LEF abstract of the TIA in build/lef/tia.lef, read back from build/gds/tia.gds by Magic. Copy it to lef/tia.lef after a change of layout, because signoff compares the two |
-| `make tables` | builds the 18 device tables in build/tables |
+| `make tables` | builds the 18 device tables in build/tables, with their caches |
 | `make check-tables` | the table acceptance check, with the fixed seed |
 | `make check-symbolic` | the symbolic check of the relations |
 | `make optimise` | the optimiser's own run, then `make size` (outside CI) |
