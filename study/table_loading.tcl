@@ -49,16 +49,24 @@ set points {
 if {$type eq "pmos"} {
     set points [lmap point $points {dict replace $point vbs 0}]
 }
+
+# Each figure is the least of five batches of 4,000 lookups, which keeps out
+# what other work on the machine adds.
+proc perLookup {points names} {
+    set least Inf
+    set index 0
+    for {set batch 0} {$batch < 5} {incr batch} {
+        set microseconds [lindex [time {
+            ::diopter::tables::lookup $::table [lindex $points [expr {$index % [llength $points]}]] {*}$names
+            incr index
+        } 4000] 0]
+        set least [expr {min($least, $microseconds)}]
+    }
+    return $least
+}
 set count 20000
-set index 0
-set perLookup [lindex [time {
-    ::diopter::tables::lookup $table [lindex $points [expr {$index % 4}]]
-    incr index
-} $count] 0]
-set perCurrent [lindex [time {
-    ::diopter::tables::lookup $table [lindex $points [expr {$index % 4}]] id_w
-    incr index
-} $count] 0]
+set perLookup [perLookup $points {}]
+set perCurrent [perLookup $points id_w]
 
 # The same count of points spread over the grid with a fixed seed, so that
 # few lookups share a row
@@ -68,11 +76,7 @@ for {set index 0} {$index < $count} {incr index} {
     lappend spread [dict create l_um [expr {0.13 * exp(rand() * log(2.0 / 0.13))}] vgs [expr {rand() * 1.2}] \
         vds [expr {rand() * 1.2}] vbs [expr {$type eq "pmos" ? 0.0 : -0.8 * rand()}]]
 }
-set index 0
-set perSpread [lindex [time {
-    ::diopter::tables::lookup $table [lindex $spread $index]
-    incr index
-} $count] 0]
+set perSpread [perLookup $spread {}]
 
 puts [format "%s %s from %s: load %.2f s, %.0f MB held after the load and %.0f MB at most" \
     $type $corner $from $seconds $held $peak]

@@ -294,34 +294,38 @@ proc ::diopter::tables::lookup {table point {names {}}} {
         }
         set corners $next
     }
-    set columns {}
-    foreach name $names {
-        set column [lsearch -exact $quantities $name]
-        if {$column < 0} {
-            error "diopter: the table has no quantity $name" {} {DIOPTER TABLE QUANTITY}
-        }
-        lappend columns $column
-    }
+    set grid [dict get $table grid]
+    set width [llength $quantities]
 
     # Only the columns from the first to the last asked for are unpacked,
     # because the solver's lookups of one quantity would otherwise unpack 19
-    # doubles a row and take a sixth longer.
-    set grid [dict get $table grid]
-    set width [llength $quantities]
-    set first [tcl::mathfunc::min {*}$columns]
-    set span [expr {[tcl::mathfunc::max {*}$columns] - $first + 1}]
+    # doubles a row.
+    set first 0
+    set last [expr {$width - 1}]
+    if {$names ne $quantities} {
+        set columns [lmap name $names {lsearch -exact $quantities $name}]
+        if {-1 ni $columns} {
+            set first [tcl::mathfunc::min {*}$columns]
+            set last [tcl::mathfunc::max {*}$columns]
+        }
+    }
+    set span [expr {$last - $first + 1}]
     set rows {}
     foreach corner $corners {
         binary scan $grid @[expr {([lindex $corner 0] * $width + $first) * 8}]q$span row
         lappend rows $row
     }
     set result {}
-    foreach name $names column $columns {
-        set slot [expr {$column - $first}]
+    foreach name $names {
+        set column [lsearch -exact $quantities $name]
+        if {$column < 0} {
+            error "diopter: the table has no quantity $name" {} {DIOPTER TABLE QUANTITY}
+        }
+        incr column -$first
         set values {}
         set positive 1
         foreach row $rows {
-            set value [lindex $row $slot]
+            set value [lindex $row $column]
             if {$value <= 0} {
                 set positive 0
             }
