@@ -1,7 +1,7 @@
 Device tables
 =============
 
-The tool sizes devices from tables of a reference device, swept once per corner, rather than from square-law formulas. Each table belongs to one device (sg13_lv_nmos or sg13_lv_pmos) and one of the nine signoff corners, so ``make tables`` writes 18 files into build/tables. They are built by CI and never committed. A trimmed nmos table for the unit tests is committed as tests/cases/table_nmos_tt.txt, together with the script that cut it (tests/cases/trim_table.tcl).
+The tool sizes devices from tables of a reference device, swept once per corner, rather than from square-law formulas. Each table belongs to one device (sg13_lv_nmos or sg13_lv_pmos) and one of the nine signoff corners, so ``make tables`` writes 18 tables into build/tables, each with a binary cache beside it (see Loading). They are built by CI and never committed. A trimmed nmos table for the unit tests is committed as tests/cases/table_nmos_tt.txt, together with the script that cut it (tests/cases/trim_table.tcl).
 
 The reference device is 10 um wide in two fingers of 5 um, the finger width that M2, M3, M4 and M5 use in the layout. Every per-width quantity is the reference device's value divided by its 10 um. The limits of that choice are given under Geometry below.
 
@@ -72,14 +72,113 @@ The sweep
 
 ``bin/diopter tables LIMITS FOLDER`` writes its own decks. Each deck holds one reference device per length on shared nodes, so one nested DC sweep (VGS inside VDS) covers every length, and ``alter`` steps VBS between sweeps. The corners come from the ``[[corner]]`` tables of the locked limits, and each process must be a section of the kit's cornerMOSlv.lib. The kit's .spiceinit is copied beside each deck. ngspice runs single-threaded, one run folder a worker, with as many workers as cores, and the conversion of each sweep into a table runs as its own process in the same pool.
 
-``time make tables`` took 1 min 20 s on 8 cores. In a clean clone whose CI run was held to two cores (``taskset -c 0,1 bash .ci/run``) the same build took 3 min 44 s, against the budget of 11 minutes on two cores.
+``time make tables`` took 1 min 20 s on 8 cores. In a clean clone whose CI run was held to two cores (``taskset -c 0,1 bash .ci/run``) the same build took 3 min 44 s, against the budget of 11 minutes on two cores. Each job also writes its table's cache (see Loading), which reads the text back once. With the caches, ``taskset -c 2,3 tclsh bin/diopter tables signoff/tia.limits.toml build/tables-e2e`` took 4 min 40 s at 4a33311 while other work ran on the other cores. Its tables matched those of an earlier build apart from the command line in their headers, and so did the rows of its caches.
+
+Loading
+-------
+
+The text tables are the record, and a binary cache beside each one (sg13_lv_nmos_tt.cache beside sg13_lv_nmos_tt.txt) makes them quick to load. ``bin/diopter tables`` writes the cache in the same worker job that writes the table, by reading the finished text back, so the cache holds exactly what a load of the text gives. ``bin/diopter cache FOLDER`` rewrites the caches of every table in a folder from the text, one job per table in the same worker pool. A load reads the cache where there is one. A table without a cache is read from its text, and nothing is written into the folder then.
+
+The cache starts with a line that gives the format name ``diopter-table-cache``, its version (1) and the length and crc32 of the header that follows. The header is a Tcl dict:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Contains
+   * - ``text_bytes``, ``text_crc32``
+     - size and crc32 of the text table that the cache was written from
+   * - ``device``, ``type``, ``corner``
+     - as the table's header names them
+   * - ``header``
+     - the table's own header lines, as keys and values
+   * - ``columns``
+     - the 19 quantities in their order
+   * - ``axes``
+     - the values of each axis
+   * - ``rows``
+     - the number of grid points
+   * - ``payload_bytes``, ``payload_crc32``
+     - size and crc32 of the rows, which follow the header as the reader holds them (Lookup below), 152 bytes a grid point
+
+A load from the cache reads the text once to check its size and crc32, and checks that the kit is installed, as a load of the text does. A cache that does not match is refused with an error, never passed over for the text, because a load that silently took 40 times as long would hide the fault. The message names ``bin/diopter cache FOLDER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Error code
+     - The cache
+   * - DIOPTER CACHE STALE
+     - was written from a text of another size or crc32
+   * - DIOPTER CACHE TRUNCATED
+     - is cut short in its header or its rows
+   * - DIOPTER CACHE CHECKSUM
+     - has rows whose crc32 does not match
+   * - DIOPTER CACHE GARBLED
+     - is not a cache, has a damaged header or is longer than its header says
+   * - DIOPTER CACHE FORMAT
+     - has another format version
+   * - DIOPTER CACHE DEVICE, DIOPTER CACHE CORNER
+     - holds another device or corner than the one asked for
+   * - DIOPTER CACHE COLUMN
+     - holds other columns than the reader takes
+
+The figures below come from the 18 tables of one build, read by main at f61a345 (its tree exported with ``git archive``) and by h22-cache at 1d33461, while other work ran on the machine's other cores. Each load ran alone on core 2 (``taskset -c 2 tclsh study/table_loading.tcl build/tables nmos tt text``, with ``cache`` for the cache and ``pmos`` for the pmos table) three times, and the table gives the median. Memory is the growth of the process's resident set over the load. Each lookup figure is the least of five batches of 4,000 lookups, at four fixed points between grid values or at 20,000 points spread over the grid with seed 1. The prediction is ``taskset -c 2,3 bin/diopter predict signoff/tia.limits.toml design/tia/point.txt tt build/tables design/tia/wiring_fit.txt`` under ``/usr/bin/time``, and both trees printed the same figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measurement
+     - main f61a345
+     - h22-cache 1d33461
+   * - nmos tt, load from text
+     - 8.33 s
+     - 8.00 s
+   * - nmos tt, load from cache
+     -
+     - 0.20 s
+   * - pmos tt, load from text
+     - 0.88 s
+     - 0.80 s
+   * - pmos tt, load from cache
+     -
+     - 0.03 s
+   * - nmos tt, memory held after a load from text (most during it)
+     - 145 MB (227 MB)
+     - 93 MB (183 MB)
+   * - nmos tt, memory held after a load from cache
+     -
+     - 74 MB
+   * - nmos tt, lookup of every quantity at the fixed points
+     - 144 us
+     - 164 us
+   * - nmos tt, lookup of ``id_w`` at the fixed points
+     - 83 us
+     - 93 us
+   * - nmos tt, lookup of every quantity at the spread points
+     - 231 us
+     - 201 us
+   * - pmos tt, lookup of every quantity at the fixed points
+     - 99 us
+     - 113 us
+   * - pmos tt, lookup of ``id_w`` at the fixed points
+     - 60 us
+     - 67 us
+   * - pmos tt, lookup of every quantity at the spread points
+     - 134 us
+     - 130 us
+   * - prediction at tt, wall time (most memory)
+     - 9.29 s (239 MB)
+     - 0.53 s (92 MB)
+
+Of the 0.20 s of an nmos cache, 0.07 s go to the crc32 of the text. A lookup at the fixed points takes 11 to 14 % longer than on main. Main kept every row that a lookup had read as a parsed list, so the same rows came back ready the next time, whereas the byte array is unpacked at every lookup. At the spread points, where main parsed a new line of text for most rows, the byte array is as fast or faster.
 
 Lookup
 ------
 
 A lookup interpolates multilinearly over the four axes, in ln L along the length axis. ID/W, gm/gds, fT and gds/W are interpolated in their logarithms, because they vary exponentially in weak inversion. Every other column is interpolated linearly, and so is a logarithmic column wherever a grid value on the way is not positive (between VDS = 0 and 10 mV). A point outside the grid is an error, never an extrapolation.
 
-The reader keeps each row as its line of text and reads the numbers of a row only when a lookup needs them. An nmos table then takes about 150 MB in memory, against more than 1.5 GB as lists of numbers, which ran the 8-core CI out of memory once the planted faults ran their checks side by side.
+The reader holds the grid as one byte array of little-endian doubles, the 19 quantities of each grid point in column order and the points in grid order with VBS fastest. A lookup unpacks only its corners' rows, and of each row only the columns from the first to the last that it asks for. An nmos table then takes 74 MB in memory. As lists of numbers it took more than 1.5 GB, which ran the 8-core CI out of memory once the planted faults ran their checks side by side, and as lines of text about 150 MB. The text is read a line at a time and no line is kept, because Tcl does not hand the memory of half a million small strings back to the system.
 
 The inverse lookup takes gm/ID, L, VDS and VBS and returns VGS and every quantity there. It takes gm/ID on the VGS grid and solves the crossing nearest strong inversion on the interpolant, which is linear in VGS between two grid values. A gm/ID that the table does not reach is an error.
 

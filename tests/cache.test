@@ -273,6 +273,43 @@ test cache-23 {bin/diopter cache fails on a table that does not read} {
     list $code [string match "*not a number*" $output] [file exists [cacheFile $folder]]
 } {1 1 0}
 
+# the loading study, which must fail rather than print a figure it could not measure
+proc loadingRun {args} {
+    set code 0
+    if {[catch {exec [info nameofexecutable] [file join $::root study table_loading.tcl] {*}$args 2>@1} output options]} {
+        set code [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $code $output]
+}
+
+test cache-24 {the loading study without its arguments prints its usage and exits 2} {
+    lassign [loadingRun build nmos tt] code output
+    list $code [string match "usage: *" $output]
+} {2 1}
+
+test cache-25 {the loading study fails on a missing table} {
+    set folder [file join [temporaryDirectory] cache nothing]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [loadingRun $folder nmos tt text] code output
+    list $code [string match "*cannot read*" $output]
+} {1 1}
+
+test cache-26 {the loading study fails on a cache that is refused} {
+    set folder [tableFolder loadingStale]
+    writeCache $folder
+    set channel [open [tableFile $folder] a]
+    puts $channel "# appended"
+    close $channel
+    lassign [loadingRun $folder nmos tt cache] code output
+    list $code [string match "*was written from another*" $output]
+} {1 1}
+
+test cache-27 {the loading study fails where its points lie outside the table} {
+    lassign [loadingRun [tableFolder loadingTrimmed] nmos tt text] code output
+    list $code [string match "*outside the table's grid*" $output]
+} {1 1}
+
 ::diopter::tables::forget
 file delete -force [file join [temporaryDirectory] cache]
 cleanupTests
