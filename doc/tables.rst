@@ -173,6 +173,8 @@ The figures below come from the 18 tables of one build, read by main at f61a345 
 
 Of the 0.20 s of an nmos cache, 0.07 s go to the crc32 of the text. A lookup at the fixed points takes 11 to 14 % longer than on main. Main kept every row that a lookup had read as a parsed list, so the same rows came back ready the next time, whereas the byte array is unpacked at every lookup. At the spread points, where main parsed a new line of text for most rows, the byte array is as fast or faster.
 
+The optimiser builds a context before its first evaluation, with the nine corners' tables and the thermal factors and geometry corrections at its start (Optimiser, section Geometry during the search). ``tclsh study/evaluation_timing.tcl build/tables FOLDER`` times the context and five evaluations of the committed optimum. On main at f61a345 (core 6) the context took 85.3 s and an evaluation 0.914 s. With the cache and the corrections (core 7, tree 991ec2a with the script) the context took 6.88 s and an evaluation 1.007 s, so an evaluation costs 10 % more, from the slower lookups at fixed points and the corrections' arithmetic. ``bin/diopter predict`` at tt with the wiring of design/tia/wiring_fit.txt took 9.59 s before and 0.75 s after, with its two device runs.
+
 Lookup
 ------
 
