@@ -71,6 +71,7 @@ bias: netlist
 # Device tables at the nine corners. Only the sweep and the quantities set what they hold.
 TABLES := build/tables/built
 SEED ?=
+COUNT ?=
 
 tables: $(TABLES)
 
@@ -79,9 +80,10 @@ $(TABLES): lib/diopter/sweep.tcl lib/diopter/quantities.tcl signoff/tia.limits.t
 	$(TCLSH) bin/diopter tables signoff/tia.limits.toml build/tables
 	touch $@
 
-# Tables against direct operating points; `make check-tables SEED=7` gives a score
+# Tables against direct operating points. `make check-tables SEED=7 COUNT=200`
+# gives a score of 200 random points, and a count without a seed fails.
 check-tables: $(TABLES)
-	$(TCLSH) bin/diopter check-tables signoff/tia.limits.toml build/tables build/check-tables signoff/pending $(SEED)
+	$(TCLSH) bin/diopter check-tables signoff/tia.limits.toml build/tables build/check-tables signoff/pending "$(SEED)" "$(COUNT)"
 
 # Debian packages that the checks use, installed where they are missing, so
 # that `make test` needs no set-up of its own on a fresh machine

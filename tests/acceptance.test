@@ -61,13 +61,92 @@ test acceptance-9 {a lookup that failed is a miss of its point} {
 
 test acceptance-10 {worst and median in one order} {
     set measured [list [list [case p01] {id_w 0.01} ""] [list [case p02] {id_w 0.03} ""] [list [case p03] {id_w 0.02} ""]]
-    dict get [::diopter::acceptance::summary $measured] id_w
+    lmap index {0 2 3} {lindex [dict get [::diopter::acceptance::summary $measured] id_w] $index}
 } {0.03 0.02 3}
 
 test acceptance-11 {worst and median in the other order, with an even count} {
     set measured [list [list [case p01] {id_w 0.04} ""] [list [case p02] {id_w 0.01} ""]]
-    dict get [::diopter::acceptance::summary $measured] id_w
+    lmap index {0 2 3} {lindex [dict get [::diopter::acceptance::summary $measured] id_w] $index}
 } {0.04 0.025 2}
+
+# the score
+proc ramp {count {order ascending}} {
+    set values {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend values [expr {$index / 1000.0}]
+    }
+    return [expr {$order eq "ascending" ? $values : [lreverse $values]}]
+}
+
+test acceptance-11.1 {the 99th percentile of 200 errors is the third worst, in both orders} {
+    list [::diopter::acceptance::percentile [ramp 200] 99] [::diopter::acceptance::percentile [ramp 200 descending] 99]
+} {0.198 0.198}
+
+test acceptance-11.2 {the 99th percentile of 20 errors is the worst, in both orders} {
+    list [::diopter::acceptance::percentile [ramp 20] 99] [::diopter::acceptance::percentile [ramp 20 descending] 99]
+} {0.02 0.02}
+
+test acceptance-11.3 {the median of unequal errors, odd and even, in both orders} {
+    list [::diopter::acceptance::median {0.03 0.01 0.02}] [::diopter::acceptance::median {0.02 0.01 0.03}] \
+        [::diopter::acceptance::median {0.001 0.004 0.002 0.009}] [::diopter::acceptance::median {0.009 0.002 0.004 0.001}]
+} {0.02 0.02 0.003 0.003}
+
+test acceptance-11.4 {the summary gives the 99th percentile of 200 errors whichever way they arrive} {
+    set figures {}
+    foreach order {ascending descending} {
+        set measured {}
+        set index 0
+        foreach error [ramp 200 $order] {
+            lappend measured [list [case [format p%03d [incr index]]] [list gds_w $error] ""]
+        }
+        lappend figures [lrange [dict get [::diopter::acceptance::summary $measured] gds_w] 0 3]
+    }
+    set figures
+} {{0.2 0.198 0.1005 200} {0.2 0.198 0.1005 200}}
+
+test acceptance-11.5 {an error just past 1 % counts above 1 % and one just inside does not} {
+    set measured [list [list [case p01] {cds_w 0.0101} ""] [list [case p02] {cds_w 0.0099} ""] \
+        [list [case p03] {cds_w 0.0301} ""] [list [case p04] {cds_w 0.0299} ""]]
+    lrange [dict get [::diopter::acceptance::summary $measured] cds_w] 4 5
+} {3 1}
+
+test acceptance-11.6 {each point's worst quantity, whichever comes first} {
+    ::diopter::acceptance::worstOfCases [list [list [case p01] {id_w 0.02 gds_w 0.011} ""] \
+        [list [case p02] {id_w 0.011 gds_w 0.02} ""] [list [case p03] {} "outside the grid"]]
+} {p01 {id_w 0.02} p02 {gds_w 0.02}}
+
+test acceptance-11.6.1 {a point without a lookup is left out of a score, which names it} {
+    ::diopter::acceptance::unscored [list [list [case p01] {id_w 0.02} ""] [list [case p02] {} "outside the grid"]]
+} {p02}
+
+test acceptance-11.7 {without a seed or a count the run is the gate's own draw} {
+    ::diopter::acceptance::draft "" ""
+} {3 20}
+
+test acceptance-11.8 {a seed without a count draws as many points as the gate, and a count sets them} {
+    list [::diopter::acceptance::draft 7 ""] [::diopter::acceptance::draft 7 200] [::diopter::acceptance::draft 7 1] \
+        [::diopter::acceptance::draft 7 0200]
+} {{7 20} {7 200} {7 1} {7 200}}
+
+foreach {number count} {9 0 10 -5 11 2x0 12 1.5 13 0x10 14 { 200}} {
+    test acceptance-11.$number "a count of '$count' fails" {
+        codeOf {::diopter::acceptance::draft 7 $count}
+    } {DIOPTER ACCEPTANCE COUNT}
+}
+
+test acceptance-11.15 {a count without a seed fails, because the gate's draw is fixed} {
+    codeOf {::diopter::acceptance::draft "" 200}
+} {DIOPTER ACCEPTANCE COUNT}
+
+test acceptance-11.16 {a bad count fails before anything runs} {
+    codeOf {::diopter::acceptance::check [file join $root signoff tia.limits.toml] nowhere nowhere nowhere 7 0}
+} {DIOPTER ACCEPTANCE COUNT}
+
+test acceptance-11.17 {the command line refuses a bad count with its message and a non-zero exit} {
+    set status [catch {exec [info nameofexecutable] [file join $root bin diopter] check-tables \
+        [file join $root signoff tia.limits.toml] nowhere nowhere nowhere 7 -5} message]
+    list $status [string match "*the count must be at least 1 point: -5*" $message]
+} {1 1}
 
 # the verdict
 test acceptance-12 {the pending list gives the table labels only} {

@@ -293,7 +293,29 @@ proc ::diopter::acceptance::misses {measured tolerance} {
     return $misses
 }
 
-# Worst and median error of each quantity over the cases that compare it
+# The error that PERCENT % of VALUES do not exceed, by nearest rank, so that
+# it is always one of the values
+proc ::diopter::acceptance::percentile {values percent} {
+    set sorted [lsort -real $values]
+    set rank [expr {max(1, ([llength $sorted] * $percent + 99) / 100)}]
+    return [lindex $sorted $rank-1]
+}
+
+proc ::diopter::acceptance::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
+}
+
+proc ::diopter::acceptance::above {values limit} {
+    return [llength [lmap value $values {expr {$value > $limit ? $value : [continue]}}]]
+}
+
+# Each quantity's {worst p99 median points above-1-% above-3-%} over the
+# cases that compare it
 proc ::diopter::acceptance::summary {measured} {
     set byName {}
     foreach entry $measured {
@@ -306,16 +328,64 @@ proc ::diopter::acceptance::summary {measured} {
         if {![dict exists $byName $name]} {
             continue
         }
-        set sorted [lsort -real [dict get $byName $name]]
-        set count [llength $sorted]
-        if {$count % 2} {
-            set median [lindex $sorted [expr {$count / 2}]]
-        } else {
-            set median [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
-        }
-        dict set summary $name [list [lindex $sorted end] $median $count]
+        set errors [dict get $byName $name]
+        dict set summary $name [list [tcl::mathfunc::max {*}$errors] [percentile $errors 99] [median $errors] \
+            [llength $errors] [above $errors 0.01] [above $errors 0.03]]
     }
     return $summary
+}
+
+# The worst error of each case over every quantity it compares, as a dict
+# from label to {quantity error}. A case without a lookup is left out.
+proc ::diopter::acceptance::worstOfCases {measured} {
+    set worst {}
+    foreach entry $measured {
+        lassign $entry case errors problem
+        if {$problem ne "" || $errors eq {}} {
+            continue
+        }
+        set pair {"" -1}
+        dict for {name error} $errors {
+            if {$error > [lindex $pair 1]} {
+                set pair [list $name $error]
+            }
+        }
+        dict set worst [dict get $case label] $pair
+    }
+    return $worst
+}
+
+# Labels of the cases whose lookup failed, which a score cannot count
+proc ::diopter::acceptance::unscored {measured} {
+    return [lmap entry $measured {expr {[lindex $entry 2] ne "" ? [dict get [lindex $entry 0] label] : [continue]}}]
+}
+
+# Seed and number of random points of a run from the command line's SEED and
+# COUNT, either of which may be empty. Without a seed the run is the gate, whose
+# draw is fixed, so a count without a seed fails.
+proc ::diopter::acceptance::draft {seed given} {
+    variable count
+    if {$seed eq ""} {
+        if {$given ne ""} {
+            error "diopter: a count needs a seed, because the gate always draws $count points with seed $::diopter::acceptance::seed (give SEED=$::diopter::acceptance::seed COUNT=$given for a score of its seed)" {} {DIOPTER ACCEPTANCE COUNT}
+        }
+        return [list $::diopter::acceptance::seed $count]
+    }
+    if {![string is integer -strict $seed]} {
+        error "diopter: the seed must be an integer: $seed" {} {DIOPTER ACCEPTANCE SEED}
+    }
+    if {$given eq ""} {
+        return [list $seed $count]
+    }
+    if {![regexp {^[+-]?[0-9]+$} $given]} {
+        error "diopter: the count must be a whole number of points: $given" {} {DIOPTER ACCEPTANCE COUNT}
+    }
+    # scan reads a leading zero as decimal, where expr would take it as octal
+    set points [scan $given %d]
+    if {$points < 1} {
+        error "diopter: the count must be at least 1 point: $given" {} {DIOPTER ACCEPTANCE COUNT}
+    }
+    return [list $seed $points]
 }
 
 # The labels listed as misses in a pending file, from rows keyed PREFIX:LABEL
@@ -367,17 +437,14 @@ proc ::diopter::acceptance::judge {misses listed scored {what "table acceptance"
     return [list $lines $failures]
 }
 
-# Whole check: returns {report failures}. With the fixed seed every miss must
-# be listed and every listed row must still miss. Another seed gives a score.
-proc ::diopter::acceptance::check {limitsFile tables folder pendingFile {seed ""}} {
-    variable count
+# Whole check: returns {report failures}. Without a seed it is the gate, where
+# every miss must be listed and every listed row must still miss. With a seed
+# it is a score of COUNT random points, which fails only where a point has no
+# lookup, because that point leaves the score incomplete.
+proc ::diopter::acceptance::check {limitsFile tables folder pendingFile {seed ""} {count ""}} {
     variable tolerance
     set scored [expr {$seed ne ""}]
-    if {!$scored} {
-        set seed $::diopter::acceptance::seed
-    } elseif {![string is integer -strict $seed]} {
-        error "diopter: the seed must be an integer: $seed" {} {DIOPTER ACCEPTANCE SEED}
-    }
+    lassign [draft $seed $count] seed count
     set corners [::diopter::corners::read $limitsFile]
     set cases [concat [draw $seed $count $corners] [fixed]]
     set measured [run $cases $corners $tables $folder]
@@ -392,33 +459,50 @@ proc ::diopter::acceptance::check {limitsFile tables folder pendingFile {seed ""
             $label $name $formula $value [expr {$error * 100}] [expr {$limit * 100}]]
     }
 
+    # each point
+    set worstOf [worstOfCases $measured]
     set lines [list "Table acceptance, seed $seed, [llength $cases] points, tolerance [expr {$tolerance * 100}] %"]
     foreach entry $measured {
         lassign $entry case errors problem
         set point [dict get $case point]
-        set where [format "%-4s %-5s %-8s L %-7s VGS %-7s VDS %-7s VBS %-7s" \
-            [dict get $case label] [dict get $case type] [dict get $case corner] \
+        set label [dict get $case label]
+        set where [format "%-5s %-5s %-8s L %-7s VGS %-7s VDS %-7s VBS %-7s" \
+            $label [dict get $case type] [dict get $case corner] \
             [dict get $point l_um] [dict get $point vgs] [dict get $point vds] [dict get $point vbs]]
         if {$problem ne ""} {
             lappend lines "$where no lookup"
             continue
         }
-        set worst [lindex [lsort -real -decreasing [dict values $errors]] 0]
-        lappend lines [format "%s worst %6.2f %%" $where [expr {$worst * 100}]]
+        lassign [dict get $worstOf $label] name worst
+        lappend lines [format "%s worst %6.2f %% %s" $where [expr {$worst * 100}] $name]
     }
     lappend lines "Second simulation at tt, operating-point formulas against AC currents" {*}$secondLines
-    lappend lines "Random points, each quantity" "quantity  worst %  median %  points"
+
+    # each quantity over the random points
     set drawn [lmap entry $measured {expr {[string match p* [dict get [lindex $entry 0] label]] ? $entry : [continue]}}]
+    lappend lines "Random points, each quantity" "quantity  worst %  p99 %  median %  points  >1 %  >3 %"
     dict for {name figures} [summary $drawn] {
-        lassign $figures worst median points
-        lappend lines [format "%-8s %8.2f %9.2f %7d" $name [expr {$worst * 100}] [expr {$median * 100}] $points]
+        lassign $figures worst high median points overOne overThree
+        lappend lines [format "%-8s %8.2f %6.2f %9.2f %7d %5d %5d" $name \
+            [expr {$worst * 100}] [expr {$high * 100}] [expr {$median * 100}] $points $overOne $overThree]
     }
+    set worstDrawn [lmap entry $drawn {
+        set label [dict get [lindex $entry 0] label]
+        expr {[dict exists $worstOf $label] ? [lindex [dict get $worstOf $label] 1] : [continue]}
+    }]
+    lappend lines [format "random points with a quantity above 1 %%: %d, above 3 %%: %d, of %d" \
+        [above $worstDrawn 0.01] [above $worstDrawn 0.03] [llength $drawn]]
 
     set listed [expr {$scored ? {} : [listed $pendingFile]}]
     lassign [judge $misses $listed $scored] verdict failures
     lappend lines {*}$verdict
     if {$scored} {
-        lappend lines "score: [dict size $misses] of [llength $cases] points miss (seed $seed)"
+        set unscored [unscored $measured]
+        lappend lines "score: [dict size $misses] of [llength $cases] points miss 3 % (seed $seed, $count random points)"
+        if {$unscored ne {}} {
+            lappend lines "diopter: the score is incomplete, because [llength $unscored] points have no lookup: [join $unscored {, }]"
+            set failures $unscored
+        }
     }
     return [list [join $lines \n] $failures]
 }
