@@ -36,6 +36,25 @@ test tables-3 {L is interpolated in ln L} {
         [near [dict get $values gm_id] [expr {(9.6599 + 8.8127) / 2}]]
 } {1 1}
 
+test tables-3.1 {the capacitance matrix is interpolated in L itself, the other columns in ln L} {
+    set fraction [expr {log(0.14 / 0.13) / log(0.15 / 0.13)}]
+    set values [at 0.14 0.6 0.6 0 {cgg_w cds_w id_w gm_id}]
+    list [near [dict get $values cgg_w] [expr {(1.4163 + 1.5821) / 2}]] \
+        [near [dict get $values cds_w] [expr {(-0.14413 - 0.21281) / 2}]] \
+        [near [dict get $values id_w] [expr {exp((1 - $fraction) * log(25.733) + $fraction * log(31.145))}]] \
+        [near [dict get $values gm_id] [expr {(1 - $fraction) * 9.6599 + $fraction * 8.8127}]]
+} {1 1 1 1}
+
+test tables-3.2 {a bracket carries both weights, and one grid value has weight 1 in each} {
+    set weights {}
+    foreach {name value} {vgs 0.58 l_um 0.14} {
+        lappend weights [lmap step [::diopter::tables::bracket $table $name $value] {
+            list [lindex $step 0] {*}[lmap weight [lrange $step 1 2] {format %.4f $weight}]
+        }]
+    }
+    list [::diopter::tables::bracket $table l_um 0.15] {*}$weights
+} {{{1 1.0 1.0}} {{0 0.8000 0.8000} {1 0.2000 0.2000}} {{0 0.4821 0.5000} {1 0.5179 0.5000}}}
+
 test tables-4 {two axes at once weigh the four corners} {
     # VGS 0.58 and VDS 0.605 are each a fifth of the way along their cells.
     set expected [expr {0.64 * 10.492 + 0.16 * 9.6599 + 0.16 * 10.433 + 0.04 * 9.6111}]

@@ -180,8 +180,9 @@ proc ::diopter::tables::parse {text source {type ""} {corner ""}} {
     return $table
 }
 
-# Positions and weights along one axis, as a list of {index weight}. A point
-# outside the axis is an error, never an extrapolation. L is interpolated in ln L.
+# Positions and weights along one axis, as a list of {index weight plain}. A
+# point outside the axis is an error, never an extrapolation. L is interpolated
+# in ln L, and plain is the weight in L itself, which the capacitances take.
 proc ::diopter::tables::bracket {table name value} {
     set axis [dict get $table axes $name]
     set low [lindex $axis 0]
@@ -192,7 +193,7 @@ proc ::diopter::tables::bracket {table name value} {
     }
     set count [llength $axis]
     if {$count == 1} {
-        return [list [list 0 1.0]]
+        return [list [list 0 1.0 1.0]]
     }
     set upper 1
     while {$upper < $count - 1 && [lindex $axis $upper] < $value - $tolerance} {
@@ -200,32 +201,36 @@ proc ::diopter::tables::bracket {table name value} {
     }
     set left [lindex $axis $upper-1]
     set right [lindex $axis $upper]
+    set plain [expr {min(1.0, max(0.0, ($value - $left) / ($right - $left)))}]
     if {$name eq "l_um"} {
         set fraction [expr {(log($value) - log($left)) / (log($right) - log($left))}]
     } else {
-        set fraction [expr {($value - $left) / ($right - $left)}]
+        set fraction $plain
     }
     set fraction [expr {min(1.0, max(0.0, $fraction))}]
     if {$fraction < 1e-9} {
-        return [list [list [expr {$upper - 1}] 1.0]]
+        return [list [list [expr {$upper - 1}] 1.0 1.0]]
     }
     if {$fraction > 1 - 1e-9} {
-        return [list [list $upper 1.0]]
+        return [list [list $upper 1.0 1.0]]
     }
-    return [list [list [expr {$upper - 1}] [expr {1 - $fraction}]] [list $upper $fraction]]
+    return [list [list [expr {$upper - 1}] [expr {1 - $fraction}] [expr {1 - $plain}]] [list $upper $fraction $plain]]
 }
 
 # Interpolates QUANTITIES at POINT, a dict of l_um, vgs, vds and vbs. ID/W,
-# gm/gds and fT are interpolated in their logarithms, and linearly wherever a
-# grid value on the way is not positive.
+# gm/gds, fT and gds/W are interpolated in their logarithms, and linearly
+# wherever a grid value on the way is not positive. Each corner carries two
+# weights, in ln L and in L, and the capacitance matrix takes the second,
+# because its channel part grows in proportion to L.
 proc ::diopter::tables::lookup {table point {names {}}} {
     variable axes
     variable quantities
     variable logarithmic
+    variable matrix
     if {$names eq {}} {
         set names $quantities
     }
-    set corners {{0 1.0}}
+    set corners {{0 1.0 1.0}}
     foreach name $axes {
         if {![dict exists $point $name]} {
             error "diopter: the lookup point has no $name" {} {DIOPTER TABLE POINT}
@@ -237,10 +242,10 @@ proc ::diopter::tables::lookup {table point {names {}}} {
         set size [llength [dict get $table axes $name]]
         set next {}
         foreach corner $corners {
-            lassign $corner index weight
+            lassign $corner index weight plain
             foreach step [bracket $table $name $value] {
-                lassign $step position share
-                lappend next [list [expr {$index * $size + $position}] [expr {$weight * $share}]]
+                lassign $step position share plainShare
+                lappend next [list [expr {$index * $size + $position}] [expr {$weight * $share}] [expr {$plain * $plainShare}]]
             }
         }
         set corners $next
@@ -266,15 +271,16 @@ proc ::diopter::tables::lookup {table point {names {}}} {
             }
             lappend values $value
         }
+        set slot [expr {[dict exists $matrix $name] ? 2 : 1}]
         set sum 0.0
         if {$positive && $name in $logarithmic} {
             foreach corner $corners value $values {
-                set sum [expr {$sum + [lindex $corner 1] * log($value)}]
+                set sum [expr {$sum + [lindex $corner $slot] * log($value)}]
             }
             set sum [expr {exp($sum)}]
         } else {
             foreach corner $corners value $values {
-                set sum [expr {$sum + [lindex $corner 1] * $value}]
+                set sum [expr {$sum + [lindex $corner $slot] * $value}]
             }
         }
         dict set result $name $sum
