@@ -3,21 +3,28 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set corners [::diopter::corners::read [file join $root signoff tia.limits.toml]]
 set tt [::diopter::corners::find $corners tt]
 
-test sweep-1 {VGS runs from 0 to 1.2 V in 25 mV} {
+test sweep-1 {VGS runs from 0 to 1.2 V in 25 mV, and in 12.5 mV from 0.3 to 0.65 V} {
     set axis [::diopter::sweep::gateAxis]
-    list [llength $axis] [lindex $axis 0] [lindex $axis 1] [lindex $axis end]
-} {49 0.000 0.025 1.200}
+    list [llength $axis] [lrange $axis 0 1] [lrange $axis 12 14] [lrange $axis 39 41] [lindex $axis end] \
+        [llength [::diopter::sweep::gateAxis fine]]
+} {63 {0.000 0.025} {0.300 0.3125 0.325} {0.6375 0.650 0.675} 1.200 14}
 
-test sweep-2 {VDS runs in 10 mV steps to 0.1 V, then in 25 mV to 1.2 V} {
+test sweep-2 {VDS runs in 10 mV steps to 0.1 V, in 12.5 mV to 0.3 V, then in 25 mV to 1.2 V} {
     set axis [::diopter::sweep::drainAxis]
-    list [llength $axis] [lrange $axis 0 1] [lrange $axis 10 11] [lindex $axis end]
-} {55 {0.000 0.010} {0.100 0.125} 1.200}
+    list [llength $axis] [lrange $axis 0 1] [lrange $axis 10 12] [lrange $axis 25 27] [lindex $axis end]
+} {63 {0.000 0.010} {0.100 0.1125 0.125} {0.2875 0.300 0.325} 1.200}
 
-test sweep-3 {the nmos deck sweeps nine VBS planes over twenty lengths} {
+test sweep-3 {the nmos deck sweeps nine VBS planes over twenty-nine lengths, each VDS range and the limit once per VGS sweep} {
     set deck [::diopter::sweep::deck nmos $tt]
     list [regexp -all -line {^x\d+ d g 0 b sg13_lv_nmos w=10u l=\S+u ng=2$} $deck] \
-        [regexp -all -line {^alter vb dc=} $deck] [regexp -line {^vg g 0 0$} $deck] [regexp -line {^\.temp 27$} $deck]
-} {20 9 1 1}
+        [regexp -all -line {^alter vb dc=} $deck] [regexp -line {^vg g 0 0$} $deck] [regexp -line {^\.temp 27$} $deck] \
+        [regexp -all -line {^dc vg 0.3125 0.6375 0.025 vd } $deck] [regexp -all -line {^dc vg 0 1.2 0.025$} $deck] \
+        [regexp -all -line {^wrdata plane8_mid_fine.txt all$} $deck]
+} {29 9 1 1 27 9 1}
+
+test sweep-3.1 {a grid voltage keeps a fourth decimal only where it needs one} {
+    lmap value {0.575 0.3125 0 1.2 0.1125} {::diopter::sweep::gridValue $value}
+} {0.575 0.3125 0.000 1.200 0.1125}
 
 test sweep-4 {the pmos deck turns its sources round and sweeps VBS = 0 alone} {
     set deck [::diopter::sweep::deck pmos $tt]
@@ -52,10 +59,12 @@ test sweep-9.1 {a NaN in a sweep file fails where the sweep is read} {
     codeOf {::diopter::sweep::sweepColumns [file join $here cases sweep_nan.txt] 2}
 } {DIOPTER SWEEP GARBLED}
 
-test sweep-9.2 {the VDS axis is the two ranges of the sweep, end to end} {
-    list [llength [::diopter::sweep::drainAxis low]] [llength [::diopter::sweep::drainAxis high]] \
-        [expr {[concat [::diopter::sweep::drainAxis low] [::diopter::sweep::drainAxis high]] eq [::diopter::sweep::drainAxis]}]
-} {11 44 1}
+test sweep-9.2 {the VDS axis is the three ranges of the sweep, merged in order} {
+    list [llength [::diopter::sweep::drainAxis low]] [llength [::diopter::sweep::drainAxis mid]] \
+        [llength [::diopter::sweep::drainAxis high]] \
+        [expr {[lsort -real [concat [::diopter::sweep::drainAxis low] [::diopter::sweep::drainAxis mid] \
+            [::diopter::sweep::drainAxis high]]] eq [::diopter::sweep::drainAxis]}]
+} {11 8 44 1}
 
 test sweep-10 {a missing sweep file fails} {
     codeOf {::diopter::sweep::sweepColumns [file join $here cases no_sweep.txt] 2}

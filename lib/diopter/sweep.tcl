@@ -2,29 +2,55 @@
 
 namespace eval ::diopter::sweep {
     variable program [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] bin diopter]
-    variable lengths {0.13 0.15 0.18 0.20 0.22 0.24 0.27 0.30 0.33 0.40 0.50 0.65 0.80 1.00 1.15 1.30 1.45 1.60 1.80 2.00}
+    variable lengths {0.13 0.14 0.15 0.16 0.17 0.18 0.19 0.20 0.22 0.24 0.27 0.30 0.33 0.36 0.40 0.45 0.50 0.57 0.65 0.72 0.80 0.90 1.00 1.15 1.30 1.45 1.60 1.80 2.00}
     variable referenceWidth 10
     variable referenceFingers 2
     variable planes {nmos {0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8} pmos {0}}
     variable probes {ids gm gds vdss cgg cgd cgs cdg cdd cds csg csd css cgsol cgdol cjd cjs}
 }
 
-# VGS from 0 to 1.2 V in 25 mV
-proc ::diopter::sweep::gateAxis {} {
-    set axis {}
-    for {set step 0} {$step <= 48} {incr step} {
-        lappend axis [format %.3f [expr {$step * 0.025}]]
+# The VGS sweeps of each VDS range, each {name start stop step}: 0 to 1.2 V
+# in 25 mV, and the midpoints between 0.3 and 0.65 V, where the device leaves
+# weak inversion and every curve bends most
+proc ::diopter::sweep::gateSweeps {} {
+    return {{coarse 0 1.2 0.025} {fine 0.3125 0.6375 0.025}}
+}
+
+# A grid voltage as the tables write it, with a fourth decimal only where it
+# needs one (0.575, 0.3125)
+proc ::diopter::sweep::gridValue {value} {
+    set text [format %.4f $value]
+    if {[string index $text end] eq "0"} {
+        set text [string range $text 0 end-1]
     }
-    return $axis
+    return $text
 }
 
-# The two DC sweeps of a VBS plane, each {name vds-start vds-stop vds-step}:
-# VDS from 0 in 10 mV steps to 0.1 V, then in 25 mV to 1.2 V
+# The VGS values of one sweep, or of all of them in ascending order
+proc ::diopter::sweep::gateAxis {{which {}}} {
+    set axis {}
+    foreach sweep [gateSweeps] {
+        lassign $sweep name start stop step
+        if {$which ne {} && $name ne $which} {
+            continue
+        }
+        set count [expr {round(($stop - $start) / $step)}]
+        for {set index 0} {$index <= $count} {incr index} {
+            lappend axis [gridValue [expr {$start + $index * $step}]]
+        }
+    }
+    return [lsort -real $axis]
+}
+
+# The DC sweeps of a VBS plane, each {name vds-start vds-stop vds-step}: VDS
+# from 0 in 10 mV steps to 0.1 V and in 25 mV to 1.2 V, and the midpoints
+# from 0.1 to 0.3 V in a sweep of their own. In weak inversion gds turns there
+# from its exponential fall to channel-length modulation, too sharply for 25 mV.
 proc ::diopter::sweep::ranges {} {
-    return {{low 0 0.1 0.01} {high 0.125 1.2 0.025}}
+    return {{low 0 0.1 0.01} {mid 0.1125 0.2875 0.025} {high 0.125 1.2 0.025}}
 }
 
-# The VDS values of one range, or of all of them
+# The VDS values of one range, or of all of them in ascending order
 proc ::diopter::sweep::drainAxis {{which {}}} {
     set axis {}
     foreach range [ranges] {
@@ -34,10 +60,15 @@ proc ::diopter::sweep::drainAxis {{which {}}} {
         }
         set count [expr {round(($stop - $start) / $step)}]
         for {set index 0} {$index <= $count} {incr index} {
-            lappend axis [format %.3f [expr {$start + $index * $step}]]
+            lappend axis [gridValue [expr {$start + $index * $step}]]
         }
     }
-    return $axis
+    return [lsort -real $axis]
+}
+
+# The wrdata file of one VBS plane, VDS range (or limit) and VGS sweep
+proc ::diopter::sweep::sweepFile {plane range gate} {
+    return plane${plane}_${range}_$gate.txt
 }
 
 proc ::diopter::sweep::tableName {type corner} {
@@ -94,9 +125,16 @@ proc ::diopter::sweep::deck {type corner} {
         lappend lines "alter vb dc=$bulk"
         foreach range [ranges] {
             lassign $range name start stop step
-            lappend lines "dc vg 0 1.2 0.025 vd $start $stop $step" "wrdata plane${plane}_$name.txt all"
+            foreach sweep [gateSweeps] {
+                lassign $sweep gate gateStart gateStop gateStep
+                lappend lines "dc vg $gateStart $gateStop $gateStep vd $start $stop $step" "wrdata [sweepFile $plane $name $gate] all"
+            }
         }
-        lappend lines "alter vd dc=0.001" "dc vg 0 1.2 0.025" "wrdata plane${plane}_limit.txt all"
+        lappend lines "alter vd dc=0.001"
+        foreach sweep [gateSweeps] {
+            lassign $sweep gate gateStart gateStop gateStep
+            lappend lines "dc vg $gateStart $gateStop $gateStep" "wrdata [sweepFile $plane limit $gate] all"
+        }
         incr plane
     }
     lappend lines ".endc" ".end"
@@ -155,48 +193,59 @@ proc ::diopter::sweep::probed {columns file model index point} {
     return $values
 }
 
-# Table lines of one VBS plane from its low, high and 1 mV sweeps in FOLDER.
-# ngspice steps the gate fastest, and the swept voltages are checked against
-# the axes point by point.
+# Table lines of one VBS plane from its sweeps in FOLDER, each VDS range and
+# the 1 mV limit swept once per VGS sweep. ngspice steps the gate fastest, and
+# the swept voltages are checked against the axes point by point.
 proc ::diopter::sweep::plane {folder plane type bulk} {
     variable lengths
     variable referenceWidth
     set model [::diopter::tables::model $type]
     set sign [expr {$type eq "pmos" ? -1.0 : 1.0}]
-    set gates [gateAxis]
-    set limitFile [file join $folder plane${plane}_limit.txt]
-    set limit [sweepColumns $limitFile [llength $gates]]
+
+    # each gate value of the table, with its sweep and its place there
+    set sources {}
+    foreach sweep [gateSweeps] {
+        set gate [lindex $sweep 0]
+        set gateCount($gate) 0
+        foreach value [gateAxis $gate] {
+            lappend sources [list $value $gate $gateCount($gate)]
+            incr gateCount($gate)
+        }
+        set limitFile($gate) [file join $folder [sweepFile $plane limit $gate]]
+        set limit($gate) [sweepColumns $limitFile($gate) $gateCount($gate)]
+    }
+    set sources [lsort -real -index 0 $sources]
+
     set lines {}
     foreach range [ranges] {
         set name [lindex $range 0]
         set drains [drainAxis $name]
-        set file [file join $folder plane${plane}_$name.txt]
-        set columns [sweepColumns $file [expr {[llength $gates] * [llength $drains]}]]
-        set gateVolts [dict get $columns g]
-        set drainVolts [dict get $columns d]
-        set bulkVolts [dict get $columns b]
+        foreach gate [array names gateCount] {
+            set file($gate) [file join $folder [sweepFile $plane $name $gate]]
+            set columns($gate) [sweepColumns $file($gate) [expr {$gateCount($gate) * [llength $drains]}]]
+        }
         set index 0
         foreach length $lengths {
-            set point 0
+            set drainPosition 0
             foreach drain $drains {
-                set gatePosition 0
-                foreach gate $gates {
-                    if {abs($sign * [lindex $gateVolts $point] - $gate) > 1e-6
-                            || abs($sign * [lindex $drainVolts $point] - $drain) > 1e-6
-                            || abs($sign * [lindex $bulkVolts $point] - $bulk) > 1e-6} {
-                        error "diopter: $file: point $point was not swept at VGS $gate, VDS $drain, VBS $bulk" {} {DIOPTER SWEEP GARBLED}
+                foreach source $sources {
+                    lassign $source value gate gatePosition
+                    set point [expr {$drainPosition * $gateCount($gate) + $gatePosition}]
+                    if {abs($sign * [lindex [dict get $columns($gate) g] $point] - $value) > 1e-6
+                            || abs($sign * [lindex [dict get $columns($gate) d] $point] - $drain) > 1e-6
+                            || abs($sign * [lindex [dict get $columns($gate) b] $point] - $bulk) > 1e-6} {
+                        error "diopter: $file($gate): point $point was not swept at VGS $value, VDS $drain, VBS $bulk" {} {DIOPTER SWEEP GARBLED}
                     }
-                    set values [probed $columns $file $model $index $point]
+                    set values [probed $columns($gate) $file($gate) $model $index $point]
                     if {$drain == 0} {
                         set values [::diopter::tables::deriveAtZero $values \
-                            [probed $limit $limitFile $model $index $gatePosition] $referenceWidth]
+                            [probed $limit($gate) $limitFile($gate) $model $index $gatePosition] $referenceWidth]
                     } else {
                         set values [::diopter::tables::derive $values $referenceWidth]
                     }
-                    lappend lines "$length $gate $drain $bulk [::diopter::tables::formatRow $values]"
-                    incr point
-                    incr gatePosition
+                    lappend lines "$length $value $drain $bulk [::diopter::tables::formatRow $values]"
                 }
+                incr drainPosition
             }
             incr index
         }
