@@ -14,15 +14,15 @@ Grid
    * - Axis
      - Values
    * - L (``l_um``)
-     - 0.13, 0.15, 0.18, 0.20, 0.22, 0.24, 0.27, 0.30, 0.33, 0.40, 0.50, 0.65, 0.80, 1.00, 1.15, 1.30, 1.45, 1.60, 1.80 and 2.00 um
+     - 0.13 to 0.20 in 10 nm steps, then 0.22, 0.24, 0.27, 0.30, 0.33, 0.36, 0.40, 0.45, 0.50, 0.57, 0.65, 0.72, 0.80, 0.90, 1.00, 1.15, 1.30, 1.45, 1.60, 1.80 and 2.00 um (29 lengths)
    * - VGS (``vgs``)
-     - 0 to 1.2 V in 25 mV steps
+     - 0 to 1.2 V in 25 mV steps, with 12.5 mV steps from 0.3 to 0.65 V
    * - VDS (``vds``)
-     - 0 to 0.1 V in 10 mV steps, then 0.125 to 1.2 V in 25 mV steps
+     - 0 to 0.1 V in 10 mV steps, 0.1 to 0.3 V in 12.5 mV steps, then 0.3 to 1.2 V in 25 mV steps
    * - VBS (``vbs``)
      - nmos 0 to -0.8 V in 0.1 V steps, pmos 0 only
 
-The fine VDS steps near 0 are there for the triode devices (M4 at exactly 0, M6 near 0.1 V). M2 is the only device whose source sits above its bulk, by up to 0.67 V at ss_cold, so only the nmos tables carry a VBS axis. Every pmos of the TIA has its bulk at its own source. For pmos the voltages are stored as source-referred magnitudes (VSG, VSD), so both tables read the same way. An nmos table has 485,100 rows (about 82 MB) and a pmos table 53,900.
+The fine VDS steps near 0 are there for the triode devices (M4 at exactly 0, M6 near 0.1 V). The finer steps in VGS from 0.3 to 0.65 V and in VDS from 0.1 to 0.3 V cover the region where the device leaves weak inversion, and the lengths are closest where ID/W, gds/W and fT bend most with L in weak inversion (below 0.2 um and from 0.33 to 1 um). The reasons and the figures are given under Acceptance below. M2 is the only device whose source sits above its bulk, by up to 0.67 V at ss_cold, so only the nmos tables carry a VBS axis. Every pmos of the TIA has its bulk at its own source. For pmos the voltages are stored as source-referred magnitudes (VSG, VSD), so both tables read the same way. An nmos table has 1,035,909 rows (about 175 MB) and a pmos table 115,101.
 
 Columns
 -------
@@ -63,34 +63,34 @@ Columns
 
 PSP reports its intrinsic capacitances apart from the overlaps and the junctions, so each matrix entry adds them back (for example Cgg = cgg + cgsol + cgdol and Cdd = cdd + cgdol + cjd). The entries follow PSP's signs: cxy = -dQx/dVy off the diagonal and dQx/dVx on it. The matrix is not symmetric (Cdg is not Cgd), so the small-signal solve uses it whole rather than as lumped two-terminal capacitors. The overlaps and junctions are also kept in their own columns, so that a device with other fingers can have them replaced.
 
-At VDS = 0 no current flows. There ID/W, gm/gds and fT are stored as exactly 0 (PSP gives gm near -3e-11 S), and gm/ID is stored as its limit, which the sweep takes at VDS = 1 mV. M4 is described by ``gds_w`` there. At ss_cold with VSG = 0.6375 V its 15 um give 1.08 mS, or 930 ohm (``bin/diopter lookup build/tables pmos ss_cold l_um=0.13 vgs=0.6375 vds=0 vbs=0``).
+At VDS = 0 no current flows. There ID/W, gm/gds and fT are stored as exactly 0 (PSP gives gm near -3e-11 S), and gm/ID is stored as its limit, which the sweep takes at VDS = 1 mV. M4 is described by ``gds_w`` there. At ss_cold with VSG = 0.6375 V its 15 um give 1.08 mS, or 925 ohm (``bin/diopter lookup build/tables pmos ss_cold l_um=0.13 vgs=0.6375 vds=0 vbs=0``).
 
 Each file starts with a header that names the device, its type, corner, process, temperature, reference width and fingers, the kit, its version (the date of its changelog and a digest of cornerMOSlv.lib) and the command that made it. The reader rejects a missing column, a column out of order, a garbled or non-finite number, a truncated file, a grid point given twice, an unknown device, a table of another device or corner than the one asked for, and a kit that is not installed.
 
 The sweep
 ---------
 
-``bin/diopter tables LIMITS FOLDER`` writes its own decks. Each deck holds one reference device per length on shared nodes, so one nested DC sweep (VGS inside VDS) covers every length, and ``alter`` steps VBS between sweeps. The corners come from the ``[[corner]]`` tables of the locked limits, and each process must be a section of the kit's cornerMOSlv.lib. The kit's .spiceinit is copied beside each deck. ngspice runs single-threaded, one run folder a worker, with as many workers as cores, and the conversion of each sweep into a table runs as its own process in the same pool.
+``bin/diopter tables LIMITS FOLDER`` writes its own decks. Each deck holds one reference device per length on shared nodes, so one nested DC sweep (VGS inside VDS) covers every length, and ``alter`` steps VBS between sweeps. The finer VGS and VDS steps are swept as DC sweeps of their own (VGS 0.3125 to 0.6375 V, VDS 0.1125 to 0.2875 V, each in 25 mV), so they cost only their own points, and the conversion merges them into one grid. The corners come from the ``[[corner]]`` tables of the locked limits, and each process must be a section of the kit's cornerMOSlv.lib. The kit's .spiceinit is copied beside each deck. ngspice runs single-threaded, one run folder a worker, with as many workers as cores, and the conversion of each sweep into a table runs as its own process in the same pool.
 
-``time make tables`` took 1 min 20 s on 8 cores. In a clean clone whose CI run was held to two cores (``taskset -c 0,1 bash .ci/run``) the same build took 3 min 44 s, against the budget of 11 minutes on two cores.
+On two cores (``time taskset -c 4,5 tclsh bin/diopter tables signoff/tia.limits.toml FOLDER``, 2 workers) the present grid took 8 min 23 s at 9d6c117, against 3 min 47 s for the grid before it at f61a345 (20 lengths, VGS in 25 mV, VDS in 25 mV above 0.1 V). The budget is 11 minutes on two cores. The earlier figures of 1 min 20 s for ``time make tables`` on 8 cores and 3 min 44 s in a clean clone whose CI run was held to two cores (``taskset -c 0,1 bash .ci/run``) were taken on the grid before, and the present grid has not been timed on 8 cores or in CI.
 
 Lookup
 ------
 
-A lookup interpolates multilinearly over the four axes, in ln L along the length axis. ID/W, gm/gds, fT and gds/W are interpolated in their logarithms, because they vary exponentially in weak inversion. Every other column is interpolated linearly, and so is a logarithmic column wherever a grid value on the way is not positive (between VDS = 0 and 10 mV). A point outside the grid is an error, never an extrapolation.
+A lookup interpolates multilinearly over the four axes. Along the length axis the nine entries of the capacitance matrix are interpolated in L itself, because their channel part grows in proportion to L, and every other column in ln L. ID/W, gm/gds, fT and gds/W are interpolated in their logarithms, because they vary exponentially in weak inversion. Every other column is interpolated linearly, and so is a logarithmic column wherever a grid value on the way is not positive (between VDS = 0 and 10 mV). A point outside the grid is an error, never an extrapolation.
 
-The reader keeps each row as its line of text and reads the numbers of a row only when a lookup needs them. An nmos table then takes about 150 MB in memory, against more than 1.5 GB as lists of numbers, which ran the 8-core CI out of memory once the planted faults ran their checks side by side.
+The reader keeps each row as its line of text and reads the numbers of a row only when a lookup needs them. An nmos table then takes about 320 MB in memory and 21 s to read, against 155 MB and 9 s on the grid before (the resident size of a fresh tclsh after ``::diopter::tables::load`` of nmos ss_cold). As lists of numbers the grid before took more than 1.5 GB, which ran the 8-core CI out of memory once the planted faults ran their checks side by side.
 
 The inverse lookup takes gm/ID, L, VDS and VBS and returns VGS and every quantity there. It takes gm/ID on the VGS grid and solves the crossing nearest strong inversion on the interpolant, which is linear in VGS between two grid values. A gm/ID that the table does not reach is an error.
 
 ::
 
     $ bin/diopter lookup build/tables nmos tt l_um=0.13 gm_id=12 vds=0.6 vbs=-0.4
-    vgs      = 0.56854
-    id_w     = 11.7496
+    vgs      = 0.568201
+    id_w     = 11.7227
     gm_id    = 12
-    gm_gds   = 15.0589
-    ft       = 16.6658
+    gm_gds   = 15.0437
+    ft       = 16.6374
     ...
 
 Acceptance
@@ -122,11 +122,11 @@ Acceptance
      - 0.13 um, 1.2, 0.085, 0 (M6)
      - every column
 
-Every column must lie within 3 % of the direct value. An entry of the capacitance matrix is judged relative to the diagonal of its row, because the transcapacitances pass through zero. A point that misses must stand in signoff/pending as ``diopter:tables:LABEL`` with its figures, and a listed point that no longer misses fails the check too. ``make check-tables SEED=N`` runs the same check with another seed as a score, which lists its misses and fails nothing.
+Every column must lie within 3 % of the direct value. An entry of the capacitance matrix is judged relative to the diagonal of its row, because the transcapacitances pass through zero. A point that misses must stand in signoff/pending as ``diopter:tables:LABEL`` with its figures, and a listed point that no longer misses fails the check too.
 
 The check also runs a second simulation at tt, one nmos and one pmos point, where the quantities are formed from AC currents at 100 MHz with one terminal excited at a time, and fT from the frequency where the short-circuit current gain falls to 1. This tests the formulas that turn PSP's operating point into the columns, which the 3 % comparison shares with the tables and so cannot see. The AC figures must lie within 10 %, PSP's own unity-gain frequency within 1 % and the gain crossing within 20 %.
 
-With the fixed seed every point passed. The errors of the 20 random points were as follows (``make check-tables``):
+With the fixed seed every point passed. The errors of the 20 random points were as follows (``tclsh bin/diopter check-tables signoff/tia.limits.toml build/tables-fine build/check-tables signoff/pending`` at 9d6c117, on tables built there):
 
 .. list-table::
    :header-rows: 1
@@ -135,37 +135,127 @@ With the fixed seed every point passed. The errors of the 20 random points were 
      - Worst
      - Median
    * - id_w
-     - 1.57 %
-     - 0.22 %
+     - 0.39 %
+     - 0.08 %
    * - gm_id
-     - 0.49 %
-     - 0.12 %
+     - 0.22 %
+     - 0.05 %
    * - gm_gds
-     - 1.41 %
-     - 0.14 %
+     - 1.01 %
+     - 0.10 %
    * - ft
-     - 2.79 %
-     - 0.17 %
+     - 0.52 %
+     - 0.08 %
    * - gds_w
-     - 1.92 %
-     - 0.18 %
+     - 0.81 %
+     - 0.10 %
    * - vdsat
-     - 0.19 %
-     - 0.02 %
+     - 0.07 %
+     - 0.01 %
    * - cgg_w
-     - 1.36 %
-     - 0.23 %
+     - 0.24 %
+     - 0.01 %
    * - cdg_w
-     - 2.18 %
-     - 0.38 %
+     - 0.23 %
+     - 0.03 %
+   * - cdd_w
+     - 0.33 %
+     - 0.02 %
    * - cds_w
-     - 2.41 %
-     - 0.25 %
+     - 0.20 %
+     - 0.03 %
    * - css_w
-     - 1.73 %
-     - 0.14 %
+     - 0.28 %
+     - 0.01 %
 
-The other matrix entries stayed under 1.7 %, and the overlaps and junctions under 0.2 %. The fixed points stayed under 0.7 %. Note that the L values 1.15, 1.45 and 1.80 um were added after the first run, in which seed 3 missed on cdg_w and cds_w at L = 1.17 um, and the score runs with seeds 7 and 11 missed the same way between 1.0 and 2.0 um. So seed 3 was not kept apart from the choice of those three lines of the grid.
+The other matrix entries stayed under 0.3 %, and the overlaps and junctions under 0.2 %. On the grid before, the worst were 2.79 % (ft) and 2.41 % (cds_w). The fixed points f3 and f4 stayed under 0.2 %. Note that f1 and f2 now lie on grid values (L = 0.14 um, VGS = 0.6125 and 0.6375 V), so they check the stored rows at VDS = 0 and no longer any interpolation. The L values 1.15, 1.45 and 1.80 um were added after the first run, in which seed 3 missed on cdg_w and cds_w at L = 1.17 um, and the score runs with seeds 7 and 11 missed the same way between 1.0 and 2.0 um. So seed 3 was not kept apart from the choice of those three lines of the grid. The present grid was not tuned on seed 3.
+
+Scores
+~~~~~~
+
+``make check-tables SEED=N COUNT=M`` (``bin/diopter check-tables LIMITS TABLES FOLDER PENDING ?SEED? ?COUNT?``) runs the same comparison as a score of M random points drawn with seed N, and the fixed points and the second simulation run with it. A score lists every miss and fails only where a point could not be looked up, because such a point leaves the score incomplete. For each quantity it prints the worst, the 99th percentile and the median error over the random points and how many of them lie above 1 % and above 3 %, and then how many points have any quantity above each. The 99th percentile is taken by nearest rank, so it is always one of the errors (the third worst of 200, the worst of 20). Without COUNT a score draws 20 points. A count must be a whole number of at least 1. A count without a seed fails, because the gate always draws its own 20 points with seed 3, and ``SEED=3 COUNT=200`` scores the gate's own seed instead. An empty SEED or COUNT counts as not given, which is how make passes them.
+
+On the grid before the present one, 61 of the 200 points of seed 5 had a quantity above 1 %. Most of them (44) had their worst error in cds_w or cdg_w at L from 0.4 to 1.9 um, at every bias and corner. The channel part of these entries grows in proportion to L, and a column that is linear in L but interpolated in ln L is off between two lengths, here by up to 3.2 % of Cdd between 0.8 and 1.0 um. Because Cdd is small in saturation, the drain row shows this most. Most of the rest were gds_w, fT and ID/W with VGS under 0.55 V, where log ID bends as the device leaves weak inversion and 25 mV steps are too coarse, at lengths under 0.2 um, and gds_w at VDS from 0.1 to 0.3 V, where gds in weak inversion turns from its exponential fall to channel-length modulation. Only 14 of the 61 lay under VGS = 0.45 V, and 18 at a cold corner.
+
+The present lookup and grid answer each of these in turn: the capacitance matrix in L itself (Lookup above), the finer VGS and VDS steps, and nine more lengths. The grid was tuned on seed 5, also with its 1000-point draw, whose first 200 points are the 200-point draw and which shows the rarer misses. Seed 23 was run only after the grid was fixed. Each cell below gives the worst, the 99th percentile and the median error in percent over 200 points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Seed 5, grid before
+     - Seed 5, present
+     - Seed 23, grid before
+     - Seed 23, present
+   * - id_w
+     - 2.20 / 1.32 / 0.17
+     - 0.70 / 0.41 / 0.08
+     - 2.15 / 1.60 / 0.14
+     - 0.58 / 0.43 / 0.07
+   * - gm_id
+     - 0.77 / 0.44 / 0.09
+     - 0.27 / 0.16 / 0.05
+     - 0.86 / 0.59 / 0.07
+     - 0.31 / 0.18 / 0.04
+   * - gm_gds
+     - 1.04 / 0.97 / 0.12
+     - 0.82 / 0.71 / 0.07
+     - 4.40 / 1.18 / 0.11
+     - 0.92 / 0.71 / 0.06
+   * - ft
+     - 2.71 / 1.42 / 0.14
+     - 0.61 / 0.53 / 0.06
+     - 2.13 / 1.87 / 0.14
+     - 0.64 / 0.57 / 0.07
+   * - gds_w
+     - 2.80 / 1.94 / 0.13
+     - 0.76 / 0.62 / 0.07
+     - 2.87 / 2.51 / 0.13
+     - 0.65 / 0.58 / 0.08
+   * - vdsat
+     - 0.47 / 0.40 / 0.01
+     - 0.18 / 0.10 / 0.01
+     - 0.38 / 0.26 / 0.01
+     - 0.10 / 0.07 / 0.01
+   * - cgg_w
+     - 0.83 / 0.74 / 0.17
+     - 0.22 / 0.13 / 0.01
+     - 0.99 / 0.92 / 0.16
+     - 0.27 / 0.15 / 0.01
+   * - cdg_w
+     - 2.79 / 2.45 / 0.41
+     - 0.57 / 0.52 / 0.03
+     - 4.58 / 2.68 / 0.45
+     - 1.37 / 0.54 / 0.02
+   * - cdd_w
+     - 0.84 / 0.67 / 0.02
+     - 0.83 / 0.36 / 0.01
+     - 2.29 / 1.65 / 0.02
+     - 0.92 / 0.40 / 0.01
+   * - cds_w
+     - 3.20 / 2.73 / 0.26
+     - 0.66 / 0.48 / 0.02
+     - 5.34 / 2.91 / 0.33
+     - 1.59 / 0.44 / 0.02
+   * - css_w
+     - 0.73 / 0.67 / 0.15
+     - 0.27 / 0.15 / 0.01
+     - 1.57 / 0.75 / 0.14
+     - 0.48 / 0.19 / 0.01
+   * - points above 1 %
+     - 61
+     - 0
+     - 73
+     - 1
+   * - points above 3 %
+     - 1
+     - 0
+     - 3
+     - 0
+
+The other matrix entries of the present grid stayed under 0.5 % with either seed, against up to 1.34 % on the grid before. The one point of seed 23 above 1 % is a pmos at ss_cold (L = 1.89 um, VGS = 0.38 V, VDS = 0.49 V) with cds_w at 1.59 % and cdg_w at 1.37 %. Its error lies along VGS. In weak inversion the drain row still curves in VGS more than a linear interpolation between values 12.5 mV apart follows, relative to the small Cdd there. In the 1000-point draw of seed 5, 3 points lay above 1 % (worst 1.33 %, gm_gds) and none above 3 %.
+
+The runs were ``tclsh bin/diopter check-tables signoff/tia.limits.toml TABLES build/check-tables signoff/pending SEED 200`` (and ``5 1000``). The grid before is main's tables, built with the sweep of f61a345 and scored at 4033f17, and the present one is the tables built at 9d6c117 by ``tclsh bin/diopter tables signoff/tia.limits.toml build/tables-fine`` and scored there.
 
 In the second simulation the nmos drain row is off its AC currents by up to 4.3 % (cdg_w), while the pmos stays within 0.2 %. The difference is the nmos model's internal source resistance, which the AC currents see and the operating point's capacitances leave out (gm x RS x Cgs is about 0.4 fF against a Cdg of 6.3 fF). The gain crossing lies 12 % above gm / (2 pi Cgg), as the drain's share of the gate charge predicts.
 

@@ -52,7 +52,7 @@ The project needs these on PATH: ngspice, magic, klayout, netgen, openvaf, maxim
 | `bin/diopter tables LIMITS FOLDER` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner of LIMITS and writes one device table per device and corner (doc/tables.rst) |
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L vgs=V vds=V vbs=V` | interpolates every quantity of a table at a point |
 | `bin/diopter lookup FOLDER nmos\|pmos CORNER l_um=L gm_id=G vds=V vbs=V` | finds VGS and ID/W for a gm/ID, and every other quantity there |
-| `bin/diopter check-tables LIMITS TABLES FOLDER PENDING [SEED]` | compares the tables with direct operating points at 20 random and 4 fixed points; `make check-tables SEED=N` runs it as a score |
+| `bin/diopter check-tables LIMITS TABLES FOLDER PENDING [SEED [COUNT]]` | compares the tables with direct operating points at 20 random and 4 fixed points; `make check-tables SEED=N COUNT=M` runs it as a score of M random points |
 | `bin/diopter check-symbolic FOLDER` | checks each relation against its rederivation in Maxima, symbolically and at one point (doc/derivation.rst) |
 | `bin/diopter point LIMITS CORNER NETLIST SIZES OUT` | writes the point file of a schematic from its own operating point at CORNER |
 | `bin/diopter predict LIMITS POINT CORNER TABLES [WIRING]` | predicts the operating point, the network's figures and the relations at CORNER from a point file (doc/predict.rst), with the wiring capacitance of WIRING if it is given |
