@@ -49,7 +49,7 @@ Geometry during the search
 
 ``diopter predict`` carries every device to its own fingers with an ngspice run per corner at the predicted bias, repeated until the loop settles. The search cannot afford that for every candidate. Two runs at each of the nine corners cost about as much as the rest of an evaluation again, so the search takes the corrections once per corner at the start point of each search, with the thermal factors, and holds them per device while the widths move. The later rounds start from the best points of the earlier ones, so their corrections are taken near the end point. The final check of the best point runs ``diopter predict`` and so uses corrections taken at the point itself.
 
-``make study-geometry`` (study/geometry_sizing.tcl) gives the cost of holding them on the committed optimum. The bandwidth and peaking are the worse of the views with and without the wells' junctions, with the wiring of design/tia/wiring_fit.txt.
+``make study-geometry`` (study/geometry_sizing.tcl) gives the cost of holding them on the committed optimum, at commit GRIDCOMMIT. The bandwidth and peaking are the worse of the views with and without the wells' junctions, with the wiring of design/tia/wiring_fit.txt.
 
 .. list-table::
    :header-rows: 1
@@ -58,36 +58,87 @@ Geometry during the search
      - Bandwidth (GHz), own / held / none
      - Peaking (dB), own / held / none
    * - tt
-     - 5.53 / 5.60 / 5.39
+     - 5.54 / 5.60 / 5.39
      - 1.63 / 1.64 / 1.48
    * - tt_cold
-     - 5.56 / 5.63 / 5.40
-     - 1.55 / 1.57 / 1.34
+     - 5.56 / 5.64 / 5.41
+     - 1.54 / 1.56 / 1.34
    * - tt_hot
-     - 5.20 / 5.25 / 5.08
+     - 5.21 / 5.25 / 5.09
      - 1.17 / 1.17 / 1.04
    * - ss
-     - 4.53 / 4.59 / 4.40
-     - 1.67 / 1.71 / 1.40
+     - 4.54 / 4.60 / 4.40
+     - 1.66 / 1.71 / 1.40
    * - ss_cold
-     - 4.47 / 4.53 / 4.31
-     - 1.86 / 1.99 / 1.43
+     - 4.47 / 4.54 / 4.32
+     - 1.87 / 1.99 / 1.44
    * - ss_hot
-     - 4.40 / 4.45 / 4.29
-     - 1.34 / 1.38 / 1.15
+     - 4.41 / 4.45 / 4.29
+     - 1.34 / 1.37 / 1.15
    * - ff
-     - 6.31 / 6.35 / 6.16
-     - 0.91 / 0.90 / 0.75
+     - 6.32 / 6.35 / 6.17
+     - 0.90 / 0.89 / 0.74
    * - ff_cold
-     - 6.50 / 6.56 / 6.36
-     - 0.92 / 0.93 / 0.74
+     - 6.51 / 6.56 / 6.36
+     - 0.92 / 0.92 / 0.74
    * - ff_hot
      - 5.66 / 5.68 / 5.53
      - 0.38 / 0.37 / 0.23
 
-Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.19 GHz low and up to 0.43 dB low with none. Z_T moves by less than 0.1 dB in every view.
+Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.16 GHz low and up to 0.42 dB low with none. Z_T moves by less than 0.1 dB in every view. The same script times one evaluation with the corrections held at 1.02 s and one device run at 0.16 s, so two runs at each corner for every candidate would add 2.8 s to each evaluation.
 
-The committed sizes were made without the correction, and they stay as they are, so ``make check-sizes`` compares them with the sizing they were made with. The same script sizes the committed point again with each device's correction, at tt, until no width moves by 0.1 % (three passes). M7 (one finger of 3.6 um) would grow by 2.8 %, M6 by 0.8 %, M8 by 0.6 %, M1 by 0.5 %, M5 by 0.2 %, and M2, M3 and M4 by less than 0.05 %, because the gm/ID-sized devices and the loads keep their current per width within 3 % of the reference device's at these fingers. The peaking's margin of 1.3 dB was set while the tool read the peaking up to 0.43 dB under signoff's after extraction. With the correction it reads within 0.21 dB of signoff's at every corner (Prediction, section The prediction check), so the margin can be looked at again when the optimiser next runs. It is left as it is for now, because the committed sizes stay.
+The committed sizes were made without the correction and on the first tables' grid, and they stay as they are. design/tia/optimum.txt names no grid, so ``diopter size`` sizes it on the first grid (Device tables, section Grid), which reproduces the committed point and sizes exactly, and ``make check-sizes`` compares them with the sizing they were made with. The point file records the grid in its header, and ``diopter predict`` sizes the point's widths on it before it solves the corners on the full grid. An optimum that the optimiser writes now names the full grid. The same script sizes the committed point again at tt on the full grid, first as before and then with each device's correction until no width moves by 0.1 % (three passes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Committed (um)
+     - Full grid
+     - Full grid, corrected
+   * - M1
+     - 1
+     - 4.535
+     - +0.02 %
+     - +0.51 %
+   * - M2
+     - 5
+     - 25.090
+     - -0.01 %
+     - -0.01 %
+   * - M3
+     - 70
+     - 348.331
+     - +0.01 %
+     - +0.00 %
+   * - M4
+     - 9
+     - 44.571
+     - -0.11 %
+     - -0.13 %
+   * - M5
+     - 9
+     - 43.574
+     - +0.29 %
+     - +0.46 %
+   * - M6
+     - 1
+     - 6.906
+     - -0.55 %
+     - +0.22 %
+   * - M7
+     - 1
+     - 3.615
+     - +0.23 %
+     - +3.07 %
+   * - M8
+     - 3
+     - 16.797
+     - +0.00 %
+     - +0.60 %
+
+M7, one finger of 3.6 um, carries 2.9 % less current per width than the reference device at its bias and would grow most. Every other device keeps its current per width within 0.7 % of the reference device's at these fingers, so the correction changes their capacitances far more than their widths. The peaking's margin of 1.3 dB was set while the tool read the peaking up to 0.43 dB under signoff's after extraction. With the correction it reads within 0.21 dB of signoff's at every corner (Prediction, section The prediction check), so the margin can be looked at again when the optimiser next runs. It is left as it is for now, because the committed sizes stay.
 
 Candidates
 ----------

@@ -135,7 +135,7 @@ On the optimiser's sizes every figure of the network solve lies within its toler
 
 Z_T comes out 0.3 to 0.4 dB low and Z_in 3 to 4 % low at every corner, the bandwidth within 0.7 %, and every node within 19.4 mV. The peaking at ff_hot reads 0.43 dB against 0.32 dB, which is 33 % of a figure far under its limit. L1 misses at tt_cold (0.44 against 0.23 nH) and at ss_hot (1.20 against 0.60 nH), because at these sizes L1 is the difference of rds4 and 1/gm3, which nearly cancel. L1 is negative at tt, tt_hot and the three ff corners, where rds4 falls under 1/gm3 and M3 with M4 no longer behaves as an inductor, and it reaches 10 nH only at ss_cold. The three misses stand in signoff/pending. The single-pole f-3dB of eq. 31 and the noise relation, which missed on the first cut, now lie within 30 %.
 
-On the adopted sizes of attempt 3 (Regulated-cascode TIA, section The adopted sizes), which carry R3, the prediction with the reference device alone gave Z_T within 0.1 dB, Z_in within 1 %, the noise within 1.7 % and every node within 16.1 mV at every corner, the bandwidth 2.8 to 4.2 % low and the peaking 0.3 to 0.5 dB low. With each device at its own fingers the bandwidth lies within 0.2 %, every node within 1.4 mV and the peaking within 0.06 dB at every corner. The table gives the peaking of both runs of ``make check-predict`` against ngspice on cells/tia.spice, before at commit f61a345 and after on the tree that adds the correction.
+On the adopted sizes of attempt 3 (Regulated-cascode TIA, section The adopted sizes), which carry R3, the prediction with the reference device alone gave Z_T within 0.1 dB, Z_in within 1 %, the noise within 1.7 % and every node within 16.1 mV at every corner, the bandwidth 2.8 to 4.2 % low and the peaking 0.3 to 0.5 dB low. With each device at its own fingers the bandwidth lies within 0.1 %, every node within 1.2 mV and the peaking within 0.06 dB at every corner. The table gives the peaking of both runs of ``make check-predict`` against ngspice on cells/tia.spice, before at commit f61a345 and after on the tree that adds the correction and the refined grid (Device tables, section Grid), at commit GRIDCOMMIT.
 
 .. list-table::
    :header-rows: 1
@@ -150,60 +150,60 @@ On the adopted sizes of attempt 3 (Regulated-cascode TIA, section The adopted si
      - 1.01
      - 0.63 (-0.38)
      - 0.95 (-0.06)
-     - -3.0 / -0.0 %
-     - 13.7 / 0.8 mV
+     - -3.0 / +0.0 %
+     - 13.7 / 1.0 mV
    * - tt_cold
      - 0.90
      - 0.45 (-0.46)
-     - 0.85 (-0.06)
-     - -3.4 / -0.1 %
+     - 0.84 (-0.06)
+     - -3.4 / -0.0 %
      - 14.3 / 1.0 mV
    * - tt_hot
      - 0.70
      - 0.39 (-0.31)
      - 0.65 (-0.05)
      - -2.8 / +0.0 %
-     - 12.3 / 1.3 mV
+     - 12.3 / 1.1 mV
    * - ss
      - 1.25
      - 0.79 (-0.46)
      - 1.21 (-0.04)
-     - -3.5 / -0.1 %
+     - -3.5 / -0.0 %
      - 14.5 / 1.0 mV
    * - ss_cold
      - 1.73
      - 1.23 (-0.50)
-     - 1.67 (-0.05)
-     - -4.2 / -0.2 %
-     - 16.1 / 1.3 mV
+     - 1.68 (-0.05)
+     - -4.2 / -0.1 %
+     - 16.1 / 0.9 mV
    * - ss_hot
      - 0.97
      - 0.61 (-0.36)
      - 0.93 (-0.04)
-     - -3.2 / -0.1 %
+     - -3.2 / +0.0 %
      - 13.0 / 1.0 mV
    * - ff
      - 0.35
      - 0.00 (-0.35)
-     - 0.30 (-0.06)
+     - 0.29 (-0.06)
      - -2.9 / +0.1 %
-     - 12.2 / 1.0 mV
+     - 12.2 / 1.1 mV
    * - ff_cold
      - 0.35
      - 0.08 (-0.27)
      - 0.29 (-0.06)
-     - -2.9 / -0.0 %
-     - 13.4 / 1.4 mV
+     - -2.9 / +0.0 %
+     - 13.4 / 1.2 mV
    * - ff_hot
      - 0.00
      - 0.00 (0.00)
      - 0.00 (0.00)
-     - -3.1 / +0.0 %
+     - -3.1 / +0.1 %
      - 11.1 / 1.1 mV
 
-Z_T now lies within 0.15 % and the noise within 2.5 % at every corner. The peaking is still judged within 0.6 dB, because ff_hot is flat (0 dB on both sides) and 30 % of 0 dB allows nothing. L1 missed at seven corners with the reference device and now misses at two, -0.14 against 0.03 nH at ss_hot and -0.29 against -0.21 nH at ff_cold, because rds4 and 1/gm3 nearly cancel at these sizes. Those two stand in signoff/pending.
+Z_T now lies within 0.1 % and the noise within 2.5 % at every corner. The peaking is still judged within 0.6 dB, because ff_hot is flat (0 dB on both sides) and 30 % of 0 dB allows nothing. L1 missed at seven corners with the reference device and now misses at two, -0.13 against 0.03 nH at ss_hot and -0.28 against -0.21 nH at ff_cold, because rds4 and 1/gm3 nearly cancel at these sizes. Those two stand in signoff/pending.
 
-After extraction the comparison is with signoff's own run. ``bin/diopter predict`` with the wiring of design/tia/wiring_fit.txt gives the network without the wells' junctions as ``bw_bare_ghz`` and ``peaking_bare_db``, which is the view that signoff's extraction has (Regulated-cascode TIA, section Well junctions). Against ``signoff run signoff/tia.toml`` in a clean clone of commit f61a345, at tt the bandwidth is 5.91 GHz in signoff's run, 5.74 GHz (-3.0 %) with the reference device and 5.91 GHz (-0.0 %) with each device at its own fingers. The peaking is 1.42 dB in signoff's run, 1.48 dB (+0.06 dB) before and 1.63 dB (+0.21 dB) after. At the other eight corners the corrected bandwidth lies within 0.7 % of signoff's and the peaking within 0.21 dB (+0.20 dB at tt_cold, -0.21 dB at ff_hot, 0.01 dB at ss_cold), where the reference device put the bandwidth 3.0 to 3.4 % low and the peaking from 0.41 dB low (ss_cold) to 0.06 dB high. So the correction removes the bandwidth error after extraction as well. The peaking error that is left, about 0.2 dB at tt, tt_cold and ff_hot, has not been traced. The extracted devices take their junction areas from the drawn diffusions, while the correction takes them from the kit's formula for the finger count, and that difference has not been measured.
+After extraction the comparison is with signoff's own run. ``bin/diopter predict`` with the wiring of design/tia/wiring_fit.txt gives the network without the wells' junctions as ``bw_bare_ghz`` and ``peaking_bare_db``, which is the view that signoff's extraction has (Regulated-cascode TIA, section Well junctions). Against ``signoff run signoff/tia.toml`` in a clean clone of commit f61a345, at tt the bandwidth is 5.91 GHz in signoff's run, 5.74 GHz (-3.0 %) with the reference device and 5.92 GHz (+0.0 %) with each device at its own fingers. The peaking is 1.42 dB in signoff's run, 1.48 dB (+0.06 dB) before and 1.63 dB (+0.21 dB) after. At the other eight corners the corrected bandwidth lies within 0.7 % of signoff's and the peaking within 0.21 dB (+0.19 dB at tt_cold, -0.21 dB at ff_hot, +0.02 dB at ss_cold), where the reference device put the bandwidth 2.5 to 3.6 % low and the peaking from 0.41 dB low (ss_cold) to 0.06 dB high. The after figures are of the same tree as the table above. So the correction removes the bandwidth error after extraction as well. The peaking error that is left, about 0.2 dB at tt, tt_cold and ff_hot, has not been traced. The extracted devices take their junction areas from the drawn diffusions, while the correction takes them from the kit's formula for the finger count, and that difference has not been measured.
 
 On the hand-sized first cut the same check gave its bandwidth 5 to 7 % low at every corner and V(n3) up to 20.1 mV off, which fits the finger widths of that cut (M1's 1.4 um fingers and M7's 0.64 um finger against the tables' 5 um, ``diopter:tables:geometry``). The optimiser's sizes put most devices in fingers near 5 um, and the bandwidth error has gone. On that cut the single-pole f-3dB read 39 to 58 % high at tt_hot, ff and ff_hot, and the noise relation 46 % high at ss_cold.
 

@@ -22,7 +22,7 @@ Grid
    * - VBS (``vbs``)
      - nmos 0 to -0.8 V in 0.1 V steps, pmos 0 only
 
-The fine VDS steps near 0 are there for the triode devices (M4 at exactly 0, M6 near 0.1 V). The finer steps in VGS from 0.3 to 0.65 V and in VDS from 0.1 to 0.3 V cover the region where the device leaves weak inversion, and the lengths are closest where ID/W, gds/W and fT bend most with L in weak inversion (below 0.2 um and from 0.33 to 1 um). The reasons and the figures are given under Acceptance below. M2 is the only device whose source sits above its bulk, by up to 0.67 V at ss_cold, so only the nmos tables carry a VBS axis. Every pmos of the TIA has its bulk at its own source. For pmos the voltages are stored as source-referred magnitudes (VSG, VSD), so both tables read the same way. An nmos table has 1,035,909 rows (about 175 MB) and a pmos table 115,101.
+The grid before this one (20 lengths, VGS in 25 mV and VDS in 25 mV above 0.1 V, see Acceptance) is kept under the name first, because the committed TIA was sized on it. Each of its values is a value of the present grid, so a table can be held to it (``::diopter::tables::restrict``), and ``diopter size`` sizes an optimum that names no grid on it, which gives the committed widths again. The fine VDS steps near 0 are there for the triode devices (M4 at exactly 0, M6 near 0.1 V). The finer steps in VGS from 0.3 to 0.65 V and in VDS from 0.1 to 0.3 V cover the region where the device leaves weak inversion, and the lengths are closest where ID/W, gds/W and fT bend most with L in weak inversion (below 0.2 um and from 0.33 to 1 um). The reasons and the figures are given under Acceptance below. M2 is the only device whose source sits above its bulk, by up to 0.67 V at ss_cold, so only the nmos tables carry a VBS axis. Every pmos of the TIA has its bulk at its own source. For pmos the voltages are stored as source-referred magnitudes (VSG, VSD), so both tables read the same way. An nmos table has 1,035,909 rows (about 175 MB) and a pmos table 115,101.
 
 Columns
 -------

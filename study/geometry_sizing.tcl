@@ -17,11 +17,14 @@ set wiringFile [file join $root design tia wiring_fit.txt]
 set corners [::diopter::corners::read $limitsFile]
 set home [::diopter::corners::find $corners tt]
 
-# Corrected sizing of the point at tt, each pass sized with the corrections of
-# the last one's widths, until no width moves by 0.1 %
-set devices [dict get [::diopter::predict::readPoint [file join $root design tia point.txt]] devices]
-set committed [::diopter::predict::widths $devices $home $tables]
-set sized $committed
+# Corrected sizing of the point at tt on the tables' full grid, each pass
+# sized with the corrections of the last one's widths, until no width moves by
+# 0.1 %. The committed widths come from the grid that the point names.
+set point [::diopter::predict::readPoint [file join $root design tia point.txt]]
+set devices [dict get $point devices]
+set committed [::diopter::predict::widths $devices $home $tables {} [dict get $point grid]]
+set plain [::diopter::predict::widths $devices $home $tables]
+set sized $plain
 set geometry {}
 for {set pass 1} {$pass <= 6} {incr pass} {
     set sizes [::diopter::predict::sizesOf $devices $sized]
@@ -37,20 +40,25 @@ for {set pass 1} {$pass <= 6} {incr pass} {
         break
     }
 }
-puts "Corrected sizing at tt, $pass passes, last move [format %.3f [expr {$moved * 100}]] %"
-puts [format "%-6s %4s %12s %12s %8s %8s %8s" device nf committed corrected change id_ratio gm_ratio]
+puts "Sizing at tt: committed on grid [dict get $point grid], then on the full grid without and with the corrections ($pass passes, last move [format %.3f [expr {$moved * 100}]] %)"
+puts [format "%-6s %4s %10s %10s %8s %10s %8s %8s %8s" device nf committed full change corrected change id_ratio gm_ratio]
 foreach device [::diopter::tia::devices] {
     set before [dict get $committed widths $device]
+    set middle [dict get $plain widths $device]
     set after [dict get $sized widths $device]
-    puts [format "%-6s %4d %12.3f %12.3f %7.1f%% %8.4f %8.4f" $device [dict get $devices $device nf] $before $after \
-        [expr {($after / $before - 1) * 100}] [dict get $geometry $device id] [dict get $geometry $device gm]]
+    puts [format "%-6s %4d %10.3f %10.3f %7.2f%% %10.3f %7.2f%% %8.4f %8.4f" $device [dict get $devices $device nf] $before \
+        $middle [expr {($middle / $before - 1) * 100}] $after [expr {($after / $before - 1) * 100}] \
+        [dict get $geometry $device id] [dict get $geometry $device gm]]
 }
 
 # The committed optimum at every corner with the corrections taken at the
 # optimum itself, held from the first start of the search, and left out
-set values [dict get [::diopter::optimise::readValues [file join $root design tia optimum.txt]] values]
+set optimumFile [file join $root design tia optimum.txt]
+set optimum [::diopter::optimise::readValues $optimumFile]
+set values [dict get $optimum values]
 set first [lindex [::diopter::optimise::readStarts [file join $root design tia starts.txt]] 1]
-set design [::diopter::optimise::design $values $corners $tables]
+set design [::diopter::optimise::design $values $corners $tables \
+    [::diopter::optimise::gridOf [dict get $optimum header] $optimumFile]]
 set start [lmap node [::diopter::tia::unknowns] {dict get $design volts $node}]
 set own [::diopter::optimise::context $limitsFile $tables $wiringFile $values [file join $folder own]]
 set held [::diopter::optimise::context $limitsFile $tables $wiringFile $first [file join $folder held]]

@@ -275,4 +275,15 @@ test optimise-43 {a design without its tables fails} {
     codeOf {::diopter::optimise::design $values [::diopter::corners::read $limits] [caseFile no_tables]}
 } {DIOPTER DATA MISSING}
 
+# the grid an optimum was searched on
+test optimise-44 {an optimum that names no grid was searched on the first grid, and one that names full on the full grid} {
+    list [::diopter::optimise::gridOf {{Independent set} {status feasible}} optimum.txt] \
+        [::diopter::optimise::gridOf {{status feasible} {grid full}} optimum.txt]
+} {first full}
+
+test optimise-45 {an optimum whose grid line is garbled or names an unknown grid fails} {
+    list [codeOf {::diopter::optimise::gridOf {{grid}} optimum.txt}] [codeOf {::diopter::optimise::gridOf {{grid full first}} optimum.txt}] \
+        [codeOf {::diopter::optimise::gridOf {{grid nokit}} optimum.txt}]
+} {{DIOPTER OPTIMISE GRID} {DIOPTER OPTIMISE GRID} {DIOPTER OPTIMISE GRID}}
+
 cleanupTests

@@ -256,4 +256,14 @@ test predict-33 {drain noise across the input is input-referred as it is with wi
     format %.4f $bare
 } 10.0000
 
+# the grid of a point's widths
+test predict-34 {a point names the grid of its widths, and one that names none has the full grid} {
+    list [dict get [::diopter::predict::readPoint [file join $here cases point_grid_first.txt]] grid] \
+        [dict get [::diopter::predict::readPoint [file join $here cases point_good.txt]] grid]
+} {first full}
+
+test predict-35 {a point that names an unknown grid fails} {
+    pointCase grid_unknown
+} {DIOPTER POINT GRID}
+
 cleanupTests

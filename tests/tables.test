@@ -240,4 +240,46 @@ test tables-42 {a lookup of a few quantities gives the values that a lookup of a
         [expr {[dict get $all css_w] != [dict get $all id_w]}]
 } {1 1 1}
 
+# a table held to fewer values of its axes
+test tables-43 {a table held to one VGS and one VBS gives the full table's rows there} {
+    set held [::diopter::tables::restrict $table {vgs {0.6} vbs {0}}]
+    set point {l_um 0.14 vgs 0.6 vds 0.61 vbs 0}
+    list [lmap name {l_um vgs vds vbs} {llength [dict get $held axes $name]}] \
+        [expr {[::diopter::tables::lookup $held $point] eq [::diopter::tables::lookup $table $point]}] \
+        [string length [dict get $held grid]]
+} {{2 1 3 1} 1 912}
+
+test tables-44 {a held table has no grid value between its kept ones} {
+    set held [::diopter::tables::restrict $table {vgs {0.6}}]
+    codeOf {::diopter::tables::lookup $held {l_um 0.13 vgs 0.59 vds 0.6 vbs 0}}
+} {DIOPTER TABLE RANGE}
+
+test tables-45 {a kept value that is not on the table's axis fails} {
+    codeOf {::diopter::tables::restrict $table {vgs {0.6 0.5875}}}
+} {DIOPTER TABLE GRID}
+
+proc offAxis {values axis} {
+    lmap value $values {
+        set near 0
+        foreach other $axis {
+            if {abs($other - $value) < 1e-9} {
+                set near 1
+                break
+            }
+        }
+        expr {$near ? [continue] : $value}
+    }
+}
+
+test tables-46 {the first grid's values are values of the present grid} {
+    set first [::diopter::sweep::gridAxes first]
+    list [llength [dict get $first l_um]] [llength [dict get $first vgs]] [llength [dict get $first vds]] \
+        [offAxis [dict get $first l_um] $::diopter::sweep::lengths] [offAxis [dict get $first vgs] [::diopter::sweep::gateAxis]] \
+        [offAxis [dict get $first vds] [::diopter::sweep::drainAxis]]
+} {20 49 55 {} {} {}}
+
+test tables-47 {the full grid keeps every axis, and an unknown grid fails} {
+    list [::diopter::sweep::gridAxes full] [codeOf {::diopter::sweep::gridAxes nokit}]
+} {{} {DIOPTER TABLE GRID}}
+
 cleanupTests

@@ -493,9 +493,19 @@ proc ::diopter::acceptance::check {limitsFile tables folder pendingFile {seed ""
     lappend lines [format "random points with a quantity above 1 %%: %d, above 3 %%: %d, of %d" \
         [above $worstDrawn 0.01] [above $worstDrawn 0.03] [llength $drawn]]
 
+    # The sized devices at their own fingers, a score in every run
+    set root [file dirname [file dirname $::diopter::sweep::program]]
+    set sized [runSized [drawSized $seed $count $corners [sizedDevices $root]] $corners $tables [file join $folder sized]]
+    lappend lines {*}[sizedLines $sized $seed]
+    set unlooked [lmap entry $sized {expr {[lindex $entry 3] ne "" ? [dict get [lindex $entry 0] label] : [continue]}}]
+
     set listed [expr {$scored ? {} : [listed $pendingFile]}]
     lassign [judge $misses $listed $scored] verdict failures
     lappend lines {*}$verdict
+    if {$unlooked ne {}} {
+        lappend lines "diopter: the sized score is incomplete, because [llength $unlooked] points have no lookup: [join $unlooked {, }]"
+        lappend failures {*}$unlooked
+    }
     if {$scored} {
         set unscored [unscored $measured]
         lappend lines "score: [dict size $misses] of [llength $cases] points miss 3 % (seed $seed, $count random points)"

@@ -94,13 +94,20 @@ proc ::diopter::predict::readPoint {file} {
     if {$corner eq ""} {
         error "diopter: $file: the header names no corner" {} {DIOPTER POINT CORNER}
     }
-    return [dict create corner [lindex $corner 1] devices $point]
+
+    # The grid that the point's widths were sized on, the tables' own if none is named
+    set grid [lsearch -inline -regexp [dict get $table header] {^grid\M}]
+    set grid [expr {$grid eq "" ? "full" : [lindex $grid 1]}]
+    if {[catch {::diopter::sweep::gridAxes $grid} message]} {
+        error "diopter: $file: $message" {} {DIOPTER POINT GRID}
+    }
+    return [dict create corner [lindex $corner 1] devices $point grid $grid]
 }
 
-# The nmos and pmos tables of a corner
-proc ::diopter::predict::tablesFor {tables corner} {
+# The nmos and pmos tables of a corner, on GRID
+proc ::diopter::predict::tablesFor {tables corner {grid full}} {
     set name [dict get $corner name]
-    return [list [::diopter::tables::load $tables nmos $name] [::diopter::tables::load $tables pmos $name]]
+    return [list [::diopter::tables::loadOn $tables nmos $name $grid] [::diopter::tables::loadOn $tables pmos $name $grid]]
 }
 
 # Device bias
@@ -154,11 +161,11 @@ proc ::diopter::predict::current {table width length point} {
 # and a resistor its length from its own. The loop is iterated because each
 # VDS depends on the nodes. GEOMETRY, where given, sizes each device as its own
 # fingers behave rather than as the reference device does, which the committed
-# sizes never had.
-proc ::diopter::predict::widths {devices corner tables {geometry {}}} {
+# sizes never had. GRID is the tables' grid that the widths are sized on.
+proc ::diopter::predict::widths {devices corner tables {geometry {}} {grid full}} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
-    lassign [tablesFor $tables $corner] nmos pmos
+    lassign [tablesFor $tables $corner $grid] nmos pmos
     set volts [dict create vdd $vdd vss 0.0 in 0.45 n2 0.95 n3 0.8 out 0.6 g3 0.6 s3 $vdd n5 0.6]
     set fed {}
     dict for {node pair} [::diopter::tia::equations] {
@@ -873,7 +880,7 @@ proc ::diopter::predict::at {point corners name tables folder {wiring {}}} {
     set home [::diopter::corners::find $corners [dict get $point corner]]
     set corner [::diopter::corners::find $corners $name]
     set devices [dict get $point devices]
-    set sized [widths $devices $home $tables]
+    set sized [widths $devices $home $tables {} [dict get $point grid]]
     set sizes [sizesOf $devices $sized]
     set start [lmap node [::diopter::tia::unknowns] {dict get $sized volts $node}]
     set wiring [::diopter::wiring::at $wiring $sizes]

@@ -7,6 +7,46 @@ namespace eval ::diopter::sweep {
     variable referenceFingers 2
     variable planes {nmos {0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8} pmos {0}}
     variable probes {ids gm gds vdss cgg cgd cgs cdg cdd cds csg csd css cgsol cgdol cjd cjs}
+
+    # The axes of the first tables, before the finer steps, as {start stop
+    # step} runs. Every one of their values is a value of the present grid,
+    # so a sizing made on the first tables can be made again on these.
+    variable grids {
+        first {
+            l_um {0.13 0.15 0.18 0.20 0.22 0.24 0.27 0.30 0.33 0.40 0.50 0.65 0.80 1.00 1.15 1.30 1.45 1.60 1.80 2.00}
+            vgs {{0 1.2 0.025}}
+            vds {{0 0.1 0.01} {0.125 1.2 0.025}}
+        }
+    }
+}
+
+# The axes of grid NAME, as a dict of axis to values: full for the tables' own
+# grid, which keeps every axis whole, or a grid of the grids variable
+proc ::diopter::sweep::gridAxes {name} {
+    variable grids
+    if {$name eq "full"} {
+        return {}
+    }
+    if {![dict exists $grids $name]} {
+        error "diopter: unknown grid $name (expected full or [join [dict keys $grids] {, }])" {} {DIOPTER TABLE GRID}
+    }
+    set result {}
+    dict for {axis spec} [dict get $grids $name] {
+        if {$axis eq "l_um"} {
+            dict set result $axis $spec
+            continue
+        }
+        set values {}
+        foreach run $spec {
+            lassign $run start stop step
+            set count [expr {round(($stop - $start) / $step)}]
+            for {set index 0} {$index <= $count} {incr index} {
+                lappend values [expr {$start + $index * $step}]
+            }
+        }
+        dict set result $axis $values
+    }
+    return $result
 }
 
 # The VGS sweeps of each VDS range, each {name start stop step}: 0 to 1.2 V

@@ -34,6 +34,74 @@ proc ::diopter::tables::load {folder type corner} {
     return $loaded($file)
 }
 
+# The table of TYPE at CORNER held to grid GRID (full, or a grid that
+# ::diopter::sweep::gridAxes names), kept once made
+proc ::diopter::tables::loadOn {folder type corner grid} {
+    variable loaded
+    if {$grid eq "full"} {
+        return [load $folder $type $corner]
+    }
+    set key "[path $folder $type $corner] on $grid"
+    if {![info exists loaded($key)]} {
+        set loaded($key) [restrict [load $folder $type $corner] [::diopter::sweep::gridAxes $grid]]
+    }
+    return $loaded($key)
+}
+
+# TABLE on fewer values of some of its axes. KEPT is a dict of axis to the
+# values kept, each of which must be a value of the table's own axis.
+proc ::diopter::tables::restrict {table kept} {
+    variable axes
+    variable quantities
+    set width [expr {8 * [llength $quantities]}]
+    foreach name $axes {
+        set full [dict get $table axes $name]
+        set count($name) [llength $full]
+        if {![dict exists $kept $name]} {
+            set indices($name) [lsearch -all $full *]
+            continue
+        }
+        set indices($name) {}
+        foreach value [dict get $kept $name] {
+            set found -1
+            for {set index 0} {$index < [llength $full]} {incr index} {
+                if {abs([lindex $full $index] - $value) < 1e-9} {
+                    set found $index
+                    break
+                }
+            }
+            if {$found < 0} {
+                error "diopter: $name = $value is not a value of the grid of [dict get $table source]" {} {DIOPTER TABLE GRID}
+            }
+            lappend indices($name) $found
+        }
+    }
+
+    # The bulk axis is kept whole where it can be, so its rows are copied as one run.
+    set grid [dict get $table grid]
+    set rows {}
+    set whole [expr {[llength $indices(vbs)] == $count(vbs)}]
+    foreach length $indices(l_um) {
+        foreach gate $indices(vgs) {
+            foreach drain $indices(vds) {
+                set base [expr {(($length * $count(vgs) + $gate) * $count(vds) + $drain) * $count(vbs)}]
+                if {$whole} {
+                    append rows [string range $grid [expr {$base * $width}] [expr {($base + $count(vbs)) * $width - 1}]]
+                    continue
+                }
+                foreach bulk $indices(vbs) {
+                    append rows [string range $grid [expr {($base + $bulk) * $width}] [expr {($base + $bulk + 1) * $width - 1}]]
+                }
+            }
+        }
+    }
+    set result [dict replace $table grid $rows]
+    foreach name $axes {
+        dict set result axes $name [lmap index $indices($name) {lindex [dict get $table axes $name] $index}]
+    }
+    return $result
+}
+
 proc ::diopter::tables::forget {} {
     variable loaded
     array unset loaded
