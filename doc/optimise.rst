@@ -49,7 +49,7 @@ Geometry during the search
 
 ``diopter predict`` carries every device to its own fingers with an ngspice run per corner at the predicted bias, repeated until the loop settles. The search cannot afford that for every candidate. Two runs at each of the nine corners cost about as much as the rest of an evaluation again, so the search takes the corrections once per corner at the start point of each search, with the thermal factors, and holds them per device while the widths move. The later rounds start from the best points of the earlier ones, so their corrections are taken near the end point. The final check of the best point runs ``diopter predict`` and so uses corrections taken at the point itself.
 
-``make study-geometry`` (study/geometry_sizing.tcl) gives the cost of holding them on the committed optimum, at commit GRIDCOMMIT. The bandwidth and peaking are the worse of the views with and without the wells' junctions, with the wiring of design/tia/wiring_fit.txt.
+``make study-geometry`` (study/geometry_sizing.tcl) gives the cost of holding them on the committed optimum, at commit 16cd8a4. The bandwidth and peaking are the worse of the views with and without the wells' junctions, with the wiring of design/tia/wiring_fit.txt.
 
 .. list-table::
    :header-rows: 1

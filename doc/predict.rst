@@ -135,7 +135,7 @@ On the optimiser's sizes every figure of the network solve lies within its toler
 
 Z_T comes out 0.3 to 0.4 dB low and Z_in 3 to 4 % low at every corner, the bandwidth within 0.7 %, and every node within 19.4 mV. The peaking at ff_hot reads 0.43 dB against 0.32 dB, which is 33 % of a figure far under its limit. L1 misses at tt_cold (0.44 against 0.23 nH) and at ss_hot (1.20 against 0.60 nH), because at these sizes L1 is the difference of rds4 and 1/gm3, which nearly cancel. L1 is negative at tt, tt_hot and the three ff corners, where rds4 falls under 1/gm3 and M3 with M4 no longer behaves as an inductor, and it reaches 10 nH only at ss_cold. The three misses stand in signoff/pending. The single-pole f-3dB of eq. 31 and the noise relation, which missed on the first cut, now lie within 30 %.
 
-On the adopted sizes of attempt 3 (Regulated-cascode TIA, section The adopted sizes), which carry R3, the prediction with the reference device alone gave Z_T within 0.1 dB, Z_in within 1 %, the noise within 1.7 % and every node within 16.1 mV at every corner, the bandwidth 2.8 to 4.2 % low and the peaking 0.3 to 0.5 dB low. With each device at its own fingers the bandwidth lies within 0.1 %, every node within 1.2 mV and the peaking within 0.06 dB at every corner. The table gives the peaking of both runs of ``make check-predict`` against ngspice on cells/tia.spice, before at commit f61a345 and after on the tree that adds the correction and the refined grid (Device tables, section Grid), at commit GRIDCOMMIT.
+On the adopted sizes of attempt 3 (Regulated-cascode TIA, section The adopted sizes), which carry R3, the prediction with the reference device alone gave Z_T within 0.1 dB, Z_in within 1 %, the noise within 1.7 % and every node within 16.1 mV at every corner, the bandwidth 2.8 to 4.2 % low and the peaking 0.3 to 0.5 dB low. With each device at its own fingers the bandwidth lies within 0.1 %, every node within 1.2 mV and the peaking within 0.06 dB at every corner. The table gives the peaking of both runs of ``make check-predict`` against ngspice on cells/tia.spice, before at commit f61a345 and after on the tree that adds the correction and the refined grid (Device tables, section Grid), at commit 16cd8a4.
 
 .. list-table::
    :header-rows: 1
