@@ -175,12 +175,14 @@ Of the 0.20 s of an nmos cache, 0.07 s go to the crc32 of the text. A lookup at 
 
 The optimiser builds a context before its first evaluation, with the nine corners' tables and the thermal factors and geometry corrections at its start (Optimiser, section Geometry during the search). ``tclsh study/evaluation_timing.tcl build/tables FOLDER`` times the context and five evaluations of the committed optimum. On main at f61a345 (core 6) the context took 85.3 s and an evaluation 0.914 s. With the cache and the corrections (core 7, tree 991ec2a with the script) the context took 6.88 s and an evaluation 1.007 s, so an evaluation costs 10 % more, from the slower lookups at fixed points and the corrections' arithmetic. ``bin/diopter predict`` at tt with the wiring of design/tia/wiring_fit.txt took 9.59 s before and 0.75 s after, with its two device runs.
 
+The figures above were taken on the grid before the present one. On the present grid, with twice the rows, the same runs on core 6 at commit 3d3bf4f gave an nmos load of 15.22 s from the text and 0.40 s from the cache (154 MB held), a pmos load of 1.69 s and 0.05 s, and lookups of every quantity of 147 us at the fixed points and 239 us at the spread points from the cache. The optimiser's context took 8.39 s and an evaluation 0.980 s (core 7). So every table still loads in well under 2 s.
+
 Lookup
 ------
 
 A lookup interpolates multilinearly over the four axes. Along the length axis the nine entries of the capacitance matrix are interpolated in L itself, because their channel part grows in proportion to L, and every other column in ln L. ID/W, gm/gds, fT and gds/W are interpolated in their logarithms, because they vary exponentially in weak inversion. Every other column is interpolated linearly, and so is a logarithmic column wherever a grid value on the way is not positive (between VDS = 0 and 10 mV). A point outside the grid is an error, never an extrapolation.
 
-The reader holds the grid as one byte array of little-endian doubles, the 19 quantities of each grid point in column order and the points in grid order with VBS fastest. A lookup unpacks only its corners' rows, and of each row only the columns from the first to the last that it asks for. An nmos table then takes 74 MB in memory. As lists of numbers it took more than 1.5 GB, which ran the 8-core CI out of memory once the planted faults ran their checks side by side, and as lines of text about 150 MB. The text is read a line at a time and no line is kept, because Tcl does not hand the memory of half a million small strings back to the system.
+The reader holds the grid as one byte array of little-endian doubles, the 19 quantities of each grid point in column order and the points in grid order with VBS fastest. A lookup unpacks only its corners' rows, and of each row only the columns from the first to the last that it asks for. An nmos table then takes 74 MB in memory on the grid before and 154 MB on the present grid. As lists of numbers it took more than 1.5 GB, which ran the 8-core CI out of memory once the planted faults ran their checks side by side, and as lines of text about 150 MB. The text is read a line at a time and no line is kept, because Tcl does not hand the memory of half a million small strings back to the system.
 
 The inverse lookup takes gm/ID, L, VDS and VBS and returns VGS and every quantity there. It takes gm/ID on the VGS grid and solves the crossing nearest strong inversion on the interpolant, which is linear in VGS between two grid values. A gm/ID that the table does not reach is an error.
 
@@ -365,7 +367,55 @@ Geometry
 
 The tables describe 5 um fingers at two per device, and a per-width scaling carries the edge effects of other fingers wrongly. Narrow fingers change the current, and the finger count changes the overlaps and the source and drain junctions per width, because the kit computes the diffusion areas from the number of fingers. ``make study-geometry`` (study/geometry_axis.tcl) runs single devices at tt with VGS = VDS = 0.6 V. Against a 5 um finger, one nmos finger of 0.5 um at L = 0.13 um carries 36.7 % less ID/W, and one pmos finger of 0.5 um at L = 0.5 um 16.2 % more. At a fixed 5 um finger the finger count leaves ID/W alone but moves Cdd/W by +35.5 % (one finger) to -9.6 % (six) and Css/W by +8.6 % to -20.3 % (nine) against two fingers.
 
-Two remedies were weighed. A finger-width axis at 0.3, 0.5, 1, 2, 5 and 10 um, interpolated in ln W, lies within 1.73 % of the devices' own runs in ID/W (a 0.4 um finger) and within 0.3 % in gm/ID and the capacitances at the widths between (same study). It would still need a second axis for the finger count, whose effect on the junctions is not smooth (odd and even counts share their diffusions differently), so the tables would grow by about 6 x 6 = 36 times, which puts the build at over two hours on CI's two cores (36 times 3 min 44 s) against its 60 minutes, and one corner's nmos table at about 3 GB in memory even as binary doubles. A correction from one ngspice run per corner costs 0.17 s a run (study/geometry_sizing.tcl), holds every device at exactly its own W, L and finger count, and leaves the tables' interpolation in bias as its only error. The tool takes the correction, as Prediction, section Geometry, describes. Its cost in the optimiser is given in Optimiser, section Geometry during the search.
+Two remedies were weighed. A finger-width axis at 0.3, 0.5, 1, 2, 5 and 10 um, interpolated in ln W, lies within 1.73 % of the devices' own runs in ID/W (a 0.4 um finger) and within 0.3 % in gm/ID and the capacitances at the widths between (same study). It would still need a second axis for the finger count, whose effect on the junctions is not smooth (odd and even counts share their diffusions differently), so the tables would grow by about 6 x 6 = 36 times, which puts the build of the present grid at about five hours on CI's two cores (36 times 8 min 23 s) against its 60 minutes, and one corner's nmos table at about 5.5 GB in memory even as binary doubles. A correction from one ngspice run per corner costs 0.17 s a run (study/geometry_sizing.tcl), holds every device at exactly its own W, L and finger count, and leaves the tables' interpolation in bias as its only error. The tool takes the correction, as Prediction, section Geometry, describes. Its cost in the optimiser is given in Optimiser, section Geometry during the search.
+
+The table check scores the correction as well. Beside its random points it draws as many points at the geometries of the committed blocks' transistors (the TIA's eight and the CTLE's two, taken in turn, each at its own W, L and finger count, at a random corner and bias of the same region), and runs each device beside the reference device at that bias. It compares the device's own operating point with the table as it stands and with the table carried to the device's fingers by the correction from the same run. This is a score in every run, the gate's as well, and it fails only where a point has no lookup. Because the correction is taken at the bias it is used at, the corrected error is the tables' own interpolation error at those lengths and biases. In the tool the correction comes from the last device run of the DC loop, less than 1 mV away. At commit 16cd8a4 (``make check-tables SEED=N COUNT=200``) the worst, 99th-percentile and median errors in percent over 200 points were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Seed 5, reference device
+     - Seed 5, corrected
+     - Seed 23, reference device
+     - Seed 23, corrected
+   * - id_w
+     - 90.39 / 67.99 / 0.35
+     - 0.96 / 0.54 / 0.07
+     - 83.34 / 49.42 / 0.41
+     - 0.74 / 0.59 / 0.06
+   * - gm_id
+     - 6.75 / 6.01 / 0.12
+     - 0.28 / 0.20 / 0.04
+     - 9.80 / 6.72 / 0.13
+     - 0.37 / 0.24 / 0.04
+   * - gds_w
+     - 88.68 / 67.34 / 0.29
+     - 1.14 / 0.53 / 0.04
+     - 83.90 / 45.40 / 0.38
+     - 0.87 / 0.64 / 0.04
+   * - vdsat
+     - 4.83 / 4.22 / 0.06
+     - 0.15 / 0.08 / 0.00
+     - 6.22 / 5.08 / 0.07
+     - 0.10 / 0.09 / 0.01
+   * - cgg_w
+     - 16.29 / 16.03 / 7.75
+     - 0.21 / 0.07 / 0.00
+     - 16.48 / 15.90 / 7.80
+     - 0.28 / 0.10 / 0.00
+   * - cdd_w
+     - 27.43 / 27.22 / 9.14
+     - 0.11 / 0.10 / 0.00
+     - 28.01 / 27.42 / 9.13
+     - 0.13 / 0.08 / 0.00
+   * - css_w
+     - 35.27 / 31.36 / 11.33
+     - 0.26 / 0.07 / 0.01
+     - 35.22 / 32.97 / 11.14
+     - 0.38 / 0.13 / 0.01
+
+The other matrix entries stayed under 15 % on the reference device and under 0.31 % corrected. The largest errors of the reference device are in ID/W and gds/W of the CTLE's 2 um nmos fingers (M1 and M2) in weak inversion, with VGS from 0.31 to 0.48 V, where seed 5's eight worst points lie, and in the capacitances of every device, whose median error is 8 to 11 %. With the correction one point of seed 5 lies above 1 % (gds_w, 1.14 %).
 
 Design chart
 ------------
