@@ -128,14 +128,14 @@ Before the tables were built, one reviewer was given the requirements of the tab
      - Scaling by width from 5 um fingers misses the narrow devices.
      - M7's 0.64 um finger gives 34 % less ID/W and 9 % more gm/ID than the reference at VGS = VDS = 0.6 V, and M1's 1.4 um fingers 12.5 % less ID/W.
      - high
-     - Not changed yet. The tool must correct a device for its own fingers.
-     - ``tclsh study/finger_width.tcl`` gives the figures, and ``diopter:tables:geometry`` stands in signoff/pending.
+     - Each device is carried to its own W, L and finger count by a correction from one ngspice run per corner beside the reference device (Prediction, section Geometry).
+     - tests/geometry.test (a single 2.27 um finger and nine 5 um fingers against ngspice), the sized devices' score of ``make check-tables``, and ``make check-predict``.
    * - 2
      - The capacitances per width depend on the finger count.
      - The kit computes the source and drain areas from the number of fingers, so the source junction per width of M2 (six fingers) is 30 % under the reference's, and its overlaps 12.5 % under.
      - high
-     - The overlaps and junctions of the reference device are kept in their own columns, so that a device's own can replace them. The replacement is not built yet.
-     - study/finger_width.tcl and ``diopter:tables:geometry``.
+     - The same correction shifts every entry of the capacitance matrix, overlaps and junctions included, by the difference per width between the device and the reference at the same bias.
+     - tests/geometry.test (geometry-16 holds the source junction of nine fingers), the sized devices' score of ``make check-tables``, and ``make check-predict``.
    * - 3
      - Lumped Cgs, Cgd, Cdb and Csb misstate the node capacitances.
      - PSP's matrix is not symmetric (cgs 3.43 fF against csg 2.07 fF at L = 0.13 um). At L = 0.5 um the source node takes 30.2 fF of AC current while Cgs + Csb sums to 43.8 fF.
