@@ -124,12 +124,12 @@ proc ::diopter::acceptance::measure {case table result} {
 
 # Runs every case and returns a list of {case errors problem}, where problem
 # is the message of a lookup that failed.
-proc ::diopter::acceptance::run {cases corners tables folder} {
+proc ::diopter::acceptance::run {cases corners tables folder {deck deck} {measure measure}} {
     set jobs {}
     foreach case $cases {
         set runFolder [file join $folder [dict get $case label]]
         file delete -force $runFolder
-        ::diopter::spice::writeDeck $runFolder op.sp [deck $case $corners]
+        ::diopter::spice::writeDeck $runFolder op.sp [$deck $case $corners]
         lappend jobs [list $runFolder op.sp]
     }
     set results [::diopter::pool::run $jobs]
@@ -144,7 +144,7 @@ proc ::diopter::acceptance::run {cases corners tables folder} {
         lassign $key type corner
         set table [::diopter::tables::load $tables $type $corner]
         foreach case $group {
-            dict set found [dict get $case label] [measure $case $table [dict get $results [file join $folder [dict get $case label]]]]
+            dict set found [dict get $case label] [$measure $case $table [dict get $results [file join $folder [dict get $case label]]]]
         }
         ::diopter::tables::forget
     }

@@ -92,28 +92,7 @@ proc ::diopter::acceptance::measureSized {case table result} {
 
 # Runs the sized cases and returns a list of {case plain corrected problem}.
 proc ::diopter::acceptance::runSized {cases corners tables folder} {
-    set jobs {}
-    foreach case $cases {
-        set runFolder [file join $folder [dict get $case label]]
-        file delete -force $runFolder
-        ::diopter::spice::writeDeck $runFolder op.sp [sizedDeck $case $corners]
-        lappend jobs [list $runFolder op.sp]
-    }
-    set results [::diopter::pool::run $jobs]
-    set byTable {}
-    foreach case $cases {
-        dict lappend byTable [list [dict get $case type] [dict get $case corner]] $case
-    }
-    set found {}
-    dict for {key group} $byTable {
-        lassign $key type corner
-        set table [::diopter::tables::load $tables $type $corner]
-        foreach case $group {
-            dict set found [dict get $case label] [measureSized $case $table [dict get $results [file join $folder [dict get $case label]]]]
-        }
-        ::diopter::tables::forget
-    }
-    return [lmap case $cases {dict get $found [dict get $case label]}]
+    return [run $cases $corners $tables $folder sizedDeck measureSized]
 }
 
 # Report lines of the sized score: each quantity's worst, 99th-percentile and

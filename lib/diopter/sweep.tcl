@@ -8,14 +8,14 @@ namespace eval ::diopter::sweep {
     variable planes {nmos {0 -0.1 -0.2 -0.3 -0.4 -0.5 -0.6 -0.7 -0.8} pmos {0}}
     variable probes {ids gm gds vdss cgg cgd cgs cdg cdd cds csg csd css cgsol cgdol cjd cjs}
 
-    # The axes of the first tables, before the finer steps, as {start stop
-    # step} runs. Every one of their values is a value of the present grid,
-    # so a sizing made on the first tables can be made again on these.
+    # The axes of the first tables, before the finer steps, the voltages as
+    # {name start stop step} runs. Every one of their values is a value of the
+    # present grid, so a sizing made on the first tables can be made again on these.
     variable grids {
         first {
             l_um {0.13 0.15 0.18 0.20 0.22 0.24 0.27 0.30 0.33 0.40 0.50 0.65 0.80 1.00 1.15 1.30 1.45 1.60 1.80 2.00}
-            vgs {{0 1.2 0.025}}
-            vds {{0 0.1 0.01} {0.125 1.2 0.025}}
+            vgs {{coarse 0 1.2 0.025}}
+            vds {{low 0 0.1 0.01} {high 0.125 1.2 0.025}}
         }
     }
 }
@@ -32,19 +32,7 @@ proc ::diopter::sweep::gridAxes {name} {
     }
     set result {}
     dict for {axis spec} [dict get $grids $name] {
-        if {$axis eq "l_um"} {
-            dict set result $axis $spec
-            continue
-        }
-        set values {}
-        foreach run $spec {
-            lassign $run start stop step
-            set count [expr {round(($stop - $start) / $step)}]
-            for {set index 0} {$index <= $count} {incr index} {
-                lappend values [expr {$start + $index * $step}]
-            }
-        }
-        dict set result $axis $values
+        dict set result $axis [expr {$axis eq "l_um" ? $spec : [runValues $spec]}]
     }
     return $result
 }
@@ -66,11 +54,12 @@ proc ::diopter::sweep::gridValue {value} {
     return $text
 }
 
-# The VGS values of one sweep, or of all of them in ascending order
-proc ::diopter::sweep::gateAxis {{which {}}} {
+# The values of the runs {name start stop step} of RUNS, of the one named
+# WHICH or of all of them, in ascending order
+proc ::diopter::sweep::runValues {runs {which {}}} {
     set axis {}
-    foreach sweep [gateSweeps] {
-        lassign $sweep name start stop step
+    foreach run $runs {
+        lassign $run name start stop step
         if {$which ne {} && $name ne $which} {
             continue
         }
@@ -80,6 +69,11 @@ proc ::diopter::sweep::gateAxis {{which {}}} {
         }
     }
     return [lsort -real $axis]
+}
+
+# The VGS values of one sweep, or of all of them in ascending order
+proc ::diopter::sweep::gateAxis {{which {}}} {
+    return [runValues [gateSweeps] $which]
 }
 
 # The DC sweeps of a VBS plane, each {name vds-start vds-stop vds-step}: VDS
@@ -92,18 +86,7 @@ proc ::diopter::sweep::ranges {} {
 
 # The VDS values of one range, or of all of them in ascending order
 proc ::diopter::sweep::drainAxis {{which {}}} {
-    set axis {}
-    foreach range [ranges] {
-        lassign $range name start stop step
-        if {$which ne {} && $name ne $which} {
-            continue
-        }
-        set count [expr {round(($stop - $start) / $step)}]
-        for {set index 0} {$index <= $count} {incr index} {
-            lappend axis [gridValue [expr {$start + $index * $step}]]
-        }
-    }
-    return [lsort -real $axis]
+    return [runValues [ranges] $which]
 }
 
 # The wrdata file of one VBS plane, VDS range (or limit) and VGS sweep
