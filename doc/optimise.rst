@@ -85,7 +85,35 @@ Geometry during the search
      - 5.66 / 5.68 / 5.53
      - 0.38 / 0.37 / 0.23
 
-Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.16 GHz low and up to 0.42 dB low with none. Z_T moves by less than 0.1 dB in every view. The same script times one evaluation with the corrections held at 1.02 s and one device run at 0.16 s, so two runs at each corner for every candidate would add 2.8 s to each evaluation.
+Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.16 GHz low and up to 0.42 dB low with none. Z_T moves by less than 0.1 dB in every view. The same script times one evaluation with the corrections held at 0.98 s and one device run at 0.15 s, so two runs at each corner for every candidate would add 2.8 s to each evaluation.
+
+Held corrections are weakest where a device's finger count steps, because the junctions per width move in a step with it. The optimiser's finger rule takes M2 from four fingers to five at 22.5 um. The same script puts M2 on either side of that step, with the rest of the committed optimum, and compares the corrections held from the optimum (five fingers) with those taken at the sizes themselves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M2
+     - Corner
+     - headroom_m2 (mV), held / own
+     - Branch current (uA), held / own
+   * - 22.40 um, 4 fingers
+     - ss_cold
+     - 44.8 / 41.9
+     - 223.9 / 227.6
+   * - 22.40 um, 4 fingers
+     - ff_hot
+     - 58.6 / 56.0
+     - 577.3 / 582.0
+   * - 22.60 um, 5 fingers
+     - ss_cold
+     - 44.5 / 47.2
+     - 224.7 / 221.0
+   * - 22.60 um, 5 fingers
+     - ff_hot
+     - 58.1 / 60.6
+     - 579.0 / 574.5
+
+With the corrections held the two sizes look alike (44.8 against 44.5 mV at ss_cold), where their own corrections put five fingers 5.3 mV ahead. M2's headroom is the constraint that binds at ss_cold (``diopter:bias:headroom``), so a search can rank the two finger counts the wrong way round. The final check with ``diopter predict`` takes the corrections at the point itself, so it judges the chosen point rightly, but the search may not reach the best one. Taking the corrections again whenever a device's finger count changes would close this and has not been built. The table check's sized score gives the error of a correction carried over a move of bias (Device tables, section Geometry).
 
 The committed sizes were made without the correction and on the first tables' grid, and they stay as they are. design/tia/optimum.txt names no grid, so ``diopter size`` sizes it on the first grid (Device tables, section Grid), which reproduces the committed point and sizes exactly, and ``make check-sizes`` compares them with the sizing they were made with. The point file records the grid in its header, and ``diopter predict`` sizes the point's widths on it before it solves the corners on the full grid. An optimum that the optimiser writes now names the full grid. The same script sizes the committed point again at tt on the full grid, first as before and then with each device's correction until no width moves by 0.1 % (three passes):
 

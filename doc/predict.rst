@@ -6,7 +6,7 @@ Prediction
 Point file
 ----------
 
-A point file describes the design at one corner, the way the optimiser will search it. M1, M2, M3, M5 and M7 are given by gm/ID and ID, and the triode devices M4, M6 and M8 by a resistance (VDS/ID where a current flows, 1/gds at VDS = 0). Every device also has its L and finger count. design/tia/point.txt holds the optimiser's point at tt. ``diopter size`` writes it with the sizes (doc/optimise.rst), and ``make check-sizes`` fails when it no longer matches the optimiser's point. ``make point`` writes the schematic's own operating point in the same form to build/point/schematic.txt.
+A point file describes the design at one corner, the way the optimiser will search it. M1, M2, M3, M5 and M7 are given by gm/ID and ID, and the triode devices M4, M6 and M8 by a resistance (VDS/ID where a current flows, 1/gds at VDS = 0). Every device also has its L and finger count. The header names the grid of the tables that the widths are sized on (``# grid first`` or ``# grid full``, Device tables, section Grid), and a point that names none was written on the first grid. design/tia/point.txt holds the optimiser's point at tt. ``diopter size`` writes it with the sizes (doc/optimise.rst), and ``make check-sizes`` fails when it no longer matches the optimiser's point. ``make point`` writes the schematic's own operating point in the same form to build/point/schematic.txt.
 
 .. list-table::
    :header-rows: 1

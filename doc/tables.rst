@@ -369,7 +369,7 @@ The tables describe 5 um fingers at two per device, and a per-width scaling carr
 
 Two remedies were weighed. A finger-width axis at 0.3, 0.5, 1, 2, 5 and 10 um, interpolated in ln W, lies within 1.73 % of the devices' own runs in ID/W (a 0.4 um finger) and within 0.3 % in gm/ID and the capacitances at the widths between (same study). It would still need a second axis for the finger count, whose effect on the junctions is not smooth (odd and even counts share their diffusions differently), so the tables would grow by about 6 x 6 = 36 times, which puts the build of the present grid at about five hours on CI's two cores (36 times 8 min 23 s) against its 60 minutes, and one corner's nmos table at about 5.5 GB in memory even as binary doubles. A correction from one ngspice run per corner costs 0.17 s a run (study/geometry_sizing.tcl), holds every device at exactly its own W, L and finger count, and leaves the tables' interpolation in bias as its only error. The tool takes the correction, as Prediction, section Geometry, describes. Its cost in the optimiser is given in Optimiser, section Geometry during the search.
 
-The table check scores the correction as well. Beside its random points it draws as many points at the geometries of the committed blocks' transistors (the TIA's eight and the CTLE's two, taken in turn, each at its own W, L and finger count, at a random corner and bias of the same region), and runs each device beside the reference device at that bias. It compares the device's own operating point with the table as it stands and with the table carried to the device's fingers by the correction from the same run. This is a score in every run, the gate's as well, and it fails only where a point has no lookup. Because the correction is taken at the bias it is used at, the corrected error is the tables' own interpolation error at those lengths and biases. In the tool the correction comes from the last device run of the DC loop, less than 1 mV away. At commit 16cd8a4 (``make check-tables SEED=N COUNT=200``) the worst, 99th-percentile and median errors in percent over 200 points were:
+The table check scores the correction as well. Beside its random points it draws as many points at the geometries of the committed blocks' transistors (the TIA's eight and the CTLE's two, taken in turn, each at its own W, L and finger count, at a random corner and bias of the same region). Each device runs beside the reference device at that bias and again at a near bias, up to 50 mV away in VGS and in VDS. The device's own operating point is compared with the table as it stands, with the table carried to the device's fingers by the correction from the same bias, and with the correction taken at the near bias, as the optimiser holds a correction while the bias moves. Where the correction is taken at the bias it is used at, the corrected error is the tables' own interpolation error at those lengths and biases, so only the third view can show a correction that does not carry. In the tool the correction of a prediction comes from the last device run of the DC loop, less than 1 mV away. This is a score in every run, the gate's as well, and it fails only where a point has no lookup. At commit COMMITSIZED (``make check-tables SEED=N COUNT=200``) the worst, 99th-percentile and median errors in percent over 200 points were:
 
 .. list-table::
    :header-rows: 1
@@ -377,45 +377,61 @@ The table check scores the correction as well. Beside its random points it draws
    * - Column
      - Seed 5, reference device
      - Seed 5, corrected
+     - Seed 5, carried 50 mV
      - Seed 23, reference device
      - Seed 23, corrected
+     - Seed 23, carried 50 mV
    * - id_w
-     - 90.39 / 67.99 / 0.35
-     - 0.96 / 0.54 / 0.07
-     - 83.34 / 49.42 / 0.41
-     - 0.74 / 0.59 / 0.06
+     - 94.04 / 68.19 / 0.38
+     - 0.64 / 0.43 / 0.06
+     - 7.12 / 3.34 / 0.12
+     - 85.65 / 79.17 / 0.40
+     - 1.12 / 0.80 / 0.06
+     - 10.63 / 6.44 / 0.11
    * - gm_id
-     - 6.75 / 6.01 / 0.12
-     - 0.28 / 0.20 / 0.04
-     - 9.80 / 6.72 / 0.13
-     - 0.37 / 0.24 / 0.04
+     - 8.70 / 6.91 / 0.11
+     - 0.31 / 0.21 / 0.04
+     - 2.26 / 1.78 / 0.05
+     - 11.50 / 7.32 / 0.14
+     - 0.42 / 0.27 / 0.04
+     - 4.92 / 3.84 / 0.04
    * - gds_w
-     - 88.68 / 67.34 / 0.29
-     - 1.14 / 0.53 / 0.04
-     - 83.90 / 45.40 / 0.38
-     - 0.87 / 0.64 / 0.04
+     - 92.85 / 67.68 / 0.35
+     - 0.72 / 0.50 / 0.03
+     - 9.47 / 4.50 / 0.07
+     - 86.01 / 78.94 / 0.31
+     - 0.93 / 0.71 / 0.05
+     - 14.39 / 8.81 / 0.09
    * - vdsat
-     - 4.83 / 4.22 / 0.06
-     - 0.15 / 0.08 / 0.00
-     - 6.22 / 5.08 / 0.07
-     - 0.10 / 0.09 / 0.01
+     - 4.83 / 4.39 / 0.07
+     - 0.09 / 0.08 / 0.01
+     - 1.48 / 0.78 / 0.01
+     - 6.46 / 4.04 / 0.10
+     - 0.17 / 0.12 / 0.01
+     - 1.85 / 1.57 / 0.01
    * - cgg_w
-     - 16.29 / 16.03 / 7.75
-     - 0.21 / 0.07 / 0.00
-     - 16.48 / 15.90 / 7.80
-     - 0.28 / 0.10 / 0.00
+     - 16.61 / 16.17 / 7.94
+     - 0.26 / 0.05 / 0.00
+     - 0.52 / 0.23 / 0.01
+     - 17.05 / 16.50 / 8.83
+     - 0.18 / 0.09 / 0.00
+     - 1.56 / 0.56 / 0.01
    * - cdd_w
-     - 27.43 / 27.22 / 9.14
-     - 0.11 / 0.10 / 0.00
-     - 28.01 / 27.42 / 9.13
-     - 0.13 / 0.08 / 0.00
+     - 27.92 / 27.44 / 9.01
+     - 0.10 / 0.06 / 0.00
+     - 0.25 / 0.18 / 0.02
+     - 27.83 / 27.21 / 9.22
+     - 0.22 / 0.13 / 0.00
+     - 0.27 / 0.23 / 0.03
    * - css_w
-     - 35.27 / 31.36 / 11.33
-     - 0.26 / 0.07 / 0.01
-     - 35.22 / 32.97 / 11.14
-     - 0.38 / 0.13 / 0.01
+     - 34.93 / 30.61 / 11.98
+     - 0.34 / 0.06 / 0.01
+     - 0.51 / 0.30 / 0.01
+     - 30.78 / 30.40 / 12.56
+     - 0.13 / 0.11 / 0.01
+     - 1.46 / 0.59 / 0.01
 
-The other matrix entries stayed under 15 % on the reference device and under 0.31 % corrected. The largest errors of the reference device are in ID/W and gds/W of the CTLE's 2 um nmos fingers (M1 and M2) in weak inversion, with VGS from 0.31 to 0.48 V, where seed 5's eight worst points lie, and in the capacitances of every device, whose median error is 8 to 11 %. With the correction one point of seed 5 lies above 1 % (gds_w, 1.14 %).
+The other matrix entries stayed under 15 % on the reference device, under 0.31 % corrected and under 1.7 % carried. The largest errors of the reference device are in ID/W and gds/W of the CTLE's 2 um nmos fingers (M1 and M2) in weak inversion, and in the capacitances of every device, whose median error is 8 to 12 %. Corrected at the same bias one point of seed 23 lies above 1 % (id_w, 1.12 %). Carried over 50 mV the current and gds keep a median error near 0.1 % but reach 7 to 14 % at their worst, so a correction should not be held far from the bias it was taken at.
 
 Design chart
 ------------

@@ -77,6 +77,30 @@ foreach corner $corners {
     puts [format "%-8s %21s %21s %21s" $name {*}$cells]
 }
 
+# A finger step under held corrections: M2 just under and just over the width
+# where the optimiser's finger rule steps it from four fingers to five, with
+# the corrections held from the committed optimum and taken at its own sizes
+puts "\nM2 across its finger step, corrections held from the committed optimum (held) and taken at the sizes themselves (own)"
+puts [format "%-12s %-8s %16s %16s" M2 corner "headroom_m2 mV" "i_branch uA"]
+foreach {width fingers} {22.40 4 22.60 5} {
+    set stepped [dict get $design sizes]
+    dict set stepped M2 w $width
+    dict set stepped M2 nf $fingers
+    set pairs [::diopter::wiring::at [dict get $own wiring] $stepped]
+    foreach name {ss_cold ff_hot} {
+        set corner [::diopter::corners::find $corners $name]
+        set noise [list ::diopter::optimise::noiseAt $own $name]
+        set settled [::diopter::predict::settle $stepped $corner $tables $start [file join $folder step $width $name]]
+        set cells {}
+        foreach geometry [list [dict get $own geometry $name] [dict get $settled geometry]] {
+            set result [::diopter::optimise::atCorner $stepped $corner $tables $start $pairs $noise $geometry]
+            lappend cells [format %.1f [expr {[dict get $result headroom_m2] * 1e3}]] [format %.1f [dict get $result i_branch_ua]]
+        }
+        lassign $cells heldRoom heldCurrent ownRoom ownCurrent
+        puts [format "%-12s %-8s %16s %16s" "$width/$fingers" $name "$heldRoom / $ownRoom" "$heldCurrent / $ownCurrent"]
+    }
+}
+
 # Cost of one evaluation with the corrections held, and of one device run
 set began [clock milliseconds]
 for {set index 0} {$index < 5} {incr index} {

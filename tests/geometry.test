@@ -56,14 +56,6 @@ test geometry-7 {the correction carries the table's values to the device's own, 
         [near [dict get $values vdsat] 0.21] [near [dict get $values cdd_w] 1.366] [near [dict get $values css_w] 2.26]
 } {1 1 1 1 1 1}
 
-test geometry-8 {a reversed device takes its drain shift on the source row and the other way round} {
-    set correction [dict merge [::diopter::geometry::none] {dcdd 0.3 dcss 0.1 dcdg 0.02 dcsg 0.05}]
-    set values [::diopter::geometry::apply {id_w 10 gm_id 10 gds_w 5 vdsat 0.2 cgg_w 1.4 cgd_w 0.5 cgs_w 0.8
-        cdg_w 0.6 cdd_w 0.7 cds_w -0.14 csg_w 0.7 csd_w 0 css_w 1.1} $correction 1]
-    list [near [dict get $values cdd_w] 0.8] [near [dict get $values css_w] 1.4] \
-        [near [dict get $values cdg_w] 0.65] [near [dict get $values csg_w] 0.72]
-} {1 1 1 1}
-
 test geometry-9 {with no current the current and gm take the ratio of gds} {
     set correction [::diopter::geometry::correction [dict merge $own {ids 0 gm 0}] [dict merge $reference {ids 0 gm 0}] 5]
     list [near [dict get $correction id] 2.0] [near [dict get $correction gm] 2.0]
@@ -136,5 +128,30 @@ test geometry-16 {nine fingers of 5 um: the current of the reference, less sourc
     list [expr {abs([dict get $correction id] - 1.0) < 0.005}] [expr {[dict get $correction dcss] < -0.05}] \
         [expr {[tcl::mathfunc::max {*}[dict values $errors]] < 1e-3}]
 } {1 1 1}
+
+test geometry-17 {a reversed device, with the reference turned round, is corrected to its own mirrored row} {
+    # drain at 0, source at 0.6 V: the mirror sits at VGS = VDS = 0.6 V, VBS = 0
+    set size {type nmos w 2.27 l 0.13 nf 1}
+    set folder [file join [::tcltest::temporaryDirectory] geometry reversed]
+    set lines [list "* a single 2.27 um finger with its drain and source turned round" \
+        [::diopter::spice::header {name tt process tt vdd 1.2 temp 27}] "vg g 0 0.6" "vs s 0 0.6"]
+    lappend lines {*}[::diopter::geometry::instances M1 $size {0 g s 0} 1]
+    lappend lines ".control" "set num_threads=1" "op" {*}[::diopter::geometry::probeLines M1 nmos] ".endc" ".end"
+    ::diopter::spice::writeDeck $folder op.sp "[join $lines \n]\n"
+    lassign [dict get [::diopter::pool::run [list [list $folder op.sp]] 1] $folder] status output
+    set probed [::diopter::geometry::probed M1 [::diopter::spice::figures $output [::diopter::geometry::probeNames M1]]]
+    set correction [::diopter::geometry::correction [dict get $probed own] [dict get $probed reference] 2.27 1]
+    set point [::diopter::predict::mirrored {vgs 0.0 vds -0.6 vbs -0.6}]
+    set corrected [::diopter::geometry::apply [::diopter::tables::lookup $table [dict merge $point {l_um 0.13}]] $correction]
+    set own [dict get $probed own]
+    set direct [::diopter::tables::derive [dict replace $own cjd [dict get $own cjs] cjs [dict get $own cjd]] 2.27]
+    set worst 0.0
+    foreach name {id_w gm_id gds_w cdd_w css_w cdg_w csg_w} {
+        set scale [::diopter::tables::diagonal $name]
+        set against [dict get $direct [expr {$scale eq "" ? $name : $scale}]]
+        set worst [expr {max($worst, abs([dict get $corrected $name] - [dict get $direct $name]) / abs($against))}]
+    }
+    expr {$worst < 1e-3}
+} 1
 
 cleanupTests

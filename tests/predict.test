@@ -257,13 +257,25 @@ test predict-33 {drain noise across the input is input-referred as it is with wi
 } 10.0000
 
 # the grid of a point's widths
-test predict-34 {a point names the grid of its widths, and one that names none has the full grid} {
-    list [dict get [::diopter::predict::readPoint [file join $here cases point_grid_first.txt]] grid] \
+test predict-34 {a point names the grid of its widths, and one that names none was written on the first grid} {
+    list [dict get [::diopter::predict::readPoint [file join $here cases point_grid_full.txt]] grid] \
         [dict get [::diopter::predict::readPoint [file join $here cases point_good.txt]] grid]
-} {first full}
+} {full first}
 
 test predict-35 {a point that names an unknown grid fails} {
     pointCase grid_unknown
 } {DIOPTER POINT GRID}
+
+# reversed devices
+test predict-36 {a reversed device is looked up at VGD, VSD and VBD, by hand} {
+    set point [::diopter::predict::mirrored {vgs 0.4 vds -0.2 vbs -0.5}]
+    lmap name {vgs vds vbs} {format %.4f [dict get $point $name]}
+} {0.6000 0.2000 -0.3000}
+
+test predict-37 {a device with its drain at 0 and its source at 0.6 V carries the current of its mirror, from the table by hand} {
+    set table [::diopter::tables::parse [readText [file join $here cases table_nmos_tt.txt]] table nmos tt]
+    set point [::diopter::predict::mirrored {vgs 0.0 vds -0.6 vbs -0.6}]
+    format %.4g [::diopter::predict::current $table 10.0 0.13 $point]
+} {0.0002573}
 
 cleanupTests

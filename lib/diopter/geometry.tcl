@@ -40,13 +40,17 @@ proc ::diopter::geometry::check {device size lengths} {
 }
 
 # Deck lines of DEVICE at its own size and of the reference device beside it,
-# both on NODES (drain gate source bulk)
-proc ::diopter::geometry::instances {device size nodes} {
+# both on NODES (drain gate source bulk). Where the device is REVERSED the
+# reference has its drain and source turned round, so that it sits as the
+# tables' device does for the mirrored lookup.
+proc ::diopter::geometry::instances {device size nodes {reversed 0}} {
     set model [dict get $::diopter::sizes::types [dict get $size type]]
     set name [string tolower $device]
+    lassign $nodes drain gate source bulk
+    set turned [expr {$reversed ? [list $source $gate $drain $bulk] : $nodes}]
     return [list \
         "x$name [join $nodes] $model w=[format %.4f [dict get $size w]]u l=[dict get $size l]u ng=[dict get $size nf]" \
-        "xref_$name [join $nodes] $model w=${::diopter::sweep::referenceWidth}u l=[dict get $size l]u ng=$::diopter::sweep::referenceFingers"]
+        "xref_$name [join $turned] $model w=${::diopter::sweep::referenceWidth}u l=[dict get $size l]u ng=$::diopter::sweep::referenceFingers"]
 }
 
 # Control lines that print every probe of both instances of DEVICE
@@ -115,11 +119,16 @@ proc ::diopter::geometry::perWidth {probed width} {
 # Correction of a device WIDTH um wide from its own operating point OWN and the
 # reference device's REFERENCE at the same bias. Where no current flows, the
 # current and gm take the ratio of gds, and where the reference has no body
-# transconductance gmb takes the ratio of gm.
-proc ::diopter::geometry::correction {own reference width} {
+# transconductance gmb takes the ratio of gm. PSP reports a REVERSED device's
+# channel and overlaps mirrored but its junctions on their own terminals, so
+# those are turned round to match.
+proc ::diopter::geometry::correction {own reference width {reversed 0}} {
     variable ratios
     variable shifts
     variable leastCurrent
+    if {$reversed} {
+        set own [dict replace $own cjd [dict get $own cjs] cjs [dict get $own cjd]]
+    }
     set mine [perWidth $own $width]
     set theirs [perWidth $reference $::diopter::sweep::referenceWidth]
     set result {}
@@ -160,18 +169,10 @@ proc ::diopter::geometry::none {} {
     return $result
 }
 
-# Table VALUES (a lookup's dict) at the device's own geometry. A reversed
-# device is looked up with drain and source turned round, so its shifts are
-# turned round too.
-proc ::diopter::geometry::apply {values correction {reversed 0}} {
-    if {$reversed} {
-        set turned $correction
-        foreach {first second} {dcdd dcss dcdg dcsg dcgd dcgs dcds dcsd} {
-            dict set turned $first [dict get $correction $second]
-            dict set turned $second [dict get $correction $first]
-        }
-        set correction $turned
-    }
+# Table VALUES (a lookup's dict) at the device's own geometry. PSP reports a
+# reversed device in its mirrored orientation, as the tables are looked up for
+# it, so the shifts apply as they are.
+proc ::diopter::geometry::apply {values correction} {
     set ratio [dict get $correction id]
     dict set values id_w [expr {[dict get $values id_w] * $ratio}]
     dict set values gm_id [expr {[dict get $values gm_id] * [dict get $correction gm] / $ratio}]
