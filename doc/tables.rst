@@ -369,7 +369,7 @@ The tables describe 5 um fingers at two per device, and a per-width scaling carr
 
 Two remedies were weighed. A finger-width axis at 0.3, 0.5, 1, 2, 5 and 10 um, interpolated in ln W, lies within 1.73 % of the devices' own runs in ID/W (a 0.4 um finger) and within 0.3 % in gm/ID and the capacitances at the widths between (same study). It would still need a second axis for the finger count, whose effect on the junctions is not smooth (odd and even counts share their diffusions differently), so the tables would grow by about 6 x 6 = 36 times, which puts the build of the present grid at about five hours on CI's two cores (36 times 8 min 23 s) against its 60 minutes, and one corner's nmos table at about 5.5 GB in memory even as binary doubles. A correction from one ngspice run per corner costs 0.17 s a run (study/geometry_sizing.tcl), holds every device at exactly its own W, L and finger count, and leaves the tables' interpolation in bias as its only error. The tool takes the correction, as Prediction, section Geometry, describes. Its cost in the optimiser is given in Optimiser, section Geometry during the search.
 
-The table check scores the correction as well. Beside its random points it draws as many points at the geometries of the committed blocks' transistors (the TIA's eight and the CTLE's two, taken in turn, each at its own W, L and finger count, at a random corner and bias of the same region). Each device runs beside the reference device at that bias and again at a near bias, up to 50 mV away in VGS and in VDS. The device's own operating point is compared with the table as it stands, with the table carried to the device's fingers by the correction from the same bias, and with the correction taken at the near bias, as the optimiser holds a correction while the bias moves. Where the correction is taken at the bias it is used at, the corrected error is the tables' own interpolation error at those lengths and biases, so only the third view can show a correction that does not carry. In the tool the correction of a prediction comes from the last device run of the DC loop, less than 1 mV away. This is a score in every run, the gate's as well, and it fails only where a point has no lookup. At commit COMMITSIZED (``make check-tables SEED=N COUNT=200``) the worst, 99th-percentile and median errors in percent over 200 points were:
+The table check scores the correction as well. Beside its random points it draws as many points at the geometries of the committed blocks' transistors (the TIA's eight and the CTLE's two, taken in turn, each at its own W, L and finger count, at a random corner and bias of the same region). Each device runs beside the reference device at that bias and again at a near bias, up to 50 mV away in VGS and in VDS. The device's own operating point is compared with the table as it stands, with the table carried to the device's fingers by the correction from the same bias, and with the correction taken at the near bias, as the optimiser holds a correction while the bias moves. Where the correction is taken at the bias it is used at, the corrected error is the tables' own interpolation error at those lengths and biases, so only the third view can show a correction that does not carry. In the tool the correction of a prediction comes from the last device run of the DC loop, less than 1 mV away. This is a score in every run, the gate's as well, and it fails only where a point has no lookup. At commit 217884b (``make check-tables SEED=N COUNT=200``) the worst, 99th-percentile and median errors in percent over 200 points were:
 
 .. list-table::
    :header-rows: 1
