@@ -87,7 +87,7 @@ Geometry during the search
 
 Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.16 GHz low and up to 0.42 dB low with none. Z_T moves by less than 0.1 dB in every view. The same script times one evaluation with the corrections held at 0.98 s and one device run at 0.15 s, so two runs at each corner for every candidate would add 2.8 s to each evaluation.
 
-Held corrections are weakest where a device's finger count steps, because the junctions per width move in a step with it. The optimiser's finger rule takes M2 from four fingers to five at 22.5 um. The same script puts M2 on either side of that step, with the rest of the committed optimum, and compares the corrections held from the optimum (five fingers) with those taken at the sizes themselves:
+Held corrections are weakest where a device's finger count steps, because the junctions per width move in a step with it. The optimiser's finger rule takes M2 from four fingers to five at 22.5 um. The same script, from commit 217884b, puts M2 on either side of that step, with the rest of the committed optimum, and compares the corrections held from the optimum (five fingers) with those taken at the sizes themselves:
 
 .. list-table::
    :header-rows: 1
