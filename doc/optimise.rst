@@ -58,62 +58,62 @@ Geometry during the search
      - Bandwidth (GHz), own / held / none
      - Peaking (dB), own / held / none
    * - tt
-     - 5.54 / 5.60 / 5.39
-     - 1.63 / 1.64 / 1.48
+     - 5.54 / 5.57 / 5.39
+     - 1.63 / 1.72 / 1.48
    * - tt_cold
-     - 5.56 / 5.64 / 5.41
-     - 1.54 / 1.56 / 1.34
+     - 5.56 / 5.60 / 5.41
+     - 1.54 / 1.64 / 1.34
    * - tt_hot
-     - 5.21 / 5.25 / 5.09
-     - 1.17 / 1.17 / 1.04
+     - 5.21 / 5.23 / 5.09
+     - 1.17 / 1.25 / 1.04
    * - ss
-     - 4.54 / 4.60 / 4.40
-     - 1.66 / 1.71 / 1.40
+     - 4.54 / 4.57 / 4.40
+     - 1.66 / 1.77 / 1.40
    * - ss_cold
-     - 4.47 / 4.54 / 4.32
-     - 1.87 / 1.99 / 1.44
+     - 4.47 / 4.50 / 4.32
+     - 1.87 / 1.97 / 1.44
    * - ss_hot
-     - 4.41 / 4.45 / 4.29
-     - 1.34 / 1.37 / 1.15
+     - 4.41 / 4.43 / 4.29
+     - 1.34 / 1.43 / 1.15
    * - ff
      - 6.32 / 6.35 / 6.17
-     - 0.90 / 0.89 / 0.74
+     - 0.90 / 0.98 / 0.74
    * - ff_cold
-     - 6.51 / 6.56 / 6.36
-     - 0.92 / 0.92 / 0.74
+     - 6.51 / 6.55 / 6.36
+     - 0.92 / 1.00 / 0.74
    * - ff_hot
-     - 5.66 / 5.68 / 5.53
-     - 0.38 / 0.37 / 0.23
+     - 5.66 / 5.69 / 5.53
+     - 0.38 / 0.43 / 0.23
 
-Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.07 GHz high and the peaking up to 0.12 dB high (ss_cold), against 0.12 to 0.16 GHz low and up to 0.42 dB low with none. Z_T moves by less than 0.1 dB in every view. The same script times one evaluation with the corrections held at 0.98 s and one device run at 0.15 s, so two runs at each corner for every candidate would add 2.8 s to each evaluation.
+Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.04 GHz high and the peaking up to 0.10 dB high (ss and ss_cold), against 0.12 to 0.16 GHz low and up to 0.42 dB low with none. Held here includes the corrections that the search takes again for M3, M4, M5 and M8, whose finger counts differ from the first start's (70 against 211, 9 against 7, 9 against 8 and 3 against 4). Z_T moves by less than 0.1 dB in every view. The same script times one evaluation with the corrections held at 0.98 s and one device run at 0.15 s, so two runs at each corner for every candidate would add 2.8 s to each evaluation.
 
-Held corrections are weakest where a device's finger count steps, because the junctions per width move in a step with it. The optimiser's finger rule takes M2 from four fingers to five at 22.5 um. The same script, from commit 217884b, puts M2 on either side of that step, with the rest of the committed optimum, and compares the corrections held from the optimum (five fingers) with those taken at the sizes themselves:
+A device's junctions per width move in a step when its finger count changes, so a correction held from the start would miss the step. The search therefore takes a device's correction again, in one device run per corner at the start's bias, the first time that device takes a finger count other than the start's, and keeps it for that count. The optimiser's finger rule takes M2 from four fingers to five at 22.5 um. The same script, from commit STEPCOMMIT, puts M2 on either side of that step, with the rest of the committed optimum (M2 in five fingers), and compares the corrections held whatever the count, as the search takes them, and as taken at the sizes themselves:
 
 .. list-table::
    :header-rows: 1
 
    * - M2
      - Corner
-     - headroom_m2 (mV), held / own
-     - Branch current (uA), held / own
+     - headroom_m2 (mV), held / search / own
+     - Branch current (uA), held / search / own
    * - 22.40 um, 4 fingers
      - ss_cold
-     - 44.8 / 41.9
-     - 223.9 / 227.6
+     - 44.8 / 42.0 / 41.9
+     - 223.9 / 227.7 / 227.6
    * - 22.40 um, 4 fingers
      - ff_hot
-     - 58.6 / 56.0
-     - 577.3 / 582.0
+     - 58.6 / 55.9 / 56.0
+     - 577.3 / 582.2 / 582.0
    * - 22.60 um, 5 fingers
      - ss_cold
-     - 44.5 / 47.2
-     - 224.7 / 221.0
+     - 44.5 / 44.5 / 47.2
+     - 224.7 / 224.7 / 221.0
    * - 22.60 um, 5 fingers
      - ff_hot
-     - 58.1 / 60.6
-     - 579.0 / 574.5
+     - 58.1 / 58.1 / 60.6
+     - 579.0 / 579.0 / 574.5
 
-With the corrections held the two sizes look alike (44.8 against 44.5 mV at ss_cold), where their own corrections put five fingers 5.3 mV ahead. M2's headroom is the constraint that binds at ss_cold (``diopter:bias:headroom``), so a search can rank the two finger counts the wrong way round. The final check with ``diopter predict`` takes the corrections at the point itself, so it judges the chosen point rightly, but the search may not reach the best one. Taking the corrections again whenever a device's finger count changes would close this and has not been built. The table check's sized score gives the error of a correction carried over a move of bias (Device tables, section Geometry).
+Held whatever the count, the two sizes look alike (44.8 against 44.5 mV at ss_cold), where their own corrections put five fingers 5.3 mV ahead, and M2's headroom is the constraint that binds at ss_cold (``diopter:bias:headroom``). As the search takes them, four fingers come within 0.1 mV of their own figure and five fingers lie 2.5 mV ahead, so the two are ranked the right way round. The five-finger size still reads 2.7 mV under its own figure, because its correction was taken at the committed optimum's bias, which its narrower M2 has moved. The final check with ``diopter predict`` takes the corrections at the point itself. The table check's sized score gives the error of a correction carried over a move of bias (Device tables, section Geometry).
 
 The committed sizes were made without the correction and on the first tables' grid, and they stay as they are. design/tia/optimum.txt names no grid, so ``diopter size`` sizes it on the first grid (Device tables, section Grid), which reproduces the committed point and sizes exactly, and ``make check-sizes`` compares them with the sizing they were made with. The point file records the grid in its header, and ``diopter predict`` sizes the point's widths on it before it solves the corners on the full grid. An optimum that the optimiser writes now names the full grid. The same script sizes the committed point again at tt on the full grid, first as before and then with each device's correction until no width moves by 0.1 % (three passes):
 

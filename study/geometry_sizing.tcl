@@ -79,9 +79,11 @@ foreach corner $corners {
 
 # A finger step under held corrections: M2 just under and just over the width
 # where the optimiser's finger rule steps it from four fingers to five, with
-# the corrections held from the committed optimum and taken at its own sizes
-puts "\nM2 across its finger step, corrections held from the committed optimum (held) and taken at the sizes themselves (own)"
-puts [format "%-12s %-8s %16s %16s" M2 corner "headroom_m2 mV" "i_branch uA"]
+# the corrections held from the committed optimum whatever the finger count
+# (held), as the search takes them, again for a new finger count (search),
+# and taken at the sizes themselves (own)
+puts "\nM2 across its finger step, with the corrections held, as the search takes them, and at the sizes themselves"
+puts [format "%-12s %-8s %24s %24s" M2 corner "headroom_m2 mV h/s/o" "i_branch uA h/s/o"]
 foreach {width fingers} {22.40 4 22.60 5} {
     set stepped [dict get $design sizes]
     dict set stepped M2 w $width
@@ -91,13 +93,15 @@ foreach {width fingers} {22.40 4 22.60 5} {
         set corner [::diopter::corners::find $corners $name]
         set noise [list ::diopter::optimise::noiseAt $own $name]
         set settled [::diopter::predict::settle $stepped $corner $tables $start [file join $folder step $width $name]]
-        set cells {}
-        foreach geometry [list [dict get $own geometry $name] [dict get $settled geometry]] {
+        set rooms {}
+        set currents {}
+        foreach geometry [list [dict get $own geometry $name] [::diopter::optimise::geometryAt $own $name $stepped] \
+                [dict get $settled geometry]] {
             set result [::diopter::optimise::atCorner $stepped $corner $tables $start $pairs $noise $geometry]
-            lappend cells [format %.1f [expr {[dict get $result headroom_m2] * 1e3}]] [format %.1f [dict get $result i_branch_ua]]
+            lappend rooms [format %.1f [expr {[dict get $result headroom_m2] * 1e3}]]
+            lappend currents [format %.1f [dict get $result i_branch_ua]]
         }
-        lassign $cells heldRoom heldCurrent ownRoom ownCurrent
-        puts [format "%-12s %-8s %16s %16s" "$width/$fingers" $name "$heldRoom / $ownRoom" "$heldCurrent / $ownCurrent"]
+        puts [format "%-12s %-8s %24s %24s" "$width/$fingers" $name [join $rooms " / "] [join $currents " / "]]
     }
 }
 

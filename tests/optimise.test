@@ -286,4 +286,30 @@ test optimise-45 {an optimum whose grid line is garbled or names an unknown grid
         [codeOf {::diopter::optimise::gridOf {{grid nokit}} optimum.txt}]
 } {{DIOPTER OPTIMISE GRID} {DIOPTER OPTIMISE GRID} {DIOPTER OPTIMISE GRID}}
 
+# corrections for another finger count during a search
+proc stepContext {} {
+    set sizes [::diopter::tia::readSizes [file join $::root design tia sizes.txt]]
+    set marked [dict merge [::diopter::geometry::none] {id 7.0}]
+    set geometry [dict create tt [dict map {device size} $sizes {set marked}]]
+    set volts {vdd 1.2 vss 0.0 in 0.435 n2 1.035 n3 0.764 out 0.674 g3 0.674 s3 1.11}
+    return [list $sizes [dict create corners [::diopter::corners::read [file join $::root signoff tia.limits.toml]] \
+        geometry $geometry volts [dict create tt $volts] folder [file join [::tcltest::temporaryDirectory] steps] \
+        fingers [dict map {device size} $sizes {dict get $size nf}]]]
+}
+
+test optimise-46 {a design with the start's finger counts keeps the held corrections} {
+    lassign [stepContext] sizes context
+    lsort -unique [lmap device [::diopter::tia::devices] {dict get [::diopter::optimise::geometryAt $context tt $sizes] $device id}]
+} {7.0}
+
+test optimise-47 {a device with another finger count takes a correction of its own, once for that count} {
+    lassign [stepContext] sizes context
+    dict set sizes M2 nf 4
+    set first [::diopter::optimise::geometryAt $context tt $sizes]
+    file delete -force [file join [dict get $context folder] steps]
+    set again [::diopter::optimise::geometryAt $context tt $sizes]
+    list [expr {[dict get $first M2 id] != 7.0}] [dict get $first M1 id] [expr {[dict get $again M2] eq [dict get $first M2]}] \
+        [file exists [file join [dict get $context folder] steps]]
+} {1 7.0 1 0}
+
 cleanupTests

@@ -62,6 +62,10 @@ namespace eval ::diopter::optimise {
 
     # Fingers near the width of the tables' reference device
     variable fingerWidth 5.0
+
+    # Corrections taken during a search for finger counts other than the start's
+    variable stepped
+    array set stepped {}
 }
 
 # Candidates
@@ -232,7 +236,39 @@ proc ::diopter::optimise::calibrate {sizes start corner tables folder} {
     foreach device [::diopter::tia::devices] {
         dict set gammas $device [expr {[dict get $sid $device] / ($fourKT * [conductance $values $device])}]
     }
-    return [dict create gammas $gammas geometry $geometry]
+    return [dict create gammas $gammas geometry $geometry volts [dict get $dc volts]]
+}
+
+# Corrections for SIZES at the corner NAME of CONTEXT. A device keeps the
+# correction held from the start while it has the start's finger count. With
+# another count it takes one from a device run at the start's bias with these
+# sizes, kept for that count, because the junctions per width step with it.
+proc ::diopter::optimise::geometryAt {context name sizes} {
+    variable stepped
+    set geometry [dict get $context geometry $name]
+    set fingers [dict get $context fingers]
+    set folder [dict get $context folder]
+    set wanted {}
+    foreach device [::diopter::tia::devices] {
+        set count [dict get $sizes $device nf]
+        if {$count != [dict get $fingers $device] && ![info exists stepped([list $folder $name $device $count])]} {
+            lappend wanted $device
+        }
+    }
+    if {$wanted ne {}} {
+        set corner [::diopter::corners::find [dict get $context corners] $name]
+        set run [::diopter::predict::deviceRun $sizes [dict get $context volts $name] $corner [file join $folder steps $name]]
+        foreach device $wanted {
+            set stepped([list $folder $name $device [dict get $sizes $device nf]]) [dict get $run $device correction]
+        }
+    }
+    foreach device [::diopter::tia::devices] {
+        set count [dict get $sizes $device nf]
+        if {$count != [dict get $fingers $device]} {
+            dict set geometry $device $stepped([list $folder $name $device $count])
+        }
+    }
+    return $geometry
 }
 
 # Figures of the sized design at CORNER: the spec's figures, gm2, gm3 and the
@@ -472,11 +508,10 @@ proc ::diopter::optimise::figuresAt {context values sizes start} {
     set tables [dict get $context tables]
     set wiring [::diopter::wiring::at [dict get $context wiring] $sizes]
     set corners [dict get $context corners]
-    set geometry [dict get $context geometry]
     if {$candidate eq "trimmed"} {
         set step [dict get $values trim_step]
         if {[catch {lowTransimpedance $sizes [::diopter::corners::find $corners $home] $tables $start $wiring \
-                [dict get $geometry $home]} target]} {
+                [geometryAt $context $home $sizes]} target]} {
             return [dict create {*}[concat {*}[lmap corner $corners {list [dict get $corner name] {}}]]]
         }
     }
@@ -486,11 +521,12 @@ proc ::diopter::optimise::figuresAt {context values sizes start} {
         set noise [list ::diopter::optimise::noiseAt $context $name]
         if {[catch {
             set built $sizes
+            set geometry [geometryAt $context $name $sizes]
             if {$candidate eq "trimmed"} {
-                set code [trimCode $sizes $step $corner $tables $start $wiring $target [dict get $geometry $name]]
+                set code [trimCode $sizes $step $corner $tables $start $wiring $target $geometry]
                 set built [trimmed $sizes $step $code]
             }
-            set result [atCorner $built $corner $tables $start $wiring $noise [dict get $geometry $name]]
+            set result [atCorner $built $corner $tables $start $wiring $noise $geometry]
             if {$candidate eq "trimmed"} {
                 dict set result trim_code $code
             }
@@ -517,8 +553,9 @@ proc ::diopter::optimise::context {limitsFile tables wiringFile start folder} {
     variable home
     set corners [::diopter::corners::read $limitsFile]
     set context [dict create corners $corners rows [::diopter::corners::binding $limitsFile] tables $tables \
-        wiring [::diopter::wiring::load $wiringFile] gammas {} geometry {}]
+        wiring [::diopter::wiring::load $wiringFile] gammas {} geometry {} volts {} folder [file normalize $folder]]
     set sized [design $start $corners $tables]
+    dict set context fingers [dict map {device size} [dict get $sized sizes] {dict get $size nf}]
     set startVolts [lmap node [::diopter::tia::unknowns] {dict get $sized volts $node}]
     set calibrated {}
     foreach corner $corners {
@@ -539,6 +576,7 @@ proc ::diopter::optimise::context {limitsFile tables wiringFile start folder} {
         }
         dict set context gammas $name [dict get $value gammas]
         dict set context geometry $name [dict get $value geometry]
+        dict set context volts $name [dict get $value volts]
     }
     return $context
 }
