@@ -87,7 +87,7 @@ Geometry during the search
 
 Own is the corrections taken at the optimum itself, as ``diopter predict`` takes them. Held is the corrections taken at the first start of design/tia/starts.txt and held at the optimum's widths, which is what the first round of a search sees at its end. None is the reference device alone, as the optimiser judged every candidate before the correction. Held reads the bandwidth 0.02 to 0.04 GHz high and the peaking up to 0.10 dB high (ss and ss_cold), against 0.12 to 0.16 GHz low and up to 0.42 dB low with none. Held here includes the corrections that the search takes again for M3, M4, M5 and M8, whose finger counts differ from the first start's (70 against 211, 9 against 7, 9 against 8 and 3 against 4). Z_T moves by less than 0.1 dB in every view. The same script times one evaluation with the corrections held at 0.98 s and one device run at 0.15 s, so two runs at each corner for every candidate would add 2.8 s to each evaluation.
 
-A device's junctions per width move in a step when its finger count changes, so a correction held from the start would miss the step. The search therefore takes a device's correction again, in one device run per corner at the start's bias, the first time that device takes a finger count other than the start's, and keeps it for that count. The optimiser's finger rule takes M2 from four fingers to five at 22.5 um. The same script, from commit STEPCOMMIT, puts M2 on either side of that step, with the rest of the committed optimum (M2 in five fingers), and compares the corrections held whatever the count, as the search takes them, and as taken at the sizes themselves:
+A device's junctions per width move in a step when its finger count changes, so a correction held from the start would miss the step. The search therefore takes a device's correction again, in one device run per corner at the start's bias, the first time that device takes a finger count other than the start's, and keeps it for that count. The optimiser's finger rule takes M2 from four fingers to five at 22.5 um. The same script, from commit a2a97dd, puts M2 on either side of that step, with the rest of the committed optimum (M2 in five fingers), and compares the corrections held whatever the count, as the search takes them, and as taken at the sizes themselves:
 
 .. list-table::
    :header-rows: 1
