@@ -415,8 +415,8 @@ The correction of each device to its own fingers, the refined grid with its capa
      - Corrections held through a search miss a step in the finger count.
      - M2 at 22.40 um in four fingers against 22.60 um in five, held from the committed five: headroom_m2 at ss_cold 44.8 against 44.5 mV held, 41.9 against 47.2 mV with their own corrections, so the held view ranks them the wrong way round where the headroom binds.
      - medium
-     - Not fixed. Optimiser, section Geometry during the search, gives the figures. The final check with ``diopter predict`` takes the corrections at the point itself.
-     - ``make study-geometry`` (study/geometry_sizing.tcl) prints the case.
+     - The search takes a device's correction again, in one device run per corner at the start's bias, the first time the device takes another finger count, and keeps it for that count. Four fingers then read 42.0 against 41.9 mV of their own, and five fingers 44.5 against 47.2 mV, because that correction was taken at the committed optimum's bias, so the two are ranked the right way round (Optimiser, section Geometry during the search).
+     - optimise-46 and optimise-47, and ``make study-geometry`` (study/geometry_sizing.tcl), which prints the case.
    * - 3
      - The sized score's corrected view cannot show a wrong correction, because the correction is taken at the bias where it is scored.
      - Read from the score's code. The corrected error is the table's error against the reference device alone.
