@@ -393,7 +393,7 @@ The reviewer found these sound on the first sizes. M1 keeps at least 0.22 V of V
 Review of the device correction and the refined grid
 ----------------------------------------------------
 
-The correction of each device to its own fingers, the refined grid with its capacitances in L, the binary cache, the first grid for the committed sizes and the sized score of the table check were reviewed after they were built, not before, which the house rule asks for. One fresh reviewer was given the requirements of the table repair and the change as built, and ran short ngspice runs and predictions of its own at ss_cold and ff_hot on the committed sizes. Its findings, with what was done about each:
+The correction of each device to its own fingers, the refined grid with its capacitances in L, the binary cache, the first grid for the committed sizes and the sized score of the table check went to their design review after they were built, where the house rule asks for it before. One fresh reviewer was given the requirements of the table repair and the change as built, and ran short ngspice runs and predictions of its own at ss_cold and ff_hot on the committed sizes. Its findings, with what was done about each:
 
 .. list-table::
    :header-rows: 1
