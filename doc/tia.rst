@@ -893,7 +893,7 @@ The branch current is 372 uA at tt on the schematic, A1's 497 uA and A2's 993 uA
 
 Every binding row but bw holds at the nine corners and over the 30 samples. bw misses at ss, ss_cold and ss_hot in both views, with 4.71 GHz at ss_hot the least in signoff's view and 4.41 GHz with the junctions. The supply current at ff_cold is 2.259 mA after extraction and 2.389 mA on the schematic, and the greatest after extraction is 2.260 mA at ff_hot. The startup bench finds one DC state at every corner, with its error at most 4.4e-08 mV after the 10 ns ramp and 0.033 mV after the other ramps. Of the stretch rows, step_overshoot now holds (13.2 to 22.4 %) and eye10 holds (1.81 mV at ss_cold least), while bw_tt misses with 5.91 GHz. Against attempt 2's sizes, signoff's view gives up 0.12 GHz at ss_hot for 1.63 dB less peaking, and the two views of the peaking lie within 1.1 dB of each other, where they differed by up to 2 dB.
 
-Outside the specification's corners, which leave the resistors typical, the kit's resistor corners move the adopted sizes as R3 and the wiring's resistance suggest (``make wells RES=bcs`` and ``make wells RES=wcs`` in the trial's work tree). With res_bcs Z_T falls to 45.82 dBohm at ff_cold and the peaking rises to 1.92 dB at ss_cold without the junctions, and with res_wcs the bandwidth falls to 4.65 GHz at ss_hot without the junctions and 4.33 GHz with them. The corner-crossing study lists such cases as outside the specification (Outside the specification's corners, below).
+Outside the specification's corners, which leave the resistors typical, the kit's resistor corners move the adopted sizes as R3 and the wiring's resistance suggest (``make wells RES=bcs`` and ``make wells RES=wcs`` in the trial's work tree). With res_bcs Z_T falls to 45.82 dBohm at ff_cold, under the zt row's 46 dBohm, so this case misses zt and is listed on signoff/pending as diopter:crossing:zt_res_bcs. With res_bcs the peaking also rises to 1.92 dB at ss_cold without the junctions, and with res_wcs the bandwidth falls to 4.65 GHz at ss_hot without the junctions and 4.33 GHz with them. The corner-crossing study takes the resistor corners further out in supply and temperature (Outside the specification's corners, below).
 
 The tool's own figures for the point (``tclsh study/levers.tcl design/tia/optimum.txt design/tia/wiring_fit.txt build/tables``) lie under signoff's as before. It gives 4.55 / 4.29 GHz at ss_hot against 4.71 / 4.41 GHz, a peaking of 1.43 / 0.98 dB at ss_cold against 1.85 / 1.38 dB, and 45.64 dBohm at ff_cold against 46.29 dBohm. At tt its peaking is 1.48 dB against 1.42 dB.
 

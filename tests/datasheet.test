@@ -69,6 +69,16 @@ test datasheet-report-no-area {a report.json without the area fails} -body {
     codeOf {datasheet $good tests/cases/datasheet_report_no_area.json}
 } -result {DIOPTER DATASHEET COLUMN}
 
+test datasheet-resistor-corner {a corner that names its resistor corner fails, as the conditions give typical resistors} -body {
+    set limits [file join $work limits_res.toml]
+    set channel [open $limits w]
+    puts -nonewline $channel [string map [list "name = \"ss\"\n" "name = \"ss\"\nres = \"bcs\"\n"] \
+        [readText [file join $cases datasheet_limits.toml]]]
+    close $channel
+    codeOf {::diopter::datasheet::text tests/cases/datasheet_tia.toml $limits tests/cases/datasheet_pending \
+        $good - abc1234 "signoff run signoff/tia.toml"}
+} -result {DIOPTER DATASHEET CORNER}
+
 test datasheet-command-fails {the command exits non-zero with one line on stderr} -body {
     set folder [specFolder command datasheet_missing.csv]
     set status [catch {exec [info nameofexecutable] bin/diopter datasheet tests/cases/datasheet_tia.toml \
@@ -100,6 +110,12 @@ test datasheet-samples-apart {the samples' range stays out of the corners' and s
     list [lrange [tableLine $text Specification gain] 3 5] \
         [lrange [tableLine $text Specification gain_mismatch] 3 4]
 } -result {{{11.0 (tt)} 11.0 {13.25 (ff)}} {{10.5 (tt sample 1)} {14.0 (tt sample 2)}}}
+
+test datasheet-resistors {the conditions give the resistors as typical and name the res_bcs case} -body {
+    set text [datasheet $good]
+    list [string match "*\n   * - Resistors\n     - typical (res_typ)\n*" $text] \
+        [string match "*45.82 dBohm at ff_cold*diopter:crossing:zt_res_bcs*" $text]
+} -result {1 1}
 
 test datasheet-run-named {the first line names the run and says the file is generated} -body {
     set first [lindex [split [datasheet $good] \n] 0]
