@@ -45,6 +45,20 @@ test corners-7 {an unknown corner name fails} {
     codeOf {::diopter::corners::find $corners nokit_corner}
 } {DIOPTER CORNER UNKNOWN}
 
+test corners-7a {a corner keeps its resistor corner where it names one, and has none otherwise} {
+    set corners [::diopter::corners::parse "\[\[corner\]\]\nname = \"ff_cold\"\nprocess = \"ff\"\nvdd = 1.2\ntemp = -25\nres = \"bcs\"\n\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n" inline]
+    list [dict get [lindex $corners 0] res] [dict exists [lindex $corners 1] res]
+} {bcs 0}
+
+test corners-7b {an unknown resistor corner fails} {
+    codeOf {::diopter::corners::parse "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\nres = \"high\"\n" inline}
+} {DIOPTER DATA GARBLED}
+
+test corners-7c {a resistor corner that is read reaches the deck's header} {
+    set corners [::diopter::corners::parse "\[\[corner\]\]\nname = \"ff_cold\"\nprocess = \"ff\"\nvdd = 1.2\ntemp = -25\nres = \"bcs\"\n" inline]
+    regexp {cornerRES\.lib res_bcs$} [lindex [split [::diopter::spice::header [lindex $corners 0]] \n] 1]
+} 1
+
 test corners-8 {keys of other tables are not read as corner keys} {
     set corners [::diopter::corners::parse "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\n\[\[spec\]\]\nname = \"zt\"\nmin = 46\n" inline]
     list [llength $corners] [dict get [lindex $corners 0] name]

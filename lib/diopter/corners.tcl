@@ -2,10 +2,12 @@
 
 namespace eval ::diopter::corners {
     variable processes {tt ss ff sf fs}
+    variable resistors {typ bcs wcs}
 }
 
-# Returns a list of dicts with name, process, vdd and temp, in the file's order.
-# Only the [[corner]] tables are read, and only their four keys.
+# Returns a list of dicts with name, process, vdd and temp, and res where the
+# corner names its resistor corner, in the file's order. Only the [[corner]]
+# tables are read, and only these keys.
 proc ::diopter::corners::read {file} {
     return [parse [::diopter::datafile::text $file] $file]
 }
@@ -95,6 +97,7 @@ proc ::diopter::corners::binding {file} {
 
 proc ::diopter::corners::finish {corner source} {
     variable processes
+    variable resistors
     foreach key {name process vdd temp} {
         if {![dict exists $corner $key]} {
             error "diopter: $source: a corner has no $key" {} {DIOPTER DATA COLUMN}
@@ -109,8 +112,15 @@ proc ::diopter::corners::finish {corner source} {
             error "diopter: $source: corner $name has a $key that is not a number" {} {DIOPTER DATA GARBLED}
         }
     }
-    return [dict create name $name process [dict get $corner process] \
+    set finished [dict create name $name process [dict get $corner process] \
         vdd [dict get $corner vdd] temp [dict get $corner temp]]
+    if {[dict exists $corner res]} {
+        if {[dict get $corner res] ni $resistors} {
+            error "diopter: $source: corner $name has unknown resistor corner [dict get $corner res]" {} {DIOPTER DATA GARBLED}
+        }
+        dict set finished res [dict get $corner res]
+    }
+    return $finished
 }
 
 proc ::diopter::corners::find {corners name} {

@@ -325,7 +325,7 @@ proc ::diopter::datasheet::text {config limits pendingFile spec reportFile commi
     set typical tt
 
     # The conditions state typical resistors, so a corner that names its own resistor corner must fail here.
-    foreach corner [::diopter::corners::tables [::diopter::datafile::text $limits] $limits corner] {
+    foreach corner $corners {
         if {[dict exists $corner res]} {
             fail CORNER "$limits: corner [dict get $corner name] names resistor corner [dict get $corner res], and the conditions give the resistors as typical"
         }
